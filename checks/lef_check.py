@@ -1,6 +1,6 @@
 # LEF against layout: every macro's SIZE is its cell's prBoundary, every pin PORT rectangle
 # lies on that layer's drawn shapes of the pin's net (the li1/met1 pieces that carry the pin's
-# labels, and whatever joins them through mcon), and every OBS rectangle lies on drawn shapes; every li1/met1 port label in the layout has a pin.
+# labels, and whatever joins them through mcon), and every mcon in a PORT is a drawn cut of that net; every OBS rectangle lies on drawn shapes; every li1/met1 port label in the layout has a pin.
 #   klayout -b -r lef_check.py -rd lef=FILE.lef -rd gds=FILE.gds
 # Prints one line per macro and 'LEF_CHECK_SUMMARY macros N bad M'; exits 1 if any is bad.
 import functools
@@ -102,6 +102,11 @@ for name, m in macros.items():
         if not rects:
             problems.append(f"pin {pin} has no PORT rectangle")
         for layer, (x0, y0, x1, y1) in rects:
+            if layer == "mcon":  # a cut of the pin's net: drawn mcon touching its li1 or met1
+                r = pya.Region(pya.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))
+                if not (r - mcon).is_empty() or r.interacting(net["li1"] + net["met1"]).is_empty():
+                    problems.append(f"pin {pin} cut {x0} {y0} {x1} {y1} is not a drawn mcon of its net")
+                continue
             if layer not in LAYERS:
                 problems.append(f"pin {pin} on unknown layer {layer}")
                 continue
@@ -113,7 +118,7 @@ for name, m in macros.items():
                 problems.append(f"pin {pin} rect {x0} {y0} {x1} {y1} is not on the {layer} of the net labelled {pin}")
     for layer, (x0, y0, x1, y1) in m["obs"]:
         r = pya.Region(pya.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))
-        if layer in LAYERS and not (r - drawn[layer]).is_empty():
+        if not (r - (mcon if layer == "mcon" else drawn[layer])).is_empty():
             problems.append(f"OBS rect {x0} {y0} {x1} {y1} on {layer} is not drawn")
     # Every port label on li1/met1 in the layout is a LEF pin.
     for layer, (_, lab, _) in LAYERS.items():

@@ -13,6 +13,9 @@ namespace {
 // The tech LEF's names for our routing layers.
 const std::map<Layer, const char*> kLefLayer = {{Layer::Li1Drawing, "li1"}, {Layer::Met1Drawing, "met1"}};
 
+// The cut between them, written in PORT and OBS but never carrying a pin label.
+const char* lef_layer(Layer l) { return l == Layer::MconDrawing ? "mcon" : kLefLayer.at(l); }
+
 std::string rect(const Box& b) {
   return "RECT " + um(b.x0) + " " + um(b.y0) + " " + um(b.x1) + " " + um(b.y1) + " ;";
 }
@@ -51,9 +54,11 @@ std::string lef_macro_text(const LefMacro& m) {
     // An output's met1 column is the same net as its li1 label: part of the pin, not an obstruction.
     port[Layer::Li1Drawing] = net.li1;
     port[Layer::Met1Drawing] = net.met1;
+    // Its cuts too: a router that sees only li1 and met1 drops its own mcon a few nm off ours.
+    port[Layer::MconDrawing] = pieces_under(c.shapes(Layer::MconDrawing), net.li1 | net.met1);
     for (const auto& [layer, r] : port) {
       if (r.empty()) continue;
-      o << "      LAYER " << kLefLayer.at(layer) << " ;\n";
+      o << "      LAYER " << lef_layer(layer) << " ;\n";
       for (const Box& b : r.boxes()) o << "        " << rect(b) << "\n";
       used[layer].add(r);
     }
@@ -65,6 +70,10 @@ std::string lef_macro_text(const LefMacro& m) {
     if (rest.empty()) continue;
     obs << "    LAYER " << lef_name << " ;\n";
     for (const Box& b : rest.boxes()) obs << "      " << rect(b) << "\n";
+  }
+  if (const Region cuts = c.shapes(Layer::MconDrawing) - used[Layer::MconDrawing]; !cuts.empty()) {
+    obs << "    LAYER mcon ;\n";
+    for (const Box& b : cuts.boxes()) obs << "      " << rect(b) << "\n";
   }
   if (!obs.str().empty()) o << "  OBS\n" << obs.str() << "  END\n";
   o << "END " << c.name() << "\n";

@@ -16,6 +16,11 @@ MACRO wcl__buf_1
       LAYER li1 ;
         RECT 0.0 -0.085 1.92 0.085 ;
         RECT 0.815 0.085 0.985 0.95 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
+        RECT 1.115 -0.085 1.285 0.085 ;
+        RECT 1.595 -0.085 1.765 0.085 ;
       LAYER met1 ;
         RECT 0.0 -0.24 1.92 0.24 ;
     END
@@ -27,6 +32,11 @@ MACRO wcl__buf_1
       LAYER li1 ;
         RECT 0.0 3.245 1.92 3.415 ;
         RECT 0.815 1.985 0.985 3.245 ;
+      LAYER mcon ;
+        RECT 0.155 3.245 0.325 3.415 ;
+        RECT 0.635 3.245 0.805 3.415 ;
+        RECT 1.115 3.245 1.285 3.415 ;
+        RECT 1.595 3.245 1.765 3.415 ;
       LAYER met1 ;
         RECT 0.0 3.09 1.92 3.57 ;
     END

@@ -17,6 +17,17 @@ MACRO wcl__eespfal_and2_1
         RECT 0.0 -0.085 4.8 0.085 ;
         RECT 1.795 0.085 1.965 0.61 ;
         RECT 3.875 0.085 4.045 0.61 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
+        RECT 1.115 -0.085 1.285 0.085 ;
+        RECT 1.595 -0.085 1.765 0.085 ;
+        RECT 2.075 -0.085 2.245 0.085 ;
+        RECT 2.555 -0.085 2.725 0.085 ;
+        RECT 3.035 -0.085 3.205 0.085 ;
+        RECT 3.515 -0.085 3.685 0.085 ;
+        RECT 3.995 -0.085 4.165 0.085 ;
+        RECT 4.475 -0.085 4.645 0.085 ;
       LAYER met1 ;
         RECT 0.0 -0.24 4.8 0.24 ;
     END
@@ -27,6 +38,17 @@ MACRO wcl__eespfal_and2_1
     PORT
       LAYER li1 ;
         RECT 0.0 3.245 4.8 3.415 ;
+      LAYER mcon ;
+        RECT 0.155 3.245 0.325 3.415 ;
+        RECT 0.635 3.245 0.805 3.415 ;
+        RECT 1.115 3.245 1.285 3.415 ;
+        RECT 1.595 3.245 1.765 3.415 ;
+        RECT 2.075 3.245 2.245 3.415 ;
+        RECT 2.555 3.245 2.725 3.415 ;
+        RECT 3.035 3.245 3.205 3.415 ;
+        RECT 3.515 3.245 3.685 3.415 ;
+        RECT 3.995 3.245 4.165 3.415 ;
+        RECT 4.475 3.245 4.645 3.415 ;
       LAYER met1 ;
         RECT 0.0 3.09 4.8 3.57 ;
     END
@@ -85,6 +107,12 @@ MACRO wcl__eespfal_and2_1
         RECT 1.275 0.28 1.445 0.61 ;
         RECT 1.275 1.525 4.565 1.695 ;
         RECT 4.395 0.28 4.645 0.64 ;
+      LAYER mcon ;
+        RECT 1.275 0.41 1.445 0.58 ;
+        RECT 1.275 1.525 1.445 1.695 ;
+        RECT 1.275 2.33 1.445 2.5 ;
+        RECT 4.395 0.41 4.565 0.58 ;
+        RECT 4.395 1.525 4.565 1.695 ;
       LAYER met1 ;
         RECT 1.215 0.38 1.505 0.61 ;
         RECT 1.245 0.61 1.475 2.56 ;
@@ -101,6 +129,12 @@ MACRO wcl__eespfal_and2_1
         RECT 2.235 2.33 2.565 2.5 ;
         RECT 2.315 0.28 2.485 0.61 ;
         RECT 3.355 0.28 3.685 0.64 ;
+      LAYER mcon ;
+        RECT 2.315 0.41 2.485 0.58 ;
+        RECT 2.315 1.865 2.485 2.035 ;
+        RECT 2.315 2.33 2.485 2.5 ;
+        RECT 3.355 0.41 3.525 0.58 ;
+        RECT 3.355 1.865 3.525 2.035 ;
       LAYER met1 ;
         RECT 2.255 0.38 2.545 0.61 ;
         RECT 2.285 0.61 2.515 2.56 ;
@@ -118,6 +152,11 @@ MACRO wcl__eespfal_and2_1
         RECT 1.715 2.33 2.045 2.5 ;
         RECT 1.795 2.5 1.965 2.69 ;
         RECT 2.835 0.28 3.005 0.61 ;
+      LAYER mcon ;
+        RECT 0.235 0.41 0.405 0.58 ;
+        RECT 0.235 2.69 0.405 2.86 ;
+        RECT 2.835 0.41 3.005 0.58 ;
+        RECT 2.835 2.69 3.005 2.86 ;
       LAYER met1 ;
         RECT 0.175 0.38 0.465 0.61 ;
         RECT 0.205 0.61 0.435 2.92 ;

@@ -15,6 +15,9 @@ MACRO wcl__fill_2
     PORT
       LAYER li1 ;
         RECT 0.0 -0.085 0.96 0.085 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
       LAYER met1 ;
         RECT 0.0 -0.24 0.96 0.24 ;
     END
@@ -25,6 +28,9 @@ MACRO wcl__fill_2
     PORT
       LAYER li1 ;
         RECT 0.0 3.245 0.96 3.415 ;
+      LAYER mcon ;
+        RECT 0.155 3.245 0.325 3.415 ;
+        RECT 0.635 3.245 0.805 3.415 ;
       LAYER met1 ;
         RECT 0.0 3.09 0.96 3.57 ;
     END

@@ -16,6 +16,15 @@ MACRO wcl__spgal_and2_1
       LAYER li1 ;
         RECT 0.0 -0.085 3.84 0.085 ;
         RECT 1.835 0.085 2.005 0.61 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
+        RECT 1.115 -0.085 1.285 0.085 ;
+        RECT 1.595 -0.085 1.765 0.085 ;
+        RECT 2.075 -0.085 2.245 0.085 ;
+        RECT 2.555 -0.085 2.725 0.085 ;
+        RECT 3.035 -0.085 3.205 0.085 ;
+        RECT 3.515 -0.085 3.685 0.085 ;
       LAYER met1 ;
         RECT 0.0 -0.24 3.84 0.24 ;
     END
@@ -26,6 +35,15 @@ MACRO wcl__spgal_and2_1
     PORT
       LAYER li1 ;
         RECT 0.0 3.245 3.84 3.415 ;
+      LAYER mcon ;
+        RECT 0.155 3.245 0.325 3.415 ;
+        RECT 0.635 3.245 0.805 3.415 ;
+        RECT 1.115 3.245 1.285 3.415 ;
+        RECT 1.595 3.245 1.765 3.415 ;
+        RECT 2.075 3.245 2.245 3.415 ;
+        RECT 2.555 3.245 2.725 3.415 ;
+        RECT 3.035 3.245 3.205 3.415 ;
+        RECT 3.515 3.245 3.685 3.415 ;
       LAYER met1 ;
         RECT 0.0 3.09 3.84 3.57 ;
     END
@@ -83,6 +101,10 @@ MACRO wcl__spgal_and2_1
         RECT 1.115 0.28 1.485 0.64 ;
         RECT 1.235 2.33 1.565 2.5 ;
         RECT 1.315 1.525 2.345 1.695 ;
+      LAYER mcon ;
+        RECT 1.315 0.41 1.485 0.58 ;
+        RECT 1.315 1.525 1.485 1.695 ;
+        RECT 1.315 2.33 1.485 2.5 ;
       LAYER met1 ;
         RECT 1.255 0.38 1.545 0.61 ;
         RECT 1.285 0.61 1.515 2.56 ;
@@ -97,6 +119,12 @@ MACRO wcl__spgal_and2_1
         RECT 2.275 2.33 2.605 2.5 ;
         RECT 2.355 0.28 2.525 0.61 ;
         RECT 3.395 0.28 3.685 0.64 ;
+      LAYER mcon ;
+        RECT 2.355 0.41 2.525 0.58 ;
+        RECT 2.355 1.865 2.525 2.035 ;
+        RECT 2.355 2.33 2.525 2.5 ;
+        RECT 3.395 0.41 3.565 0.58 ;
+        RECT 3.395 1.865 3.565 2.035 ;
       LAYER met1 ;
         RECT 2.295 0.38 2.585 0.61 ;
         RECT 2.325 0.61 2.555 2.56 ;
@@ -114,6 +142,11 @@ MACRO wcl__spgal_and2_1
         RECT 1.755 2.33 2.085 2.5 ;
         RECT 1.835 2.5 2.005 2.69 ;
         RECT 2.875 0.28 3.045 0.61 ;
+      LAYER mcon ;
+        RECT 0.275 0.41 0.445 0.58 ;
+        RECT 0.275 2.69 0.445 2.86 ;
+        RECT 2.875 0.41 3.045 0.58 ;
+        RECT 2.875 2.69 3.045 2.86 ;
       LAYER met1 ;
         RECT 0.215 0.38 0.505 0.61 ;
         RECT 0.245 0.61 0.475 2.92 ;

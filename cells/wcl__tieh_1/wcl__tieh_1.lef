@@ -16,6 +16,9 @@ MACRO wcl__tieh_1
       LAYER li1 ;
         RECT 0.0 -0.085 0.96 0.085 ;
         RECT 0.175 0.085 0.345 1.03 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
       LAYER met1 ;
         RECT 0.0 -0.24 0.96 0.24 ;
     END
@@ -27,6 +30,9 @@ MACRO wcl__tieh_1
       LAYER li1 ;
         RECT 0.0 3.245 0.96 3.415 ;
         RECT 0.175 1.985 0.345 3.245 ;
+      LAYER mcon ;
+        RECT 0.155 3.245 0.325 3.415 ;
+        RECT 0.635 3.245 0.805 3.415 ;
       LAYER met1 ;
         RECT 0.0 3.09 0.96 3.57 ;
     END
