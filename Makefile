@@ -7,8 +7,8 @@ export DRC_THREADS ?= 1
 .PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block clean
 
 # Main job: build every cell and view, run every sign-off check, print the table, grade the
-# lab references.
-all: signoff pictures views grade-references labs-table
+# lab references, place and route the block.
+all: signoff pictures views grade-references labs-table block
 
 deps:
 	@bash tools/deps.sh

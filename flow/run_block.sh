@@ -19,6 +19,7 @@ now() { date +%s.%N; }
 secs() { awk -v a="$1" -v b="$2" 'BEGIN{printf "%.1f", b-a}'; }
 fail() { echo "block: FAILED: $*" >&2; exit 1; }
 mkdir -p "$out" "$chk"
+rm -f "$out/summary.txt"  # only this run's verdicts are printed by CI
 
 # 1. Cells (every view the platform needs, in our own folder so parallel tests reading
 #    BUILD/cells are not disturbed), the platform, the generated pipeline.
@@ -97,6 +98,7 @@ grep -q STA_DONE "$chk/sta.log" || { tail -5 "$chk/sta.log" >&2; fail "OpenSTA";
 klayout -zz -r "$src/checks/render_png.py" -rd gds="$gds" -rd png="$out/$top.png" -rd width=1400 \
   > "$chk/png.log" 2>&1 || echo "block: picture failed (see $chk/png.log)" >&2
 
+{
 echo "== wcl_block =="
 echo "final GDS     : $gds"
 echo "flow run time : ${t_flow} s (ORFS synth .. finish; per stage: $logs)"
@@ -108,6 +110,7 @@ echo "LVS           : $lvs (netgen, Magic extraction vs 6_final.v + cells' CDL, 
 echo "STA           : $(grep -h '^STA_W\|^STA_T' "$chk/sta.log" | tr '\n' ' ')(report $chk/sta.log)"
 [ -s "$out/platform/lib/nolib.txt" ] && echo "no Liberty    : $(tr '\n' ' ' < "$out/platform/lib/nolib.txt")(not committed: LEF/Verilog blackboxes, untimed; $(grep -c 'Creating black box' "$chk/sta.log") black boxes in STA)"
 echo "picture       : $out/$top.png"
+} | tee "$out/summary.txt"
 status=0
 [ -z "$missing" ] || { echo "block: catalog cells not in the block: $missing" >&2; status=1; }
 [ "$mdrc" = 0 ] || { grep "^WHY" "$chk/magic_drc.log" | head >&2; status=1; }

@@ -87,11 +87,12 @@ Box contact_column(Cell& c, Layer on, Coord x, Coord y0, Coord y1, Coord side_en
   return li;
 }
 
-Box poly_contact(Cell& c, Coord x, Coord y, LiReach reach) {
+Box poly_contact(Cell& c, Coord x, Coord y, LiReach reach, PolyReach poly) {
   const Box cut = Box::from_center(x, y, rule::kLiconSize, rule::kLiconSize);
   c.add(Layer::Licon1Drawing, cut);
-  c.add(Layer::PolyDrawing, Box{cut.x0 - rule::kPolyEncLicon, cut.y0 - rule::kPolyEncLiconEnd,
-                                cut.x1 + rule::kPolyEncLicon, cut.y1 + rule::kPolyEncLiconEnd});
+  const bool v = poly == PolyReach::Vertical;
+  const Coord ex = v ? rule::kPolyEncLicon : rule::kPolyEncLiconEnd, ey = v ? rule::kPolyEncLiconEnd : rule::kPolyEncLicon;
+  c.add(Layer::PolyDrawing, Box{cut.x0 - ex, cut.y0 - ey, cut.x1 + ex, cut.y1 + ey});
   c.add(Layer::NpcDrawing, cut.grown(rule::kNpcEncLicon));
   const Coord e = rule::kLiEncLiconEnd;
   Box li = reach == LiReach::Horizontal ? Box{cut.x0 - e, cut.y0, cut.x1 + e, cut.y1}

@@ -27,7 +27,10 @@ Box contact_column(Cell& c, Layer on, Coord x, Coord y0, Coord y1, Coord side_en
 
 enum class LiReach { Horizontal, Vertical };  // which pair of sides gets li1's 80 nm end
 // A poly contact centred at (x, y): licon, poly pad, npc and li1 pad; returns the li1 box.
-Box poly_contact(Cell& c, Coord x, Coord y, LiReach reach);
+// Poly takes its 80 nm end (licon.8a) top and bottom, or left and right where a poly space
+// above or below is short.
+enum class PolyReach { Vertical, Horizontal };
+Box poly_contact(Cell& c, Coord x, Coord y, LiReach reach, PolyReach poly = PolyReach::Vertical);
 
 // Replaces the npc pieces by their bounding box, for poly contacts too close for npc.2.
 void merge_npc(Cell& c);

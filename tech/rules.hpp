@@ -17,6 +17,8 @@ constexpr Coord kPolyEncLiconEnd = 80;     // licon.8a, one direction
 constexpr Coord kPolyLiconToDiff = 190;    // licon.14
 constexpr Coord kNpcEncLicon = 100;        // licon.15
 constexpr Coord kNpcSpace = 270;           // npc.2
+constexpr Coord kPolySpace = 210;          // poly.2
+constexpr Coord kPolyToDiff = 75;          // poly.4
 constexpr Coord kPolyEndcap = 130;         // poly.8
 constexpr Coord kDiffBeyondGate = 250;     // poly.7
 

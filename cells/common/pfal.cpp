@@ -1,5 +1,6 @@
 #include "cells/common/pfal.hpp"
 
+#include <algorithm>
 #include <vector>
 
 #include "cells/common/adiabatic.hpp"
@@ -16,23 +17,55 @@ using draw::Fet;
 
 constexpr Coord kHalf = rule::kMconSize / 2;
 
+constexpr Coord kMet1Side = 30;  // m1.4 beside an mcon
+// Pads above the li1 rows: A and B_B's pins on track 6, A_B's pad and pin on track 7. B_B's
+// pad stays one poly space below A_B's run along track 7.
+constexpr Coord kRowUpper = tmpl::track_y(6), kRowTop = tmpl::track_y(tmpl::kPowerClockTrack);
+constexpr Coord kRowBB = kRowTop - 2 * (kHalf + rule::kPolyEncLicon) - rule::kPolySpace;
+
 // The vertical li1 track nearest to x (pins hold an mcon at a track crossing).
 Coord nearest_track_x(Coord x) {
   const Coord k = (x - tmpl::kTrackOffsetX + tmpl::kTrackPitchX / 2) / tmpl::kTrackPitchX;
   return tmpl::track_x(int(k));
 }
 
+Coord track_at_or_right_of(Coord x) {
+  const Coord k = (x - tmpl::kTrackOffsetX + tmpl::kTrackPitchX - 1) / tmpl::kTrackPitchX;
+  return tmpl::track_x(int(k));
+}
+
+// npc from the band over rows a..d up over pads at gates g0..g1 on a higher row, so no npc
+// gap narrower than npc.2 is left between them.
+void upper_npc(Cell& c, Coord g0, Coord g1, Coord row) {
+  const Coord e = kHalf + rule::kNpcEncLicon;
+  c.add(Layer::NpcDrawing, Box{g0 - e, kRowD, g1 + e, row + e});
+}
+
 }  // namespace
 
 Plan and2_plan(Latch latch) {
-  const int contacts = latch == Latch::WithNfets ? kOutTail + 1 : kOutB2 + 1;  // the tail, or not
+  const bool nfets = latch == Latch::WithNfets;
+  const int contacts = nfets ? kOutTail + 1 : kOutB2 + 1;  // the tail, or not
   const Coord span = kPitch * (contacts - 1);
   const Coord need = span + 2 * (kDiffPastContact + tmpl::kDiffEdgeMargin);
   Plan p;
   p.sites = int((need + tmpl::kSiteWidth - 1) / tmpl::kSiteWidth);
-  const Coord c0 = (p.sites * tmpl::kSiteWidth - span) / 2 / kMfgGrid * kMfgGrid;
-  for (int i = 0; i < contacts; ++i) p.c.push_back(c0 + kPitch * i);
+  // The first contact where the met1-free windows over node x (A, B), over the ground contact
+  // that DIS's pads flank, and right of the inner PC column (A_B, B_B) each hold a kit via
+  // on a routing track: centred in EE-SPFAL's 10 sites, at the edge margin in SPGAL.
+  p.c0 = nfets ? (p.sites * tmpl::kSiteWidth - span) / 2 : tmpl::kDiffEdgeMargin + kDiffPastContact;
+  for (int i = 0; i < contacts; ++i) p.c.push_back(p.c0 + kPitch * i);
   for (int i = 0; i + 1 < contacts; ++i) p.g.push_back(p.c[i] + kPitch / 2);
+  // A_B's poly rises past the p strip's OUT_B end: one poly-to-diffusion space from it.
+  p.g[kGAB] = p.c[kOutB] + kDiffPastContact + rule::kPolyToDiff + rule::kFetMinL / 2 + kMfgGrid;
+  // B_B's pin on the first track whose via keeps met1 spacing to the inner PC column, A_B's on
+  // the next, so the two take their met2 on different tracks; the cell grows to hold A_B's via
+  // half a met1 space inside its edge.
+  const Coord via_half = kHalf + rule::kMet1EncMconEnd;
+  p.pin_bb = track_at_or_right_of(p.c[kPcInner] + kHalf + kMet1Side + rule::kMet1Space + via_half);
+  p.pin_ab = p.pin_bb + tmpl::kTrackPitchX;
+  const Coord width = p.pin_ab + via_half + rule::kMet1Space / 2;
+  p.sites = std::max(p.sites, int((width + tmpl::kSiteWidth - 1) / tmpl::kSiteWidth));
   return p;
 }
 
@@ -48,9 +81,9 @@ void draw_and2(Cell& c, Latch latch) {
   draw::diffusion(c, Fet::N, x.front() - kDiffPastContact, x.back() + kDiffPastContact, kNdiff0, kNdiff1);
   draw::diffusion(c, Fet::P, x[kOut] - kDiffPastContact, x[kOutB] + kDiffPastContact, kPdiff0, kPdiff1);
 
-  // Gates. The inputs' pads all sit on row a, so rows c and d stay free for the rails'
-  // cross-couplings: OUT on row c (to P2's gate), OUT_B on row d (to P1's gate).
-  for (int i : {kGA, kGB, kGAB, kGBB}) n_stripe(c, g[i], kRowA);
+  // Gates. Input pads sit on row a or above the p strip's rows (see Inputs), so rows c and d
+  // stay free for the rails' cross-couplings: OUT on row c (to P2's gate), OUT_B on row d.
+  n_stripe(c, g[kGB], kRowA);
   const int dis0 = nfets ? kGDis0 : kG2, dis1 = nfets ? kGDis1 : kG3;
   n_stripe(c, g[dis0], kRowA);
   n_stripe(c, g[dis1], kRowA);
@@ -65,7 +98,7 @@ void draw_and2(Cell& c, Latch latch) {
   // n contacts: ground straps, and mcons for the met1 that joins each rail's pieces.
   draw::strap_to_rail(c, n_contact(c, x[kMid]), false);
   if (nfets) draw::strap_to_rail(c, n_contact(c, x[kGndTail]), false);
-  std::vector<int> joined{kPcEdge, kOut, kOutB, kPcInner, kOutB2};
+  std::vector<int> joined{kOut, kOutB, kPcInner, kOutB2};
   if (nfets) joined.push_back(kOutTail);
   for (int i : joined) {
     n_mcon(c, x[i]);
@@ -100,27 +133,56 @@ void draw_and2(Cell& c, Latch latch) {
   riser_met1(c, x[kOutB2], kRowD);  // draws the mcon at x[kOutB2] again: the same square
   c.add(Layer::MconDrawing, Box::from_center(x[kOutB], kRowD, rule::kMconSize, rule::kMconSize));
 
-  // Inputs, all on row a. A's pad has B's pad 190 nm to its right, so its pin is on the
-  // track left of it; every other pin sits on the track nearest its pad.
+  // Inputs. The rails' met1 columns cross row a, so a pin there needs a window wide enough
+  // for a via (0.23 um of met1 and 0.14 um each side): left of node x's OUT column (no met1
+  // from the cell edge) and over the ground contacts. B and DIS take those on row a; A's gate
+  // rises in the left window to a pad on track 6; A_B's and B_B's gates rise right of the
+  // inner PC column, where no met1 reaches above row d, to pads on tracks 7 and 6.
   const Coord ty = tmpl::track_y(2);  // row a's track
-  const Box a_pad = pad(c, g[kGA], kRowA);
-  const Coord a_track = tmpl::track_x(0);
-  li_run(c, a_track, a_pad.x0, kRowA);
-  const Box a_pin = input_pin(c, a_pad, a_track, ty);
-  auto pin_at = [&](int gi) { return input_pin(c, pad(c, g[gi], kRowA), nearest_track_x(g[gi]), ty); };
-  const Box b_pin = pin_at(kGB), ab_pin = pin_at(kGAB), bb_pin = pin_at(kGBB);
+  const Coord left_track = tmpl::track_x(1);
+  const Box b_pad = pad(c, g[kGB], kRowA);
+  li_run(c, left_track, b_pad.x0, kRowA);
+  const Box b_pin = input_pin(c, b_pad, left_track, ty);
+  // A's pad sits right of its gate, one li1 space from the edge PC contact's li1 column.
+  const Coord a_cut = x[kPcEdge] + kHalf + rule::kLiSpace + rule::kLiEncLiconEnd + kHalf;
+  n_stripe(c, g[kGA], kRowUpper);
+  const Box a_pin = draw::poly_contact(c, a_cut, kRowUpper, draw::LiReach::Horizontal);
+  if (a_pin.x0 > left_track - kHalf || a_pin.x1 < left_track + kHalf)
+    throw Error("cell " + c.name() + ": layer li1.drawing: A's pad misses its track at " + um(left_track) + " um");
+  upper_npc(c, g[kGA], a_cut, kRowUpper);
+  // A_B: up beside the p strip's OUT_B end, then along track 7 under the PC strip to a pad
+  // one li1 space past that strip's end. B_B: straight up to a pad one poly space below.
+  // Both pads take licon.8a's longer poly end left and right so the two fit between row d
+  // and track 7.
+  const Coord half_l = rule::kFetMinL / 2;
+  const Coord ab_cut = x[kPcInner] + kHalf + rule::kLiSpace + rule::kLiEncLiconEnd + kHalf;
+  c.add(Layer::PolyDrawing, Box{g[kGAB] - half_l, kNdiff0 - rule::kPolyEndcap, g[kGAB] + half_l, kRowTop + half_l});
+  c.add(Layer::PolyDrawing, Box{g[kGAB] - half_l, kRowTop - half_l, ab_cut, kRowTop + half_l});
+  const Box ab_pad = draw::poly_contact(c, ab_cut, kRowTop, draw::LiReach::Horizontal, draw::PolyReach::Horizontal);
+  li_run(c, ab_cut, p.pin_ab, kRowTop);
+  const Box ab_pin = input_pin(c, ab_pad, p.pin_ab, kRowTop);
+  n_stripe(c, g[kGBB], kRowBB);
+  const Box bb_pad = draw::poly_contact(c, g[kGBB], kRowBB, draw::LiReach::Horizontal, draw::PolyReach::Horizontal);
+  li_run(c, g[kGBB], p.pin_bb, kRowBB);
+  const Box bb_pin = input_pin(c, bb_pad, p.pin_bb, kRowUpper);
+  upper_npc(c, g[kGBB], ab_cut, kRowTop);
   // DIS: the two discharge gates' pads joined along row a; the pin on the track nearest one
-  // of them (the other track would come within a li1 space of B_B's pad in EE-SPFAL).
+  // of them, inside the window over the ground contact between them (EE-SPFAL's tail) or
+  // beside them (SPGAL).
   pad(c, g[dis0], kRowA);
   pad(c, g[dis1], kRowA);
   li_run(c, g[dis0], g[dis1], kRowA);
   const int dis_pin_gate = nfets ? dis1 : dis0;
   const Box dis_pin = input_pin(c, pad(c, g[dis_pin_gate], kRowA), nearest_track_x(g[dis_pin_gate]), ty);
 
-  // The power-clock: the p source up to track 7, met1 columns down to both n PC contacts.
-  power_clock(c, {x[kMid]}, x[kPcEdge]);
+  // The power-clock: the p source up to track 7, a met1 column down to the inner n PC contact
+  // and an li1 column down the cell's edge to the outer one. No met1 there leaves the window
+  // over node x open to the left, so A's and B's vias there have room for their wires; the
+  // li1 column adds about 0.2 kOhm in series with the A-B stack's few kOhm.
   power_clock(c, {x[kMid]}, x[kPcInner]);
   const Coord y7 = tmpl::track_y(tmpl::kPowerClockTrack);
+  li_run(c, x[kPcEdge], x[kMid], y7);
+  li_jog(c, x[kPcEdge], kNdiff1, y7);
   const Box pc{x[kPcEdge] - kHalf, y7 - kHalf, x[kPcInner] + kHalf, y7 + kHalf};
   npc_band(c, g.front(), g.back());
 

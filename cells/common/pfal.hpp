@@ -6,6 +6,10 @@
 // With the latch nfets, g2/g3 are N1 (gate OUT_B) and N2 (gate OUT), sharing their poly with P1
 // and P2, and the bracketed tail holds the discharge nfets. Without them, g2/g3 are the
 // discharge nfets (gate DIS) and P1/P2 get poly of their own from the rows above.
+// Every rail and PC contact carries a met1 column across the li1 rows, so an input pin can take
+// a router's via only where no column is near: B and DIS on row a over the contact-free node x
+// and a ground contact, A on track 6 above node x, A_B and B_B on tracks 7 and 6 right of the
+// inner PC column (their gates rise there past the p strip).
 // The circuits are asymmetric on purpose (series A-B network to OUT, parallel A_B/B_B to OUT_B);
 // the plan does not try to balance them. All values in nm.
 #pragma once
@@ -27,6 +31,8 @@ enum Gate { kGA = 0, kGB = 1, kG2 = 2, kG3 = 3, kGAB = 4, kGBB = 5, kGDis0 = 6, 
 // Contact column and gate centres of the n chain.
 struct Plan {
   std::vector<Coord> c, g;
+  Coord c0 = 0;              // the first contact's centre
+  Coord pin_bb = 0, pin_ab = 0;  // the x tracks of B_B's and A_B's pins
   int sites = 0;
 };
 // The chain for a latch style, centred in the fewest whole sites that hold it.

@@ -58,8 +58,7 @@ MACRO wcl__eespfal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.84 0.325 0.845 ;
-        RECT 0.155 0.845 0.745 1.015 ;
+        RECT 0.575 2.32 0.905 2.49 ;
     END
   END A
   PIN A_B
@@ -67,8 +66,7 @@ MACRO wcl__eespfal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.495 0.845 2.825 1.015 ;
-        RECT 2.555 0.84 2.725 0.845 ;
+        RECT 3.175 2.69 4.165 2.86 ;
     END
   END A_B
   PIN B
@@ -76,8 +74,8 @@ MACRO wcl__eespfal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.935 0.845 1.285 1.015 ;
-        RECT 1.115 0.84 1.285 0.845 ;
+        RECT 0.635 0.84 0.805 0.845 ;
+        RECT 0.635 0.845 1.265 1.015 ;
     END
   END B
   PIN B_B
@@ -85,8 +83,8 @@ MACRO wcl__eespfal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.015 0.845 3.345 1.015 ;
-        RECT 3.035 0.84 3.205 0.845 ;
+        RECT 3.015 2.21 3.685 2.38 ;
+        RECT 3.515 2.38 3.685 2.49 ;
     END
   END B_B
   PIN DIS
@@ -147,19 +145,15 @@ MACRO wcl__eespfal_and2_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 0.235 0.28 0.405 0.61 ;
+        RECT 0.235 0.28 0.405 2.69 ;
         RECT 0.235 2.69 3.005 2.86 ;
         RECT 1.715 2.33 2.045 2.5 ;
         RECT 1.795 2.5 1.965 2.69 ;
         RECT 2.835 0.28 3.005 0.61 ;
       LAYER mcon ;
-        RECT 0.235 0.41 0.405 0.58 ;
-        RECT 0.235 2.69 0.405 2.86 ;
         RECT 2.835 0.41 3.005 0.58 ;
         RECT 2.835 2.69 3.005 2.86 ;
       LAYER met1 ;
-        RECT 0.175 0.38 0.465 0.61 ;
-        RECT 0.205 0.61 0.435 2.92 ;
         RECT 2.775 0.38 3.065 0.61 ;
         RECT 2.805 0.61 3.035 2.92 ;
     END

@@ -42,17 +42,17 @@ module wcl__eespfal_and2_1 (A, A_B, B, B_B, DIS, OUT, OUT_B, PC, VPWR, VGND, VPB
   specify
     // WCL-SPECIFY-BEGIN
     $setup(A, posedge PC, 16.4062);
-    $hold(posedge PC, A, 14.8438);
+    $hold(posedge PC, A, 17.9688);
     $setup(A_B, posedge PC, 16.4062);
-    $hold(posedge PC, A_B, 14.8438);
+    $hold(posedge PC, A_B, 17.9688);
     $setup(B, posedge PC, 16.4062);
-    $hold(posedge PC, B, 14.8438);
+    $hold(posedge PC, B, 17.9688);
     $setup(B_B, posedge PC, 16.4062);
-    $hold(posedge PC, B_B, 14.8438);
-    (posedge PC => (OUT : 1'b1)) = (0.6695, 0.6695);
-    (negedge PC => (OUT : 1'b0)) = (1.261, 1.261);
-    (posedge PC => (OUT_B : 1'b1)) = (0.369231, 0.369231);
-    (negedge PC => (OUT_B : 1'b0)) = (1.26935, 1.26935);
+    $hold(posedge PC, B_B, 17.9688);
+    (posedge PC => (OUT : 1'b1)) = (0.6705, 0.6705);
+    (negedge PC => (OUT : 1'b0)) = (1.27075, 1.27075);
+    (posedge PC => (OUT_B : 1'b1)) = (0.373131, 0.373131);
+    (negedge PC => (OUT_B : 1'b0)) = (1.27929, 1.27929);
     // WCL-SPECIFY-END
   endspecify
 endmodule

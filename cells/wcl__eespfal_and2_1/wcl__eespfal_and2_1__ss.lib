@@ -93,7 +93,7 @@ library ("wcl__eespfal_and2_1__ss_100C_1v60") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0063814");
+          values ("0.00667021");
         }
         fall_power (scalar) {
           values ("0");
@@ -108,20 +108,20 @@ library ("wcl__eespfal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("15.625");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("15.625");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("17.1875");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("17.1875");
         }
       }
     }
@@ -133,20 +133,20 @@ library ("wcl__eespfal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("15.625");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("15.625");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("17.1875");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("17.1875");
         }
       }
     }
@@ -158,20 +158,20 @@ library ("wcl__eespfal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("15.625");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("15.625");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("17.1875");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("17.1875");
         }
       }
     }
@@ -183,20 +183,20 @@ library ("wcl__eespfal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("15.625");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("15.625");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("17.1875");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("17.1875");
         }
       }
     }
@@ -214,20 +214,20 @@ library ("wcl__eespfal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("1.78875");
+          values ("1.791");
         }
         rise_transition (scalar) {
-          values ("12.0435");
+          values ("12.04");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.01975");
+          values ("2.03925");
         }
         fall_transition (scalar) {
-          values ("18.4395");
+          values ("18.478");
         }
       }
     }
@@ -240,20 +240,20 @@ library ("wcl__eespfal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("1.24976");
+          values ("1.24955");
         }
         rise_transition (scalar) {
-          values ("13.1261");
+          values ("13.1367");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.02864");
+          values ("2.04721");
         }
         fall_transition (scalar) {
-          values ("18.4545");
+          values ("18.4888");
         }
       }
     }

@@ -93,7 +93,7 @@ library ("wcl__eespfal_and2_1__tt_025C_1v80") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0072995");
+          values ("0.00765485");
         }
         fall_power (scalar) {
           values ("0");
@@ -118,10 +118,10 @@ library ("wcl__eespfal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("14.8438");
+          values ("17.9688");
         }
         fall_constraint (scalar) {
-          values ("14.8438");
+          values ("17.9688");
         }
       }
     }
@@ -143,10 +143,10 @@ library ("wcl__eespfal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("14.8438");
+          values ("17.9688");
         }
         fall_constraint (scalar) {
-          values ("14.8438");
+          values ("17.9688");
         }
       }
     }
@@ -168,10 +168,10 @@ library ("wcl__eespfal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("14.8438");
+          values ("17.9688");
         }
         fall_constraint (scalar) {
-          values ("14.8438");
+          values ("17.9688");
         }
       }
     }
@@ -193,10 +193,10 @@ library ("wcl__eespfal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("14.8438");
+          values ("17.9688");
         }
         fall_constraint (scalar) {
-          values ("14.8438");
+          values ("17.9688");
         }
       }
     }
@@ -214,20 +214,20 @@ library ("wcl__eespfal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.6695");
+          values ("0.6705");
         }
         rise_transition (scalar) {
-          values ("14.101");
+          values ("14.0995");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.261");
+          values ("1.27075");
         }
         fall_transition (scalar) {
-          values ("17.0845");
+          values ("17.1035");
         }
       }
     }
@@ -240,20 +240,20 @@ library ("wcl__eespfal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.369231");
+          values ("0.373131");
         }
         rise_transition (scalar) {
-          values ("14.703");
+          values ("14.6979");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.26935");
+          values ("1.27929");
         }
         fall_transition (scalar) {
-          values ("17.1042");
+          values ("17.1214");
         }
       }
     }

@@ -6,7 +6,7 @@ MACRO wcl__spgal_and2_1
   CLASS CORE ;
   FOREIGN wcl__spgal_and2_1 ;
   ORIGIN 0.0 0.0 ;
-  SIZE 3.84 BY 3.33 ;
+  SIZE 4.32 BY 3.33 ;
   SYMMETRY X Y ;
   SITE wcl_site ;
   PIN VGND
@@ -14,8 +14,8 @@ MACRO wcl__spgal_and2_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.0 -0.085 3.84 0.085 ;
-        RECT 1.835 0.085 2.005 0.61 ;
+        RECT 0.0 -0.085 4.32 0.085 ;
+        RECT 1.735 0.085 1.905 0.61 ;
       LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;
         RECT 0.635 -0.085 0.805 0.085 ;
@@ -25,8 +25,9 @@ MACRO wcl__spgal_and2_1
         RECT 2.555 -0.085 2.725 0.085 ;
         RECT 3.035 -0.085 3.205 0.085 ;
         RECT 3.515 -0.085 3.685 0.085 ;
+        RECT 3.995 -0.085 4.165 0.085 ;
       LAYER met1 ;
-        RECT 0.0 -0.24 3.84 0.24 ;
+        RECT 0.0 -0.24 4.32 0.24 ;
     END
   END VGND
   PIN VPWR
@@ -34,7 +35,7 @@ MACRO wcl__spgal_and2_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.0 3.245 3.84 3.415 ;
+        RECT 0.0 3.245 4.32 3.415 ;
       LAYER mcon ;
         RECT 0.155 3.245 0.325 3.415 ;
         RECT 0.635 3.245 0.805 3.415 ;
@@ -44,8 +45,9 @@ MACRO wcl__spgal_and2_1
         RECT 2.555 3.245 2.725 3.415 ;
         RECT 3.035 3.245 3.205 3.415 ;
         RECT 3.515 3.245 3.685 3.415 ;
+        RECT 3.995 3.245 4.165 3.415 ;
       LAYER met1 ;
-        RECT 0.0 3.09 3.84 3.57 ;
+        RECT 0.0 3.09 4.32 3.57 ;
     END
   END VPWR
   PIN A
@@ -53,8 +55,7 @@ MACRO wcl__spgal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.84 0.325 0.845 ;
-        RECT 0.155 0.845 0.785 1.015 ;
+        RECT 0.515 2.32 0.845 2.49 ;
     END
   END A
   PIN A_B
@@ -62,8 +63,7 @@ MACRO wcl__spgal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.535 0.845 2.865 1.015 ;
-        RECT 2.555 0.84 2.725 0.845 ;
+        RECT 3.115 2.69 4.165 2.86 ;
     END
   END A_B
   PIN B
@@ -71,8 +71,8 @@ MACRO wcl__spgal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.975 0.845 1.305 1.015 ;
-        RECT 1.115 0.84 1.285 0.845 ;
+        RECT 0.635 0.84 0.805 0.845 ;
+        RECT 0.635 0.845 1.205 1.015 ;
     END
   END B
   PIN B_B
@@ -80,8 +80,8 @@ MACRO wcl__spgal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.035 0.84 3.205 0.845 ;
-        RECT 3.035 0.845 3.385 1.015 ;
+        RECT 2.955 2.21 3.685 2.38 ;
+        RECT 3.515 2.38 3.685 2.49 ;
     END
   END B_B
   PIN DIS
@@ -89,7 +89,7 @@ MACRO wcl__spgal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.495 0.845 2.345 1.015 ;
+        RECT 1.395 0.845 2.245 1.015 ;
         RECT 1.595 0.84 1.765 0.845 ;
     END
   END DIS
@@ -98,16 +98,16 @@ MACRO wcl__spgal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 0.28 1.485 0.64 ;
-        RECT 1.235 2.33 1.565 2.5 ;
-        RECT 1.315 1.525 2.345 1.695 ;
+        RECT 1.115 0.28 1.385 0.64 ;
+        RECT 1.135 2.33 1.465 2.5 ;
+        RECT 1.215 1.525 2.245 1.695 ;
       LAYER mcon ;
-        RECT 1.315 0.41 1.485 0.58 ;
-        RECT 1.315 1.525 1.485 1.695 ;
-        RECT 1.315 2.33 1.485 2.5 ;
+        RECT 1.215 0.41 1.385 0.58 ;
+        RECT 1.215 1.525 1.385 1.695 ;
+        RECT 1.215 2.33 1.385 2.5 ;
       LAYER met1 ;
-        RECT 1.255 0.38 1.545 0.61 ;
-        RECT 1.285 0.61 1.515 2.56 ;
+        RECT 1.155 0.38 1.445 0.61 ;
+        RECT 1.185 0.61 1.415 2.56 ;
     END
   END OUT
   PIN OUT_B
@@ -115,21 +115,21 @@ MACRO wcl__spgal_and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.495 1.865 3.565 2.035 ;
-        RECT 2.275 2.33 2.605 2.5 ;
-        RECT 2.355 0.28 2.525 0.61 ;
-        RECT 3.395 0.28 3.685 0.64 ;
+        RECT 1.395 1.865 3.465 2.035 ;
+        RECT 2.175 2.33 2.505 2.5 ;
+        RECT 2.255 0.28 2.425 0.61 ;
+        RECT 3.295 0.28 3.685 0.64 ;
       LAYER mcon ;
-        RECT 2.355 0.41 2.525 0.58 ;
-        RECT 2.355 1.865 2.525 2.035 ;
-        RECT 2.355 2.33 2.525 2.5 ;
-        RECT 3.395 0.41 3.565 0.58 ;
-        RECT 3.395 1.865 3.565 2.035 ;
+        RECT 2.255 0.41 2.425 0.58 ;
+        RECT 2.255 1.865 2.425 2.035 ;
+        RECT 2.255 2.33 2.425 2.5 ;
+        RECT 3.295 0.41 3.465 0.58 ;
+        RECT 3.295 1.865 3.465 2.035 ;
       LAYER met1 ;
-        RECT 2.295 0.38 2.585 0.61 ;
-        RECT 2.325 0.61 2.555 2.56 ;
-        RECT 3.335 0.38 3.625 0.61 ;
-        RECT 3.365 0.61 3.595 2.095 ;
+        RECT 2.195 0.38 2.485 0.61 ;
+        RECT 2.225 0.61 2.455 2.56 ;
+        RECT 3.235 0.38 3.525 0.61 ;
+        RECT 3.265 0.61 3.495 2.095 ;
     END
   END OUT_B
   PIN PC
@@ -137,21 +137,17 @@ MACRO wcl__spgal_and2_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 0.275 0.28 0.445 0.61 ;
-        RECT 0.275 2.69 3.045 2.86 ;
-        RECT 1.755 2.33 2.085 2.5 ;
-        RECT 1.835 2.5 2.005 2.69 ;
-        RECT 2.875 0.28 3.045 0.61 ;
+        RECT 0.175 0.28 0.345 2.69 ;
+        RECT 0.175 2.69 2.945 2.86 ;
+        RECT 1.655 2.33 1.985 2.5 ;
+        RECT 1.735 2.5 1.905 2.69 ;
+        RECT 2.775 0.28 2.945 0.61 ;
       LAYER mcon ;
-        RECT 0.275 0.41 0.445 0.58 ;
-        RECT 0.275 2.69 0.445 2.86 ;
-        RECT 2.875 0.41 3.045 0.58 ;
-        RECT 2.875 2.69 3.045 2.86 ;
+        RECT 2.775 0.41 2.945 0.58 ;
+        RECT 2.775 2.69 2.945 2.86 ;
       LAYER met1 ;
-        RECT 0.215 0.38 0.505 0.61 ;
-        RECT 0.245 0.61 0.475 2.92 ;
-        RECT 2.815 0.38 3.105 0.61 ;
-        RECT 2.845 0.61 3.075 2.92 ;
+        RECT 2.715 0.38 3.005 0.61 ;
+        RECT 2.745 0.61 2.975 2.92 ;
     END
   END PC
 END wcl__spgal_and2_1

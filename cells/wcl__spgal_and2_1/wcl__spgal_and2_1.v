@@ -42,17 +42,17 @@ module wcl__spgal_and2_1 (A, A_B, B, B_B, DIS, OUT, OUT_B, PC, VPWR, VGND, VPB, 
   specify
     // WCL-SPECIFY-BEGIN
     $setup(A, posedge PC, 16.4062);
-    $hold(posedge PC, A, 23.4375);
+    $hold(posedge PC, A, 22.6562);
     $setup(A_B, posedge PC, 16.4062);
-    $hold(posedge PC, A_B, 23.4375);
+    $hold(posedge PC, A_B, 22.6562);
     $setup(B, posedge PC, 16.4062);
-    $hold(posedge PC, B, 23.4375);
+    $hold(posedge PC, B, 22.6562);
     $setup(B_B, posedge PC, 16.4062);
-    $hold(posedge PC, B_B, 23.4375);
-    (posedge PC => (OUT : 1'b1)) = (0.679, 0.679);
-    (negedge PC => (OUT : 1'b0)) = (1.74025, 1.74025);
-    (posedge PC => (OUT_B : 1'b1)) = (0.352892, 0.352892);
-    (negedge PC => (OUT_B : 1'b0)) = (1.29787, 1.29787);
+    $hold(posedge PC, B_B, 22.6562);
+    (posedge PC => (OUT : 1'b1)) = (0.67925, 0.67925);
+    (negedge PC => (OUT : 1'b0)) = (1.72, 1.72);
+    (posedge PC => (OUT_B : 1'b1)) = (0.352562, 0.352562);
+    (negedge PC => (OUT_B : 1'b0)) = (1.20146, 1.20146);
     // WCL-SPECIFY-END
   endspecify
 endmodule

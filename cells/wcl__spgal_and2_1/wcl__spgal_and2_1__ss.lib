@@ -61,7 +61,7 @@ library ("wcl__spgal_and2_1__ss_100C_1v60") {
     index_2 ("0.0005, 0.00218, 0.00952, 0.04155, 0.1813");
   }
   cell ("wcl__spgal_and2_1") {
-    area : 12.7872;
+    area : 14.3856;
     pg_pin ("VPWR") {
       pg_type : primary_power;
       voltage_name : "VPWR";
@@ -93,7 +93,7 @@ library ("wcl__spgal_and2_1__ss_100C_1v60") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0057805");
+          values ("0.00600863");
         }
         fall_power (scalar) {
           values ("0");
@@ -118,10 +118,10 @@ library ("wcl__spgal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("20.3125");
+          values ("19.5312");
         }
         fall_constraint (scalar) {
-          values ("20.3125");
+          values ("19.5312");
         }
       }
     }
@@ -143,10 +143,10 @@ library ("wcl__spgal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("20.3125");
+          values ("19.5312");
         }
         fall_constraint (scalar) {
-          values ("20.3125");
+          values ("19.5312");
         }
       }
     }
@@ -168,10 +168,10 @@ library ("wcl__spgal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("20.3125");
+          values ("19.5312");
         }
         fall_constraint (scalar) {
-          values ("20.3125");
+          values ("19.5312");
         }
       }
     }
@@ -193,10 +193,10 @@ library ("wcl__spgal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("20.3125");
+          values ("19.5312");
         }
         fall_constraint (scalar) {
-          values ("20.3125");
+          values ("19.5312");
         }
       }
     }
@@ -214,20 +214,20 @@ library ("wcl__spgal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("1.69975");
+          values ("1.7");
         }
         rise_transition (scalar) {
-          values ("12.2015");
+          values ("12.201");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.6");
+          values ("2.58025");
         }
         fall_transition (scalar) {
-          values ("19.62");
+          values ("19.581");
         }
       }
     }
@@ -240,20 +240,20 @@ library ("wcl__spgal_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("1.17435");
+          values ("1.16537");
         }
         rise_transition (scalar) {
-          values ("13.2685");
+          values ("13.2852");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.04326");
+          values ("1.91398");
         }
         fall_transition (scalar) {
-          values ("18.5057");
+          values ("18.2562");
         }
       }
     }

@@ -61,7 +61,7 @@ library ("wcl__spgal_and2_1__tt_025C_1v80") {
     index_2 ("0.0005, 0.00218, 0.00952, 0.04155, 0.1813");
   }
   cell ("wcl__spgal_and2_1") {
-    area : 12.7872;
+    area : 14.3856;
     pg_pin ("VPWR") {
       pg_type : primary_power;
       voltage_name : "VPWR";
@@ -93,7 +93,7 @@ library ("wcl__spgal_and2_1__tt_025C_1v80") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0066615");
+          values ("0.00694252");
         }
         fall_power (scalar) {
           values ("0");
@@ -118,10 +118,10 @@ library ("wcl__spgal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("23.4375");
+          values ("22.6562");
         }
         fall_constraint (scalar) {
-          values ("23.4375");
+          values ("22.6562");
         }
       }
     }
@@ -143,10 +143,10 @@ library ("wcl__spgal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("23.4375");
+          values ("22.6562");
         }
         fall_constraint (scalar) {
-          values ("23.4375");
+          values ("22.6562");
         }
       }
     }
@@ -168,10 +168,10 @@ library ("wcl__spgal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("23.4375");
+          values ("22.6562");
         }
         fall_constraint (scalar) {
-          values ("23.4375");
+          values ("22.6562");
         }
       }
     }
@@ -193,10 +193,10 @@ library ("wcl__spgal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("23.4375");
+          values ("22.6562");
         }
         fall_constraint (scalar) {
-          values ("23.4375");
+          values ("22.6562");
         }
       }
     }
@@ -214,20 +214,20 @@ library ("wcl__spgal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.679");
+          values ("0.67925");
         }
         rise_transition (scalar) {
-          values ("14.0615");
+          values ("14.061");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.74025");
+          values ("1.72");
         }
         fall_transition (scalar) {
-          values ("18.0785");
+          values ("18.0385");
         }
       }
     }
@@ -240,20 +240,20 @@ library ("wcl__spgal_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.352892");
+          values ("0.352562");
         }
         rise_transition (scalar) {
-          values ("14.7217");
+          values ("14.7224");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.29787");
+          values ("1.20146");
         }
         fall_transition (scalar) {
-          values ("17.1851");
+          values ("16.9953");
         }
       }
     }

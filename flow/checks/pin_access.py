@@ -37,7 +37,11 @@ for line in open(sys.argv[1]):
 
 
 def inside(a, rects):
-    return any(a[0] >= r[0] - 1e-6 and a[1] >= r[1] - 1e-6 and a[2] <= r[2] + 1e-6 and a[3] <= r[3] + 1e-6 for r in rects)
+    """The cut a lies on the pin's li1: its corners, edge midpoints and centre each on some
+    rectangle (a pin is a union of rectangles; no one of them need hold the whole cut)."""
+    xs, ys = (a[0], (a[0] + a[2]) / 2, a[2]), (a[1], (a[1] + a[3]) / 2, a[3])
+    return all(any(r[0] - 1e-6 <= x <= r[2] + 1e-6 and r[1] - 1e-6 <= y <= r[3] + 1e-6 for r in rects)
+               for x in xs for y in ys)
 
 
 def space(a, b):
@@ -74,10 +78,7 @@ for name, m in macros.items():
             x = round(lx + .005 * i, 3)
             for j in range(int(round((hy - ly) / .005)) + 1):
                 y = round(ly + .005 * j, 3)
-                cut = (x - .085, y - .085, x + .085, y + .085)
-                corners = [(cut[0], cut[1]), (cut[0], cut[3]), (cut[2], cut[1]), (cut[2], cut[3]), (x, y)]
-                if not all(any(r[0] - 1e-6 <= cx <= r[2] + 1e-6 and r[1] - 1e-6 <= cy <= r[3] + 1e-6 for r in rects)
-                           for cx, cy in corners):
+                if not inside((x - .085, y - .085, x + .085, y + .085), rects):
                     continue
                 for hx2, hy2 in ((.145, .115), (.115, .145)):
                     pad = (x - hx2, y - hy2, x + hx2, y + hy2)

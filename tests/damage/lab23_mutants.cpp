@@ -15,48 +15,51 @@ namespace {
 
 using pfal::Latch;
 
-constexpr int kAddedSites = 4;  // room for the load island, as lab 1's load_one_rail
-// The island in the added sites spans lab 1's heights; its width is chosen so that the whole
-// addition is lab 1's area (2.13 um2, about 2 fF), so the labs' load damages compare.
-constexpr Coord kIsland0 = 2030, kIsland1 = 3050;
+constexpr int kAddedSites = 7;  // room for the load island (n diffusion is lower than lab 1's p island)
+// The island in the added sites spans the template's n diffusion heights; its width is chosen
+// so that the whole addition is lab 1's area (2.13 um2), so the labs' load damages compare.
 constexpr int64_t kLoadAreaNm2 = 2130000;
-constexpr Coord kPolyToDiff = 75;  // poly.4: what is left of a removed gate keeps this clear of the strip
 
-std::string load_outb(Cell& c, Latch latch) {
+// The rail whose n drain ends the chain gets the load: OUT (the discharge tail) in EE-SPFAL,
+// OUT_B in SPGAL. Every other drain is boxed in by gates that rise past it to their pads.
+std::string load_last_rail(Cell& c, Latch latch) {
   using namespace adiabatic;
   const Coord w = c.boundary().width(), extra = kAddedSites * tmpl::kSiteWidth;
-  const Coord drain = pfal::and2_plan(latch).c[pfal::kOutB];
+  const pfal::Plan plan = pfal::and2_plan(latch);
+  const Coord drain = plan.c.back();
+  const char* rail = latch == Latch::WithNfets ? "OUT" : "OUT_B";
   // Continue the template over the added sites (rails, wells, implants, marker).
   Cell ext("ext");
   draw::frame(ext, kAddedSites);
   for (const LayerInfo& li : layer_table())
     if (!ext.shapes(li.id).empty()) c.add(li.id, ext.shapes(li.id).transformed(Orient::N, w, 0));
   c.set_boundary({0, 0, w + extra, tmpl::kRowHeight});
-  // Magic carries diffusion capacitance on device terminals only, so the load is P2's OUT_B
-  // drain made longer: the p strip runs on to the right and widens in the new sites.
+  // Magic carries diffusion capacitance on device terminals only, so the load is that drain
+  // made longer: the n strip runs on to the right and widens in the new sites.
   const Coord end = w + extra - tmpl::kDiffEdgeMargin;
-  const Region strip = Region(Box{drain, kPdiff0, end, kPdiff1}) - c.shapes(Layer::DiffDrawing);
+  const Region strip = Region(Box{drain, kNdiff0, end, kNdiff1}) - c.shapes(Layer::DiffDrawing);
   const int64_t rest = kLoadAreaNm2 - strip.area();
-  const Coord wing = (kIsland1 - kIsland0) - (kPdiff1 - kPdiff0);  // island height beyond the strip
+  const Coord wing = (tmpl::kNdiffMax - tmpl::kNdiffMin) - (kNdiff1 - kNdiff0);  // island beyond the strip
   const Coord island = rest / wing / kMfgGrid * kMfgGrid;
   if (rest <= 0 || end - island < w)
     throw Error("cell " + c.name() + ": layer diff.drawing: a load of " + std::to_string(kLoadAreaNm2) +
                 " nm2 does not fit the added sites (strip alone " + std::to_string(strip.area()) + " nm2)");
-  const Region more = Region(Box{drain, kPdiff0, end, kPdiff1}) | Region(Box{end - island, kIsland0, end, kIsland1});
+  const Region more = Region(Box{drain, kNdiff0, end, kNdiff1}) |
+                      Region(Box{end - island, tmpl::kNdiffMin, end, tmpl::kNdiffMax});
   const Region added = more - c.shapes(Layer::DiffDrawing);
   c.add(Layer::DiffDrawing, more);
-  // Zero-bias junction capacitance of what was added (pfet_01v8 tt: cjs 0.738 fF/um2,
-  // cjsws 0.0989 fF/um); reverse bias lowers it.
+  // Zero-bias junction capacitance of what was added (nfet_01v8 tt: cjs 1.340 fF/um2,
+  // cjsws 0.0367 fF/um); reverse bias lowers it.
   int64_t perim = 0;
   for (const PolygonWithHoles& p : added.polygons())
     for (size_t i = 0; i < p.outer.pts.size(); ++i) {
       const Point a = p.outer.pts[i], b = p.outer.pts[(i + 1) % p.outer.pts.size()];
       perim += std::abs(a.x - b.x) + std::abs(a.y - b.y);
     }
-  const double area_um2 = added.area() / 1e6, cap = 0.738 * area_um2 + 0.0989 * (perim / 1e3);
+  const double area_um2 = added.area() / 1e6, cap = 1.340 * area_um2 + 0.0367 * (perim / 1e3);
   char buf[160];
-  std::snprintf(buf, sizeof buf, "OUT_B's pfet drain enlarged by %.2f um2 (about %.1f fF at zero bias), %d sites added",
-                area_um2, cap, kAddedSites);
+  std::snprintf(buf, sizeof buf, "%s's nfet drain enlarged by %.2f um2 (about %.1f fF at zero bias), %d sites added",
+                rail, area_um2, cap, kAddedSites);
   return buf;
 }
 
@@ -67,14 +70,14 @@ std::string remove_nbb(Cell& c, Latch latch) {
   const Coord g = p.g[pfal::kGBB], half = rule::kFetMinL / 2;
   c.remove(Layer::DiffDrawing, Region(Box{x0, kNdiff0, x1, kNdiff1}));
   // The stripe stays from one poly-to-diffusion space above the strip up to its pad.
-  c.remove(Layer::PolyDrawing, Region(Box{g - half, 0, g + half, kNdiff1 + kPolyToDiff}));
+  c.remove(Layer::PolyDrawing, Region(Box{g - half, 0, g + half, kNdiff1 + rule::kPolyToDiff}));
   return "NBB removed: diffusion cut " + um(x0) + ".." + um(x1) + " um, gate pulled back";
 }
 
 }  // namespace
 
-std::string load_outb_eespfal(Cell& c) { return load_outb(c, Latch::WithNfets); }
-std::string load_outb_spgal(Cell& c) { return load_outb(c, Latch::PfetsOnly); }
+std::string load_out_eespfal(Cell& c) { return load_last_rail(c, Latch::WithNfets); }
+std::string load_outb_spgal(Cell& c) { return load_last_rail(c, Latch::PfetsOnly); }
 std::string remove_nbb_eespfal(Cell& c) { return remove_nbb(c, Latch::WithNfets); }
 std::string remove_nbb_spgal(Cell& c) { return remove_nbb(c, Latch::PfetsOnly); }
 

@@ -8,9 +8,10 @@
 
 namespace wcl::damage {
 
-// About 2 fF of extra drain diffusion on OUT_B only: P2's drain strip continued to the right
-// into four added sites and widened there (LVS unchanged, NED bound exceeded).
-std::string load_outb_eespfal(Cell& c);
+// Extra drain diffusion (lab 1's 2.13 um2) on one rail only: the n chain's last drain (OUT in
+// EE-SPFAL, OUT_B in SPGAL) continued to the right into seven added sites and widened there
+// (LVS unchanged, NED bound exceeded).
+std::string load_out_eespfal(Cell& c);
 std::string load_outb_spgal(Cell& c);
 // NBB, the B_B nfet of OUT_B's parallel evaluation network, removed (diffusion cut between
 // its PC and OUT_B contacts, gate pulled back to its pad): LVS fails, DRC stays clean.

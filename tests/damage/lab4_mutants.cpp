@@ -14,7 +14,6 @@ namespace wcl::damage {
 namespace {
 
 constexpr int kExtraSites = 4;
-constexpr Coord kPolyToDiff = 75;  // poly.4: poly on field to diffusion
 constexpr Coord kDiffSpace = 270;  // difftap.3: the new diffusion keeps this from P2's source
 constexpr Coord kNwellEncPdiff = 180;  // difftap.8: the nwell ends at the cell's top edge between taps
 
@@ -49,7 +48,7 @@ std::string load_outb_wcs2(Cell& c) {
   const Coord gate = w - wcs2::gate_x(wcs2::kLatchSrc), x_d0 = w - wcs2::col_x(wcs2::kLatchOut) - kDiffPastContact;
   const Coord band0 = kPdiff1 + kDiffSpace, top = tmpl::kRowHeight - kNwellEncPdiff;
   const Coord edge = w + extra - tmpl::kDiffEdgeMargin, block0 = w - tmpl::kDiffEdgeMargin + kDiffSpace;
-  const Region more = Region(Box{x_d0, kPdiff1, gate - rule::kFetMinL / 2 - kPolyToDiff, top}) |
+  const Region more = Region(Box{x_d0, kPdiff1, gate - rule::kFetMinL / 2 - rule::kPolyToDiff, top}) |
                       Region(Box{x_d0, band0, edge, top}) | Region(Box{block0, tmpl::kPdiffMin, edge, top});
   const Region added = more - c.shapes(Layer::DiffDrawing);
   c.add(Layer::DiffDrawing, more);
@@ -68,7 +67,7 @@ std::string remove_pc_side_nfet_wcs2(Cell& c) {
   const Coord x0 = wcs2::col_x(wcs2::kN1b) + kDiffPastContact, x1 = wcs2::col_x(wcs2::kPc) - kDiffPastContact;
   const Coord g = wcs2::gate_x(wcs2::kN1b), half = rule::kFetMinL / 2;
   c.remove(Layer::DiffDrawing, Region(Box{x0, kNdiff0, x1, kNdiff1}));
-  c.remove(Layer::PolyDrawing, Region(Box{g - half, 0, g + half, kNdiff1 + kPolyToDiff}));
+  c.remove(Layer::PolyDrawing, Region(Box{g - half, 0, g + half, kNdiff1 + rule::kPolyToDiff}));
   return "N3 (PC-[g1]-n1) removed: diffusion cut " + um(x0) + ".." + um(x1) + " um, gate pulled back";
 }
 

@@ -12,7 +12,7 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab1_wcs_buf", "dmg_lab1_loaded", load_one_rail},
       {"lab1_wcs_buf", "dmg_lab1_no_n5", remove_ground_side_nfet},
       {"lab2_eespfal_and", "dmg_lab2_swapped", swap_input_rails},
-      {"lab2_eespfal_and", "dmg_lab2_loaded", load_outb_eespfal},
+      {"lab2_eespfal_and", "dmg_lab2_loaded", load_out_eespfal},
       {"lab2_eespfal_and", "dmg_lab2_no_nbb", remove_nbb_eespfal},
       {"lab3_spgal_and", "dmg_lab3_swapped", swap_input_rails},
       {"lab3_spgal_and", "dmg_lab3_loaded", load_outb_spgal},

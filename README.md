@@ -1,8 +1,8 @@
 # waveclock-cell-labs
 
 ```
-make         # main job: build every cell and view, sign-off table, Liberty and datasheets, grade the lab references
-make test    # tests: unit, sign-off, views, labs, read-back and damage tests; ends with CTest's summary
+make         # main job: build every cell and view, sign-off table, Liberty and datasheets, grade the lab references, route the block
+make test    # tests: unit, sign-off, views, labs, routed block, read-back and damage tests; ends with CTest's summary
 ```
 
 Both run `make deps` first (idempotent: installs GoogleTest from Debian's packages if
@@ -22,6 +22,7 @@ of our own cells drawn by C++ generators on our own geometry core.
 | `checks/` | Magic DRC, KLayout DRC, netgen LVS, kit XOR, pictures, the sign-off table |
 | `char/` | the ngspice bench for adiabatic cells and the energy metrics (%NED, %NSD) |
 | `labs/` | lab specs' reader, template checks, the grader and its reports |
+| `flow/` | the OpenROAD-flow-scripts platform, the block that uses every cell, its DRC/LVS/STA checks (`make block`) |
 | `tests/` | unit tests, read-back tests, damage tests, lab tests; `tests/cases/` holds inputs we write |
 | `tools/` | `gen_cells`, `grade`, `adiabatic_bench`, `deps.sh` |
 

@@ -26,10 +26,19 @@ reports `DRT-0073 No access point`.
 
 ## Status (2026-12-16)
 
-Not yet part of `make test`. The flow synthesises, floorplans, taps, builds the PDN, places
-and global-routes `wcl_block`, then detailed routing stops with `DRT-0073 No access point` on
-the data inputs of `wcl__eespfal_and2_1` and `wcl__spgal_and2_1`: their input pads sit on row a
-between met1 columns 0.52 um apart, where no li1-to-met1 via keeps met1 spacing (run
-`python3 flow/checks/pin_access.py build/flow/platform/lef/wcl.lef`, or read
-`build/cells/pin_access.tsv`). The fix is in the cells (input pins in a met1-free span, which
-costs width), then re-characterization and new NED bounds for labs 2 and 3.
+Part of `make` and `make test` (CTest `flow.block`, label `flow`). On this 8-core machine the
+block routes with every catalog cell (122 instances, 920.7 um2 core), ORFS in about 70 s, and
+the merged `6_final.gds` has 0 Magic and 0 KLayout DRC errors and matches its final netlist in
+netgen LVS. `.ci/run` prints `BUILD/flow/summary.txt`.
+
+What it took (for the next cell that will not route):
+- `DRT-0073 No access point`: an input pad between two of a cell's met1 columns 0.52 um apart
+  takes no via (0.23 um of met1, 0.14 um each side). `checks/pin_access.py LEF` lists, per pin,
+  the track crossings where one mcon with the kit's via can land; the lab 2/3 gates now have
+  every input on such a crossing (see `tests/cases/lab2_eespfal_and/README.md`).
+- Two pins stacked on one x track 0.37 um apart share one met2 track: give them different x.
+- A pin wedged between met1 columns has one way out (met2 at one x); a met1 column at the
+  cell's edge also bars the neighbour's horizontal met1. The lab 2/3 edge PC contact reaches
+  its clock strip in li1 instead.
+- LEF pins and OBS carry the cells' mcon cuts, or the router drops its own mcon a few nm off
+  ours (mcon.1 in the merged GDS).

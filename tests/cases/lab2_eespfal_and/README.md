@@ -84,13 +84,22 @@ n: PC | A | x | B | OUT | N1 | GND | N2 | OUT_B | A_B | PC | B_B | OUT_B | DIS |
 p:                  OUT | P1 | PC  | P2 | OUT_B
 ```
 
-The series node x has no contact. N1/P1 and N2/P2 share their poly stripes. Every input pad sits
-on the lowest poly row, so the two rails' cross-couplings have the two upper rows to themselves:
+The series node x has no contact. N1/P1 and N2/P2 share their poly stripes. The inputs stay off
+rows c and d, so the two rails' cross-couplings have those rows to themselves:
 OUT runs in li1 on row c from its latch drain over P2's pad to the tail's OUT contact, OUT_B on
 row d from P1's pad over its latch drain to its second contact; the n and p drains of each rail
 join on met1 columns and the power-clock reaches the two n PC contacts by met1 columns from the
 track-7 strip. Nothing crosses, so no net hops in met1. The circuit is not balanced and the plan
 does not try to be.
+
+Every rail and PC contact's met1 column crosses the li1 rows 0.52 um from the next, too close
+for a router's via (0.23 um of met1, 0.14 um from each column) between them. So each input pin
+sits where no column is near, on a routing track: B on row a over the contact-free node x, DIS
+on row a over the tail's ground contact; A's gate rises through node x's window to a pad on
+track 6; A_B's gate rises beside the p strip's OUT_B end and runs along track 7 to a pad right
+of the inner PC column, and B_B's gate rises to a pad below it, where no met1 reaches above
+row d. Their pins (track 7 and track 6) are one track apart so each takes its own met2 track.
+`python3 flow/checks/pin_access.py LEF` lists where each pin takes a via.
 
 ## What the grader checks, in order
 

@@ -2,7 +2,7 @@
 
 Grade a candidate with `make grade LAB=3 CANDIDATE=path/to/cell.mag` (or a generator `.cpp`
 that defines `void draw_candidate(wcl::Cell&)` on our core). `make grade LAB=3` grades the
-reference, `wcl__spgal_and2_1` (8 sites). Reports land in
+reference, `wcl__spgal_and2_1` (9 sites). Reports land in
 `build/grade/lab3/<run-id>/report.{md,json}`.
 
 ## Where the circuit comes from
@@ -59,14 +59,17 @@ p:                  OUT | P1  | PC  | P2  | OUT_B
 ```
 
 The same plan as lab 2 with the latch nfets' place taken by the two discharge nfets, so the
-tail is gone and the cell is two sites narrower. P1 and P2 get poly of their own, reaching
-down to the rows where the cross-couplings run (P1's pad on row d with OUT_B, P2's on row c
-with OUT); the discharge gates' pads sit on row a beside the inputs'.
+tail is gone. P1 and P2 get poly of their own, reaching down to the rows where the
+cross-couplings run (P1's pad on row d with OUT_B, P2's on row c with OUT); the discharge
+gates' pads sit on row a, DIS's pin over the ground contact between them. The inputs' pins are
+placed as in lab 2 (see its README); the chain starts at the edge margin so DIS's and A_B's pins
+land on tracks, and the cell is 9 sites, one more than the chain needs, to hold A_B's pin one
+track right of B_B's.
 
 ## What the grader checks
 
 As lab 2, against `wcl__spgal_and2_1.cdl` and `cells/wcl__spgal_and2_1/ned_bound.txt`; the area
-score is the candidate's width in sites over the reference's 8.
+score is the candidate's width in sites over the reference's 9.
 
 ## Reference results (10 MHz, 10 fF, extracted R and C)
 
