@@ -80,7 +80,8 @@ int main(int argc, char** argv) {
     }
     write_file_atomic((out / "lef" / "wcl.lef").string(),
                       lef_file_text(macros, {tmpl::kSiteName, tmpl::kSiteWidth, tmpl::kRowHeight}));
-    // Where the router may land on each signal and clock pin (test cells.pin_access reads this).
+    // Where the router may land on each signal and clock pin on a track crossing, for people
+    // reading why a block will not route (flow/README.md); the routed block is the proof.
     std::ofstream access(out / "pin_access.tsv");
     access << "cell\tpin\tcrossings\tpoints_nm\n";
     for (const CellEntry& e : catalog()) {
