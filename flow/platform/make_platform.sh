@@ -28,7 +28,7 @@ while read -r c; do
   else
     # No committed Liberty yet: the cell goes through as a LEF/Verilog blackbox with no timing.
     echo "$c" >> "$out/lib/nolib.txt"; echo "NOLIB $c"
-    cp "$src/cells/$c/$c.bb.v" "$out/lib/"
+    awk -f "$src/flow/platform/blackbox.awk" "$src/cells/$c/$c.v" > "$out/lib/$c.bb.v"
   fi
 done < "$out/cells.txt"
 # One Liberty library for the tools (ABC and OpenSTA read one library per file): the committed

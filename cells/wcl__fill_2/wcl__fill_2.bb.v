@@ -1,9 +1,0 @@
-// Blackbox of wcl__fill_2 for synthesis and place-and-route.
-`timescale 1ns/1ps
-(* blackbox *)
-module wcl__fill_2 (VPWR, VGND, VPB, VNB);
-  inout VPWR;
-  inout VGND;
-  inout VPB;
-  inout VNB;
-endmodule

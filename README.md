@@ -47,8 +47,8 @@ at 1, 10 and 100 MHz, tt and ss, set beside the paper's Table I row for the same
 ## Views of every cell
 
 Beside each cell in `cells/<name>/`: the generator, the hand-written CDL, the LEF
-(`<name>.lef`, written from the layout), the Verilog model and blackbox (`<name>.v`,
-`<name>.bb.v`, specify blocks generated from the Liberty) and the Liberty at tt (25 C,
+(`<name>.lef`, written from the layout), the Verilog model (`<name>.v`, specify blocks
+generated from the Liberty; `flow/platform/blackbox.awk` derives a blackbox from it) and the Liberty at tt (25 C,
 1.80 V) and ss (100 C, 1.60 V) from our own ngspice runs on Magic's R+C extraction
 (`<name>__{tt,ss}.lib`). `make test` regenerates LEF and Liberty and compares them with the
 committed copies, re-simulates one random arc per cell (the seed is in the log) and checks
