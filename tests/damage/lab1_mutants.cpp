@@ -1,5 +1,7 @@
 #include "lab1_mutants.hpp"
 
+#include "mutate.hpp"
+
 #include "cells/common/adiabatic.hpp"
 #include "core/error.hpp"
 #include "tech/draw.hpp"
@@ -34,15 +36,8 @@ std::string load_one_rail(Cell& c) {
                       Region(Box{w, 2030, w + extra - 135, 3050});
   const Region added = more - c.shapes(Layer::DiffDrawing);
   c.add(Layer::DiffDrawing, more);
-  // Zero-bias junction capacitance of what was added (pfet_01v8 tt: cjs 0.738 fF/um2,
-  // cjsws 0.0989 fF/um); reverse bias lowers it.
-  int64_t perim = 0;
-  for (const PolygonWithHoles& p : added.polygons())
-    for (size_t i = 0; i < p.outer.pts.size(); ++i) {
-      const Point a = p.outer.pts[i], b = p.outer.pts[(i + 1) % p.outer.pts.size()];
-      perim += std::abs(a.x - b.x) + std::abs(a.y - b.y);
-    }
-  const double area_um2 = added.area() / 1e6, cap = 0.738 * area_um2 + 0.0989 * (perim / 1e3);
+  double area_um2 = 0;
+  const double cap = junction_ff(added, true, &area_um2);
   char buf[160];
   std::snprintf(buf, sizeof buf, "OUT_B's pfet drain enlarged by %.2f um2 (about %.1f fF at zero bias), four sites added",
                 area_um2, cap);

@@ -1,5 +1,7 @@
 #include "lab23_mutants.hpp"
 
+#include "mutate.hpp"
+
 #include <cstdio>
 #include <cstdlib>
 
@@ -48,15 +50,8 @@ std::string load_last_rail(Cell& c, Latch latch) {
                       Region(Box{end - island, tmpl::kNdiffMin, end, tmpl::kNdiffMax});
   const Region added = more - c.shapes(Layer::DiffDrawing);
   c.add(Layer::DiffDrawing, more);
-  // Zero-bias junction capacitance of what was added (nfet_01v8 tt: cjs 1.340 fF/um2,
-  // cjsws 0.0367 fF/um); reverse bias lowers it.
-  int64_t perim = 0;
-  for (const PolygonWithHoles& p : added.polygons())
-    for (size_t i = 0; i < p.outer.pts.size(); ++i) {
-      const Point a = p.outer.pts[i], b = p.outer.pts[(i + 1) % p.outer.pts.size()];
-      perim += std::abs(a.x - b.x) + std::abs(a.y - b.y);
-    }
-  const double area_um2 = added.area() / 1e6, cap = 1.340 * area_um2 + 0.0367 * (perim / 1e3);
+  double area_um2 = 0;
+  const double cap = junction_ff(added, false, &area_um2);
   char buf[160];
   std::snprintf(buf, sizeof buf, "%s's nfet drain enlarged by %.2f um2 (about %.1f fF at zero bias), %d sites added",
                 rail, area_um2, cap, kAddedSites);

@@ -1,5 +1,7 @@
 #include "lab4_mutants.hpp"
 
+#include "mutate.hpp"
+
 #include <cstdio>
 #include <cstdlib>
 
@@ -16,18 +18,6 @@ namespace {
 constexpr int kExtraSites = 4;
 constexpr Coord kDiffSpace = 270;  // difftap.3: the new diffusion keeps this from P2's source
 constexpr Coord kNwellEncPdiff = 180;  // difftap.8: the nwell ends at the cell's top edge between taps
-
-// Zero-bias junction capacitance of a region (pfet_01v8 tt: cjs 0.738 fF/um2, cjsws 0.0989 fF/um).
-double junction_ff(const Region& r, double* area_um2) {
-  int64_t perim = 0;
-  for (const PolygonWithHoles& p : r.polygons())
-    for (size_t i = 0; i < p.outer.pts.size(); ++i) {
-      const Point a = p.outer.pts[i], b = p.outer.pts[(i + 1) % p.outer.pts.size()];
-      perim += std::abs(a.x - b.x) + std::abs(a.y - b.y);
-    }
-  *area_um2 = r.area() / 1e6;
-  return 0.738 * *area_um2 + 0.0989 * (perim / 1e3);
-}
 
 }  // namespace
 
@@ -53,7 +43,7 @@ std::string load_outb_wcs2(Cell& c) {
   const Region added = more - c.shapes(Layer::DiffDrawing);
   c.add(Layer::DiffDrawing, more);
   double area = 0;
-  const double cap = junction_ff(added, &area);
+  const double cap = junction_ff(added, true, &area);
   char buf[200];
   std::snprintf(buf, sizeof buf,
                 "OUT_B's pfet drain enlarged by %.2f um2 (about %.1f fF at zero bias), %d sites added", area, cap,

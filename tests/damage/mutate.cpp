@@ -1,5 +1,6 @@
 #include "mutate.hpp"
 
+#include <cstdlib>
 #include <limits>
 
 #include "core/error.hpp"
@@ -58,6 +59,18 @@ std::string remove_ntap_contacts(Cell& c) {
   if (cuts.empty()) throw Error("cell " + c.name() + ": no contact on an n+ tap");
   c.remove(Layer::Licon1Drawing, cuts);
   return "removed " + std::to_string(cuts.polygon_count()) + " n+ tap contacts";
+}
+
+double junction_ff(const Region& added, bool pfet, double* area_um2) {
+  int64_t perim = 0;
+  for (const PolygonWithHoles& p : added.polygons())
+    for (size_t i = 0; i < p.outer.pts.size(); ++i) {
+      const Point a = p.outer.pts[i], b = p.outer.pts[(i + 1) % p.outer.pts.size()];
+      perim += std::abs(a.x - b.x) + std::abs(a.y - b.y);
+    }
+  *area_um2 = added.area() / 1e6;
+  const double cjs = pfet ? 0.738 : 1.340, cjsws = pfet ? 0.0989 : 0.0367;  // fF/um2, fF/um
+  return cjs * *area_um2 + cjsws * (perim / 1e3);
 }
 
 }  // namespace wcl::damage
