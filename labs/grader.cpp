@@ -256,7 +256,7 @@ GradeReport grade(const GradeOptions& opt) {
       checks.back() = {"read layout", false, std::string("Magic layout unreadable: ") + e.what()};
     }
   }
-  const char* later[] = {"template", "Magic DRC (between taps)", "KLayout DRC (between taps)",
+  const char* later[] = {"template", "pin access", "Magic DRC (between taps)", "KLayout DRC (between taps)",
                          "LVS against the spec's schematic", "devices", "extraction with parasitics"};
   if (!checks.back().pass) {
     for (const char* n : later) checks.push_back(not_run(n, "the layout could not be read"));
@@ -267,6 +267,7 @@ GradeReport grade(const GradeOptions& opt) {
   rep.width_sites = width_sites(m);
   rep.area_score = rep.reference_sites ? double(rep.width_sites) / rep.reference_sites : 0;
   checks.push_back(check_template(m, r.spec));
+  checks.push_back(check_pin_access(m, r.spec));
   write_context(r, m.bbox());
   // The two DRCs and LVS are independent: run them side by side.
   auto f_magic = std::async(std::launch::async, [&] { return magic_drc(r); });

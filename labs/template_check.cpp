@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "core/process.hpp"
+#include "tech/pin_access.hpp"
 #include "tech/rules.hpp"
 #include "tech/template.hpp"
 
@@ -85,6 +86,34 @@ Verdict check_template(const MagCell& m, const LabSpec& s) {
   std::string why;
   for (const std::string& b : bad) why += (why.empty() ? "" : "; ") + b;
   return {"template", false, why + " [" + ev.str() + "]"};
+}
+
+Verdict check_pin_access(const MagCell& m, const LabSpec& s) {
+  // Magic's contact types stand for the layers on both sides of the cut.
+  const auto types = [&](std::initializer_list<const char*> names) {
+    Region r;
+    for (const char* n : names)
+      if (const auto it = m.types.find(n); it != m.types.end()) r.add(it->second);
+    return r;
+  };
+  tmpl::PinLayers layers{{}, types({"viali"}), types({"metal1", "viali", "via1"})};
+  for (const auto& [type, r] : m.types)
+    if (kLi.count(type)) layers.li1.add(r);
+  std::vector<std::string> sealed;
+  int n = 0;
+  for (const PinSpec& p : s.pins) {
+    if (p.use == "power" || p.use == "ground") continue;
+    bool ok = false;
+    for (const MagLabel& l : m.labels)
+      if (l.port_index && l.text == p.name && l.type == "locali") ok = ok || tmpl::takes_via_anywhere(layers, l.box);
+    if (!ok) sealed.push_back(p.name);
+    ++n;
+  }
+  if (sealed.empty()) return {"pin access", true, "all " + std::to_string(n) + " signal and clock pins take a li1-to-met1 via"};
+  std::string names;
+  for (const std::string& p : sealed) names += (names.empty() ? "" : ", ") + p;
+  return {"pin access", false, "no li1-to-met1 via fits on pin " + names +
+                                   " (every position is within 0.14 um of another net's met1): a router stops with DRT-0073"};
 }
 
 Verdict check_devices(const std::string& netlist_path) {

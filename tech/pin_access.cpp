@@ -48,4 +48,21 @@ std::vector<Point> pin_access_points(const PinLayers& c, const Box& label, Coord
   return out;
 }
 
+bool takes_via_anywhere(const PinLayers& c, const Box& label) {
+  const NetShapes net = net_through_mcon(c.li1, c.mcon, c.met1, {pieces_under(c.li1, Region(label)), {}});
+  // Where an mcon's centre may go with the whole cut on the pin's li1 (1 nm short of the cut's
+  // half, so a minimum-width li1 keeps its centre line as a sliver of area).
+  const Region centres = net.li1.sized(-(rule::kMconSize / 2 - 1));
+  const std::vector<Box> others = (c.met1 - net.met1).boxes();
+  const Coord side = rule::kMconSize / 2 + rule::kMet1EncMcon, end = rule::kMconSize / 2 + rule::kMet1EncMconEnd;
+  for (const auto& [hx, hy] : {std::pair{end, side}, std::pair{side, end}}) {
+    // A pad of half sizes hx, hy centred outside each other-net box grown by spacing + half size.
+    Region blocked;
+    const Coord gx = rule::kMet1Space + hx - 1, gy = rule::kMet1Space + hy - 1;
+    for (const Box& o : others) blocked.add(Box{o.x0 - gx, o.y0 - gy, o.x1 + gx, o.y1 + gy});
+    if ((centres - blocked).area() > 0) return true;
+  }
+  return false;
+}
+
 }  // namespace wcl::tmpl

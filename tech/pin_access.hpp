@@ -17,4 +17,9 @@ struct PinLayers {
 // lies on `label`; only_track_y >= 0 keeps crossings on that one horizontal track.
 std::vector<Point> pin_access_points(const PinLayers& cell, const Box& label, Coord only_track_y = -1);
 
+// Whether the kit's li1-to-met1 via fits anywhere on the pin's li1, on or off the tracks: the
+// router's own test before DRT-0073. Spacing is judged box to box (Manhattan), so a via that
+// would clear a corner only diagonally counts as not fitting.
+bool takes_via_anywhere(const PinLayers& cell, const Box& label);
+
 }  // namespace wcl::tmpl

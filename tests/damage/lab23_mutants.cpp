@@ -7,6 +7,7 @@
 
 #include "cells/common/adiabatic.hpp"
 #include "cells/common/pfal.hpp"
+#include "core/connect.hpp"
 #include "core/error.hpp"
 #include "tech/draw.hpp"
 #include "tech/rules.hpp"
@@ -69,10 +70,26 @@ std::string remove_nbb(Cell& c, Latch latch) {
   return "NBB removed: diffusion cut " + um(x0) + ".." + um(x1) + " um, gate pulled back";
 }
 
+// B's pin sealed in met1: OUT's column widened left over B's window on row a, so every via
+// position on B's li1 is within met1 spacing of another net. DRC and LVS stay clean; only a
+// router (and the pin-access check) can tell.
+std::string seal_b(Cell& c, Latch latch) {
+  using namespace adiabatic;
+  const pfal::Plan p = pfal::and2_plan(latch);
+  // From the bottom of OUT's column (its n-level landing) so the plate leaves no notch.
+  const Box column = pieces_under(c.shapes(Layer::Met1Drawing), Region(Box::from_center(p.c[pfal::kOut], kRowA, 2, 2))).bbox();
+  const Box plate{tmpl::track_x(1) - 220, column.y0, column.x1, kRowA + 230};
+  c.add(Layer::Met1Drawing, plate);
+  return "OUT's met1 widened over B's pin: " + um(plate.x0) + ".." + um(plate.x1) + " x " + um(plate.y0) + ".." +
+         um(plate.y1) + " um";
+}
+
 }  // namespace
 
 std::string load_out_eespfal(Cell& c) { return load_last_rail(c, Latch::WithNfets); }
 std::string load_outb_spgal(Cell& c) { return load_last_rail(c, Latch::PfetsOnly); }
+std::string seal_b_eespfal(Cell& c) { return seal_b(c, Latch::WithNfets); }
+std::string seal_b_spgal(Cell& c) { return seal_b(c, Latch::PfetsOnly); }
 std::string remove_nbb_eespfal(Cell& c) { return remove_nbb(c, Latch::WithNfets); }
 std::string remove_nbb_spgal(Cell& c) { return remove_nbb(c, Latch::PfetsOnly); }
 

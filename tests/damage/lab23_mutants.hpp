@@ -16,6 +16,10 @@ std::string load_outb_spgal(Cell& c);
 // NBB, the B_B nfet of OUT_B's parallel evaluation network, removed (diffusion cut between
 // its PC and OUT_B contacts, gate pulled back to its pad): LVS fails, DRC stays clean.
 std::string remove_nbb_eespfal(Cell& c);
+// B's pin sealed: OUT's met1 column widened over B's via window (DRC and LVS clean, no via
+// fits on B: the pin-access check fails, as a router would).
+std::string seal_b_eespfal(Cell& c);
+std::string seal_b_spgal(Cell& c);
 std::string remove_nbb_spgal(Cell& c);
 
 }  // namespace wcl::damage

@@ -7,6 +7,7 @@
 #include "core/error.hpp"
 #include "tech/assemble.hpp"
 #include "tech/draw.hpp"
+#include "tech/pin_access.hpp"
 #include "tech/rules.hpp"
 #include "tech/template.hpp"
 #include "test_util.hpp"
@@ -83,4 +84,21 @@ TEST(Orient, ComposeIsSignFlips) {
       const Point p{7, 11};
       EXPECT_EQ(apply(compose(a, b), p), apply(a, apply(b, p)));
     }
+}
+
+// A minimum-width li1 pin between two met1 columns of other nets: with the columns 0.52 um apart
+// (the old lab 2/3 inputs) no via fits; from 0.74 um (0.23 of pad, 0.14 each side, two column
+// halves of 0.115) it does, on the pin's centre line.
+TEST(PinAccess, ViaFitsOnlyWhereOtherNetsMet1LeavesRoom) {
+  const auto pin_between = [](Coord gap) {
+    tmpl::PinLayers l;
+    l.li1.add(Box{0, 845, 2000, 1015});  // 170 nm tall: the via's centre has one y
+    l.met1.add(Box{800 - 115, 300, 800 + 115, 2500});
+    l.met1.add(Box{800 + gap - 115, 300, 800 + gap + 115, 2500});
+    l.li1 = l.li1 & Region(Box{800, 0, 800 + gap, 3000});  // the pin spans only the window
+    return tmpl::takes_via_anywhere(l, Box{800 + gap / 2 - 1, 929, 800 + gap / 2 + 1, 931});
+  };
+  EXPECT_FALSE(pin_between(520));
+  EXPECT_FALSE(pin_between(735));
+  EXPECT_TRUE(pin_between(740));
 }

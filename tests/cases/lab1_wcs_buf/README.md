@@ -65,6 +65,8 @@ rails 0 while PC is low, the value sampled at the rising PC edge while PC is hig
 1. the layout can be read (Magic .mag, or a generator that compiles and runs);
 2. template: 3.33 um high, whole 0.48 um sites, exactly the spec's pins, signal pins holding
    an mcon at a li1 track crossing, PC on track 7, only standard-cell device types;
+   pin access: on every signal and clock pin a router's li1-to-met1 via fits somewhere,
+   0.14 um from the met1 of the cell's other nets (else the router stops with DRT-0073);
 3. Magic DRC (full) and 4. KLayout DRC (the kit's deck) with the candidate between two taps;
 5. LVS against `wcl__wcs_buf_1.cdl`; 6. device models and minimum W/L in the extraction;
 7. extraction with parasitics (R and C where Magic's extresist runs, else C);

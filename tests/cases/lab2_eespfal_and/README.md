@@ -104,7 +104,9 @@ row d. Their pins (track 7 and track 6) are one track apart so each takes its ow
 ## What the grader checks, in order
 
 1. the layout can be read; 2. template (3.33 um high, whole sites, exactly the spec's pins -
-   A, A_B, B, B_B, DIS, OUT, OUT_B on li1 track crossings, PC on track 7, rails and bodies);
+   A, A_B, B, B_B, DIS, OUT, OUT_B on li1 track crossings, PC on track 7, rails and bodies)
+   and pin access (a router's via fits on every signal and clock pin; `dmg_lab2_sealed_b`,
+   B's window covered by OUT's met1, is clean in DRC and LVS and fails here);
 3. Magic DRC (full) and 4. KLayout DRC with the candidate between two taps;
 5. LVS against `wcl__eespfal_and2_1.cdl`; 6. device models and minimum W/L;
 7. extraction with parasitics;
