@@ -75,8 +75,8 @@ score is the candidate's width in sites over the reference's 9.
 
 | corner | Emax (fJ) | Emin (fJ) | Eav (fJ) | %NED | %NSD | bound |
 |---|---|---|---|---|---|---|
-| tt | 7.250 | 5.485 | 6.626 | 24.34 | 9.58 | 24.60 |
-| ss | 8.304 | 6.586 | 7.693 | 20.69 | 7.97 | 20.94 |
+| tt | 7.588 | 5.717 | 6.908 | 24.66 | 9.92 | 24.91 |
+| ss | 8.642 | 6.818 | 7.974 | 21.11 | 8.27 | 21.37 |
 
 The floating low rail is visible in the hold samples: 0.05 to 0.13 V where lab 2's latch gives
 0.00 V, far from the 30 % (0.54 V) the functional check allows, so the reference passes at tt
