@@ -20,6 +20,13 @@ const std::set<std::string> kAllowed = {
 // Types that carry li1 (contacts include their li1 landing).
 const std::set<std::string> kLi = {"locali", "viali", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont"};
 
+Region li1_of(const MagCell& m) {
+  Region li;
+  for (const auto& [type, r] : m.types)
+    if (kLi.count(type)) li.add(r);
+  return li;
+}
+
 bool holds_track_mcon(const Box& b, Coord track_y_only = -1) {
   for (int kx = 0; tmpl::track_x(kx) <= b.x1; ++kx)
     for (int ky = 0; ky < tmpl::kTracksPerRow; ++ky) {
@@ -46,9 +53,7 @@ Verdict check_template(const MagCell& m, const LabSpec& s) {
     if (!kAllowed.count(type) && !r.empty()) bad.push_back("type '" + type + "' is not allowed (unknown device or layer)");
   if (!m.types.count("scnmos") && !m.types.count("scpmos")) bad.push_back("no standard-cell transistors (no 81/4 marker)");
 
-  Region li;
-  for (const auto& [type, r] : m.types)
-    if (kLi.count(type)) li.add(r);
+  const Region li = li1_of(m);
   std::set<std::string> seen;
   for (const MagLabel& l : m.labels) {
     if (!l.port_index) continue;
@@ -96,9 +101,7 @@ Verdict check_pin_access(const MagCell& m, const LabSpec& s) {
       if (const auto it = m.types.find(n); it != m.types.end()) r.add(it->second);
     return r;
   };
-  tmpl::PinLayers layers{{}, types({"viali"}), types({"metal1", "viali", "via1"})};
-  for (const auto& [type, r] : m.types)
-    if (kLi.count(type)) layers.li1.add(r);
+  const tmpl::PinLayers layers{li1_of(m), types({"viali"}), types({"metal1", "viali", "via1"})};
   std::vector<std::string> sealed;
   int n = 0;
   for (const PinSpec& p : s.pins) {

@@ -17,7 +17,6 @@ using draw::Fet;
 
 constexpr Coord kHalf = rule::kMconSize / 2;
 
-constexpr Coord kMet1Side = 30;  // m1.4 beside an mcon
 // Pads above the li1 rows: A and B_B's pins on track 6, A_B's pad and pin on track 7. B_B's
 // pad stays one poly space below A_B's run along track 7.
 constexpr Coord kRowUpper = tmpl::track_y(6), kRowTop = tmpl::track_y(tmpl::kPowerClockTrack);
@@ -33,6 +32,10 @@ Coord track_at_or_right_of(Coord x) {
   const Coord k = (x - tmpl::kTrackOffsetX + tmpl::kTrackPitchX - 1) / tmpl::kTrackPitchX;
   return tmpl::track_x(int(k));
 }
+
+// A poly contact's centre whose li1 pad (80 nm past the cut) keeps one li1 space from an li1
+// column of another net centred at x (a contact column, or the PC strip's end).
+Coord cut_past_li_column(Coord x) { return x + kHalf + rule::kLiSpace + rule::kLiEncLiconEnd + kHalf; }
 
 // npc from the band over rows a..d up over pads at gates g0..g1 on a higher row, so no npc
 // gap narrower than npc.2 is left between them.
@@ -53,8 +56,8 @@ Plan and2_plan(Latch latch) {
   // The first contact where the met1-free windows over node x (A, B), over the ground contact
   // that DIS's pads flank, and right of the inner PC column (A_B, B_B) each hold a kit via
   // on a routing track: centred in EE-SPFAL's 10 sites, at the edge margin in SPGAL.
-  p.c0 = nfets ? (p.sites * tmpl::kSiteWidth - span) / 2 : tmpl::kDiffEdgeMargin + kDiffPastContact;
-  for (int i = 0; i < contacts; ++i) p.c.push_back(p.c0 + kPitch * i);
+  const Coord c0 = nfets ? (p.sites * tmpl::kSiteWidth - span) / 2 : tmpl::kDiffEdgeMargin + kDiffPastContact;
+  for (int i = 0; i < contacts; ++i) p.c.push_back(c0 + kPitch * i);
   for (int i = 0; i + 1 < contacts; ++i) p.g.push_back(p.c[i] + kPitch / 2);
   // A_B's poly rises past the p strip's OUT_B end: one poly-to-diffusion space from it.
   p.g[kGAB] = p.c[kOutB] + kDiffPastContact + rule::kPolyToDiff + rule::kFetMinL / 2 + kMfgGrid;
@@ -62,7 +65,7 @@ Plan and2_plan(Latch latch) {
   // the next, so the two take their met2 on different tracks; the cell grows to hold A_B's via
   // half a met1 space inside its edge.
   const Coord via_half = kHalf + rule::kMet1EncMconEnd;
-  p.pin_bb = track_at_or_right_of(p.c[kPcInner] + kHalf + kMet1Side + rule::kMet1Space + via_half);
+  p.pin_bb = track_at_or_right_of(p.c[kPcInner] + kHalf + rule::kMet1EncMcon + rule::kMet1Space + via_half);
   p.pin_ab = p.pin_bb + tmpl::kTrackPitchX;
   const Coord width = p.pin_ab + via_half + rule::kMet1Space / 2;
   p.sites = std::max(p.sites, int((width + tmpl::kSiteWidth - 1) / tmpl::kSiteWidth));
@@ -144,7 +147,7 @@ void draw_and2(Cell& c, Latch latch) {
   li_run(c, left_track, b_pad.x0, kRowA);
   const Box b_pin = input_pin(c, b_pad, left_track, ty);
   // A's pad sits right of its gate, one li1 space from the edge PC contact's li1 column.
-  const Coord a_cut = x[kPcEdge] + kHalf + rule::kLiSpace + rule::kLiEncLiconEnd + kHalf;
+  const Coord a_cut = cut_past_li_column(x[kPcEdge]);
   n_stripe(c, g[kGA], kRowUpper);
   const Box a_pin = draw::poly_contact(c, a_cut, kRowUpper, draw::LiReach::Horizontal);
   if (a_pin.x0 > left_track - kHalf || a_pin.x1 < left_track + kHalf)
@@ -155,7 +158,7 @@ void draw_and2(Cell& c, Latch latch) {
   // Both pads take licon.8a's longer poly end left and right so the two fit between row d
   // and track 7.
   const Coord half_l = rule::kFetMinL / 2;
-  const Coord ab_cut = x[kPcInner] + kHalf + rule::kLiSpace + rule::kLiEncLiconEnd + kHalf;
+  const Coord ab_cut = cut_past_li_column(x[kPcInner]);
   c.add(Layer::PolyDrawing, Box{g[kGAB] - half_l, kNdiff0 - rule::kPolyEndcap, g[kGAB] + half_l, kRowTop + half_l});
   c.add(Layer::PolyDrawing, Box{g[kGAB] - half_l, kRowTop - half_l, ab_cut, kRowTop + half_l});
   const Box ab_pad = draw::poly_contact(c, ab_cut, kRowTop, draw::LiReach::Horizontal, draw::PolyReach::Horizontal);

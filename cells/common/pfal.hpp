@@ -31,7 +31,6 @@ enum Gate { kGA = 0, kGB = 1, kG2 = 2, kG3 = 3, kGAB = 4, kGBB = 5, kGDis0 = 6, 
 // Contact column and gate centres of the n chain.
 struct Plan {
   std::vector<Coord> c, g;
-  Coord c0 = 0;              // the first contact's centre
   Coord pin_bb = 0, pin_ab = 0;  // the x tracks of B_B's and A_B's pins
   int sites = 0;
 };
