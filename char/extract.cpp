@@ -67,35 +67,21 @@ std::string canonical_netlist(const std::string& text) {
 }
 
 
-namespace {
-
-// Magic's resistance extraction sums parasitics in an order that follows heap addresses: with
-// address randomization one run in six or so printed a capacitance one unit different in its
-// last digit (1.52514f vs 1.52515f), which was enough to move a setup/hold search by one step.
-// Without randomization (setarch -R) every run, in any folder, gives the same netlist.
-const std::string& fixed_addresses() {
-  static const std::string prefix = [] {
-    if (std::system("setarch -R true > /dev/null 2>&1") == 0) return std::string("setarch -R ");
-    std::cerr << "extract: setarch -R is not available here; Magic's parasitics may differ in their last digit "
-                 "from run to run\n";
-    return std::string();
-  }();
-  return prefix;
-}
-
-}  // namespace
-
 std::string extract_netlist(const std::string& cell, const std::string& magdir, const std::string& script,
                             const std::string& work, std::string* mode, const std::string& gds) {
   const std::string workdir = fs::absolute(work).string();  // the logs are opened from inside it
   fs::create_directories(workdir);
+  // checks/magic_sealed.sh beside the script: a fixed run folder, environment and addresses,
+  // so the netlist depends only on the layout and the kit (not on the checkout's path).
+  const std::string sealed = (fs::path(script).parent_path() / "magic_sealed.sh").string();
   for (const std::string m : {"rcx", "pex"}) {
-    const std::string env = "WCL_CELL=" + shell_quote(cell) + " WCL_MAGDIR=" + shell_quote(fs::absolute(magdir).string()) +
-                            " WCL_MODE=" + m + " WCL_GDS=" + shell_quote(gds);
-    run_logged(env + " " + fixed_addresses() + "magic -dnull -noconsole -rcfile \"$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc\" " +
-                   shell_quote(script),
-               workdir, workdir + "/extract_" + cell + "_" + m + ".log");
+    std::string cmd = "bash " + shell_quote(sealed) + " -m " + shell_quote(fs::absolute(magdir).string());
+    if (!gds.empty()) cmd += " -g " + shell_quote(fs::absolute(gds).string());
+    cmd += " " + shell_quote(script) + " " + shell_quote(workdir) + " " +
+           shell_quote(workdir + "/extract_" + cell + "_" + m + ".log") + " WCL_CELL=" + shell_quote(cell) + " WCL_MODE=" + m;
     const std::string netlist = workdir + "/" + cell + "_" + m + ".spice";
+    fs::remove(netlist);  // a netlist left by an earlier run must not stand in for this one
+    run_logged(cmd, workdir, workdir + "/extract_" + cell + "_" + m + ".sealed.log");
     const std::string text = read_file(netlist);
     if (lower(text).find(".subckt " + lower(cell)) != std::string::npos) {
       *mode = m;

@@ -12,9 +12,7 @@ for t in magic netgen; do command -v $t >/dev/null || { echo "lvs: $t not on PAT
 [ -f "$magdir/$cell.mag" ] || { echo "lvs: layout not found: $magdir/$cell.mag" >&2; exit 2; }
 mkdir -p "$work"; cd "$work"
 rm -f "${cell}_lvs.spice" lvs.report
-WCL_CELL=$cell WCL_MAGDIR=$magdir WCL_MODE=lvs magic -dnull -noconsole \
-  -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$here/extract.tcl" \
-  > extract.log 2>&1 || true
+bash "$here/magic_sealed.sh" -m "$magdir" "$here/extract.tcl" "$work" extract.log WCL_CELL="$cell" WCL_MODE=lvs || true
 grep -q "EXTRACT_DONE" extract.log || { echo "lvs: extraction of $cell failed:" >&2; grep -E "ERROR|rror" extract.log >&2 || tail -5 extract.log >&2; exit 2; }
 netgen -batch lvs "${cell}_lvs.spice $cell" "$cdl $subckt" "$setup" lvs.report > netgen.log 2>&1 || true
 if grep -q "Circuits match uniquely" lvs.report; then

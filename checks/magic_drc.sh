@@ -10,7 +10,7 @@ command -v magic >/dev/null || { echo "magic_drc: magic not on PATH" >&2; exit 2
 [ -f "$rc" ] || { echo "magic_drc: $rc not found" >&2; exit 2; }
 [ -f "$magdir/$cell.mag" ] || { echo "magic_drc: no layout $magdir/$cell.mag" >&2; exit 2; }
 mkdir -p "$(dirname "$log")"
-WCL_CELL=$cell WCL_MAGDIR=$magdir magic -dnull -noconsole -rcfile "$rc" "$here/drc.tcl" > "$log" 2>&1 || true
+bash "$here/magic_sealed.sh" -m "$magdir" "$here/drc.tcl" "$(dirname "$log")" "$log" WCL_CELL="$cell" || true
 line=$(grep "^MAGIC_DRC " "$log" || true)
 if [ -z "$line" ]; then
   echo "magic_drc: DRC of $cell did not run:" >&2; grep -E "MAGIC_ERROR|rror" "$log" >&2 || tail -5 "$log" >&2

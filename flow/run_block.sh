@@ -61,10 +61,9 @@ core=$(awk '/^export CORE_AREA/{printf "%.2f x %.2f um = %.1f um2", $6-$4, $7-$5
 grep -q "post_cts: pc\[3\]" "$logs/4_1_cts.log" || fail "power-clock check after CTS missing"
 
 # 4. Magic DRC, full style, on the flattened merged GDS.
-mrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 t0=$(now)
-WCL_GDS=$gds WCL_TOP=$top WCL_MODE=drc WCL_OUT=$chk magic -dnull -noconsole -rcfile "$mrc" \
-  "$src/flow/checks/magic_gds.tcl" > "$chk/magic_drc.log" 2>&1
+bash "$src/checks/magic_sealed.sh" -g "$gds" "$src/flow/checks/magic_gds.tcl" "$chk" "$chk/magic_drc.log" \
+  WCL_TOP=$top WCL_MODE=drc WCL_OUT=. || true
 t_mdrc=$(secs "$t0" "$(now)")
 mdrc=$(awk '/^MAGIC_DRC /{print $3}' "$chk/magic_drc.log")
 [ -n "$mdrc" ] || { grep MAGIC_ERROR "$chk/magic_drc.log" >&2; fail "Magic DRC did not run"; }
@@ -79,8 +78,8 @@ kdrc=$(awk '/^KLAYOUT_DRC /{print $3}' "$chk/klayout_drc.txt")
 # 6. LVS: Magic's extraction of the merged GDS against the final Verilog with each cell's CDL.
 t0=$(now)
 rm -f "$chk"/*.ext "$chk/${top}_lvs.spice"
-WCL_GDS=$gds WCL_TOP=$top WCL_MODE=extract WCL_OUT=$chk magic -dnull -noconsole -rcfile "$mrc" \
-  "$src/flow/checks/magic_gds.tcl" > "$chk/extract.log" 2>&1
+bash "$src/checks/magic_sealed.sh" -g "$gds" "$src/flow/checks/magic_gds.tcl" "$chk" "$chk/extract.log" \
+  WCL_TOP=$top WCL_MODE=extract WCL_OUT=. || true
 grep -q EXTRACT_DONE "$chk/extract.log" || { tail -5 "$chk/extract.log" >&2; fail "extraction"; }
 tclsh "$src/flow/checks/v2spice.tcl" "$res/6_final.v" $top "$src/cells" "$chk/${top}_schem.spice" VDD VSS \
   > "$chk/v2spice.log" || { cat "$chk/v2spice.log" >&2; fail "schematic netlist"; }

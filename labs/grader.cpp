@@ -115,10 +115,10 @@ Verdict magic_drc(const Run& r) {
 
 Verdict klayout_drc(const Run& r) {
   const std::string gds = r.dir + "/ctx_" + r.cell + ".gds";
-  const std::string env = "WCL_CELL=ctx_" + r.cell + " WCL_MAGDIR=" + shell_quote(r.mag_dir()) + " WCL_OUT=" + shell_quote(gds);
-  run_logged(env + " magic -dnull -noconsole -rcfile \"$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc\" " +
-                 r.script("mag_gds_write.tcl"),
-             r.dir, r.dir + "/gds_write.log");
+  run_logged("bash " + r.script("magic_sealed.sh") + " -m " + shell_quote(r.mag_dir()) + " " + r.script("mag_gds_write.tcl") +
+                 " " + shell_quote(r.dir) + " " + shell_quote(r.dir + "/gds_write.log") + " WCL_CELL=ctx_" + r.cell +
+                 " WCL_OUT=ctx_" + r.cell + ".gds",
+             r.dir, r.dir + "/gds_write.sealed.log");
   if (!fs::exists(gds)) return {"KLayout DRC (between taps)", false, "Magic wrote no GDS: " + read_file(r.dir + "/gds_write.log").substr(0, 300)};
   const std::string log = r.dir + "/klayout_drc.out";
   const int rc = run_logged("bash " + r.script("klayout_drc.sh") + " " + shell_quote(gds) + " " +
