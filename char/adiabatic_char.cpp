@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <cstdio>
 #include <future>
 
 #include "core/error.hpp"
@@ -10,20 +11,39 @@
 namespace wcl::charz {
 namespace {
 
-constexpr double kResolution = 1.0 / 100;  // setup/hold to 1 % of the period (1 ns at 10 MHz)
+// Setup/hold to 1 % of the period or better: bisection of T/2 stops at T/128 (0.78 ns at 10 MHz).
+constexpr double kResolution = 1.0 / 100;
 
-// A run still matches the nominal one: every rail on the same side at mid-hold and inside
-// its band (>= 90 % or <= 10 % of the supply), and every cycle's energy within 5 % - the
-// gate still evaluates adiabatically, not merely to the right value.
-bool matches(const BenchResult& r, const BenchResult& nominal, const BenchSpec& s) {
+// How close a run is to the nominal one, criterion by criterion: every rail on the same side
+// at mid-hold and inside its band (>= 90 % or <= 10 % of the supply), and every cycle's energy
+// within 5 % - the gate still evaluates adiabatically, not merely to the right value. The
+// closest rail and the closest energy are kept: negative margin means the run does not match.
+struct Closeness {
+  double rail_margin_v = 1e9, energy_margin_pts = 1e9;  // into (> 0) or out of (< 0) the window
+  std::string rail_where, energy_where;
+  bool matches() const { return rail_margin_v >= 0 && energy_margin_pts >= 0; }
+};
+
+Closeness closeness(const BenchResult& r, const BenchResult& nominal, const BenchSpec& s) {
+  Closeness c;
   for (size_t k = 0; k < r.hold_v.size(); ++k) {
     for (const auto& [rail, v] : r.hold_v[k]) {
       const bool high = nominal.hold_v[k].at(rail) > s.vdd / 2;
-      if (high ? v < 0.9 * s.vdd : v > 0.1 * s.vdd) return false;
+      const double m = high ? v - 0.9 * s.vdd : 0.1 * s.vdd - v;
+      if (m < c.rail_margin_v) c.rail_margin_v = m, c.rail_where = rail + " in cycle " + std::to_string(k);
     }
-    if (std::fabs(r.energy_fj[k] - nominal.energy_fj[k]) > 0.05 * nominal.energy_fj[k]) return false;
+    const double off = 100 * std::fabs(r.energy_fj[k] - nominal.energy_fj[k]) / nominal.energy_fj[k];
+    if (5 - off < c.energy_margin_pts) c.energy_margin_pts = 5 - off, c.energy_where = "cycle " + std::to_string(k);
   }
-  return true;
+  return c;
+}
+
+std::string describe(const Closeness& c) {
+  char b[200];
+  std::snprintf(b, sizeof b, "%s %.0f mV %s its band, %s energy %.2f points %s the 5 %% window", c.rail_where.c_str(),
+                std::fabs(c.rail_margin_v) * 1e3, c.rail_margin_v >= 0 ? "inside" : "outside", c.energy_where.c_str(),
+                std::fabs(c.energy_margin_pts), c.energy_margin_pts >= 0 ? "inside" : "outside");
+  return b;
 }
 
 // The nominal run is in band: one rail of each pair high, the other low.
@@ -39,27 +59,38 @@ bool in_band(const BenchResult& r, const BenchSpec& s) {
   return true;
 }
 
-// The furthest input shift toward `limit` (0 passes) that still matches the nominal run, to
-// within `resolution`. A shifted run that ngspice cannot finish does not match.
+// The furthest input shift toward `limit` (0 passes) that still matches the nominal run, by
+// bisection of [0, limit] until the step is at most `resolution`. A shifted run that ngspice
+// cannot finish does not match. *margins says how close the last passing and the first failing
+// shift were to the matching criteria: how much the parasitics must move to flip one step.
 double furthest_shift(const BenchSpec& base, const BenchResult& nominal, double limit, double resolution,
-                      const std::string& dir, double* seconds) {
+                      const std::string& dir, double* seconds, std::string* margins) {
   double ok = 0, bad = limit;
+  std::string last_ok = "the unshifted run (no shift passed)", first_bad = "the search's bound (no shift failed)";
   int run = 0;
   while (std::fabs(bad - ok) > resolution) {
     BenchSpec s = base;
     s.input_shift_s = (ok + bad) / 2;
     const std::string run_dir = dir + "/" + std::to_string(run++);
     bool good = false;
+    std::string why;
     try {
       const BenchResult r = run_bench(s, run_dir);
       *seconds += r.seconds;
-      good = matches(r, nominal, s);
+      const Closeness c = closeness(r, nominal, s);
+      good = c.matches();
+      why = describe(c);
     } catch (const Error& e) {  // kept beside the run: which shifts ngspice could not finish
       std::filesystem::create_directories(run_dir);
       write_file_atomic(run_dir + "/failed.txt", std::string(e.what()) + "\n");
+      why = "ngspice did not finish the run";
     }
     (good ? ok : bad) = s.input_shift_s;
+    (good ? last_ok : first_bad) = why;
   }
+  char step[64];
+  std::snprintf(step, sizeof step, "%.3g ns", std::fabs(bad - ok) * 1e9);
+  *margins = "step " + std::string(step) + "; last passing shift: " + last_ok + "; first failing: " + first_bad;
   return ok;
 }
 
@@ -96,10 +127,12 @@ AdiabaticChar characterize_adiabatic(BenchSpec base, const std::string& workdir)
   const BenchResult search_nominal = run_bench(search, dir + "/search_nominal");
   double setup_seconds = search_nominal.seconds, hold_seconds = 0;
   auto later = std::async(std::launch::async, [&] {
-    return furthest_shift(search, search_nominal, T / 2, kResolution * T, dir + "/setup", &setup_seconds);
+    return furthest_shift(search, search_nominal, T / 2, kResolution * T, dir + "/setup", &setup_seconds,
+                          &c.setup_margins);
   });
   auto earlier = std::async(std::launch::async, [&] {
-    return furthest_shift(search, search_nominal, -T / 2, kResolution * T, dir + "/hold", &hold_seconds);
+    return furthest_shift(search, search_nominal, -T / 2, kResolution * T, dir + "/hold", &hold_seconds,
+                          &c.hold_margins);
   });
   const double late = later.get(), early = earlier.get();
   c.seconds = r.seconds + setup_seconds + hold_seconds;

@@ -19,6 +19,9 @@ struct AdiabaticChar {
   EnergyStats energy{};                      // fJ per power-clock cycle over every transition
   std::map<std::string, RailTiming> timing;  // per output rail, mean over the cycles it rose
   double setup_s = 0, hold_s = 0;            // input 50 % to/from the clock's rising 50 %
+  // The search's step and how close its last passing and first failing runs came to the
+  // criteria: the change of parasitics (in rail volts or cycle energy) that flips one step.
+  std::string setup_margins, hold_margins;
   // What the gate computed in the nominal run: input vector -> output rail -> 0/1 at mid-hold.
   std::map<std::vector<int>, std::map<std::string, int>> truth;
   double seconds = 0;                        // ngspice wall time, all runs

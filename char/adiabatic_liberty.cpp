@@ -96,7 +96,7 @@ lib::Cell adiabatic_liberty_cell(const AdiabaticChar& c, const AdiabaticPins& p,
 }
 
 std::vector<std::string> adiabatic_notes(const AdiabaticChar& c) {
-  return {
+  std::vector<std::string> notes = {
       "Adiabatic cell " + c.cell + ": the lab bench (char/bench.cpp) at " + lib::fmt_num(c.freq_hz / 1e6) +
           " MHz, " + lib::fmt_num(c.load_f * 1e15) + " fF on each output rail, trapezoidal four-phase",
       "power-clock with quarter-period ramps, inputs shaped as the previous phase's outputs, every input",
@@ -104,10 +104,23 @@ std::vector<std::string> adiabatic_notes(const AdiabaticChar& c) {
       "from the clock's 50 % to each rail's 50 % in evaluate, falling_edge arcs in recover; transitions are",
       "twice the 50-80 % time (a recovered rail stops near |Vtp|). Setup/hold: how far the inputs may move",
       "against the clock's rising 50 % before a run stops matching the nominal one (a rail off its side or",
-      "outside 10/90 % at mid-hold, or a cycle's energy more than 5 % off), searched to 1 % of the period",
-      "on five cycles of every input rising and falling together. Internal power on the clock:",
-      "the mean energy per clock cycle (pJ) over every input transition, all on the rising edge.",
+      "outside 10/90 % at mid-hold, or a cycle's energy more than 5 % off), by bisection of half the period",
+      "in steps of T/128, on five cycles of every input rising and falling together. Internal power on",
+      "the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.",
+      "Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated",
+      "margin flips the constraint by one step):",
   };
+  for (const auto& [name, text] : {std::pair{"setup", c.setup_margins}, std::pair{"hold", c.hold_margins}}) {
+    std::string line = std::string("  ") + name + ": " + text;
+    // Wrap at word boundaries so the header stays readable.
+    while (line.size() > 100) {
+      const size_t cut = line.rfind(' ', 100);
+      notes.push_back(line.substr(0, cut));
+      line = "    " + line.substr(cut + 1);
+    }
+    notes.push_back(line);
+  }
+  return notes;
 }
 
 }  // namespace wcl::charz

@@ -5,9 +5,17 @@
   from the clock's 50 % to each rail's 50 % in evaluate, falling_edge arcs in recover; transitions are
   twice the 50-80 % time (a recovered rail stops near |Vtp|). Setup/hold: how far the inputs may move
   against the clock's rising 50 % before a run stops matching the nominal one (a rail off its side or
-  outside 10/90 % at mid-hold, or a cycle's energy more than 5 % off), searched to 1 % of the period
-  on five cycles of every input rising and falling together. Internal power on the clock:
-  the mean energy per clock cycle (pJ) over every input transition, all on the rising edge.
+  outside 10/90 % at mid-hold, or a cycle's energy more than 5 % off), by bisection of half the period
+  in steps of T/128, on five cycles of every input rising and falling together. Internal power on
+  the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.
+  Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
+  margin flips the constraint by one step):
+    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 0 energy
+      0.17 points inside the 5 % window; first failing: OUT_B in cycle 0 160 mV inside its band, cycle
+      0 energy 0.38 points outside the 5 % window
+    hold: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 3 energy
+      0.16 points inside the 5 % window; first failing: OUT_B in cycle 0 160 mV inside its band, cycle
+      3 energy 0.52 points outside the 5 % window
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__eespfal_and2_1__ss_100C_1v60") {
