@@ -61,6 +61,32 @@ Re-characterize after a layout change with
 `build/bin/characterize --cells build/cells --work build/char --corner tt --corner ss --out cells --cell-dirs`,
 then regenerate the specify blocks with `build/bin/characterize --specify LIB --verilog FILE`.
 
+## Figures and releases
+
+`FIGURES.tsv` is the one list of target figures the project has committed to (what is
+measured, the target, where the value comes from, why). `bash .ci/run` measures every row
+from its own outputs (the labs table of the test run, its own wall time) with
+`tests/figures/figures.py`, prints the table and the figures not yet met, and writes
+`build/figures.md`. A row is "met" only when this run measured it and it meets its target;
+the CI-time row is measured only on a 2-core run (`taskset -c 0,1 bash .ci/run`).
+
+`make release VERSION=x.y.z` builds `build/release/wcl-x.y.z/` and its `.tar.gz` (every
+cell's GDS, LEF, Liberty at tt and ss, Verilog, CDL, datasheet and picture, the labs table,
+the figures table, release notes) from the last `bash .ci/run`. It refuses (exit 1, the open
+figures printed) while a test failed or a figure is not met, never overwrites a release
+(exit 2), and tags nothing.
+
+## Extraction is reproducible
+
+Every Magic run goes through `checks/magic_sealed.sh`: a run folder of fixed length under
+/tmp with copies of the inputs, an environment of only PATH, HOME and PDK_ROOT, and fixed
+addresses (`setarch -R`). Magic's extraction orders its sub-nodes by heap address, and the
+heap moved with the environment's size and the checkout's path, so the same layout gave
+different R+C netlists in different folders. `build/bin/extract --mag DIR --script
+checks/extract.tcl --work DIR CELL...` extracts as the benches do; the test
+`repro.extract_two_folders` extracts every cell from two folders and environments and
+requires byte-identical netlists.
+
 ## Other targets
 
 - `make pictures` – PNG of every cell and check layout in `build/pictures/`.
@@ -78,7 +104,7 @@ then regenerate the specify blocks with `build/bin/characterize --specify LIB --
 | wcl__fill_1/2/4/8 | 1-8 | rails and wells |
 | wcl__wcs_buf_1 | 9 | WCS-QuAL NOT/BUF (lab 1 reference): OUT = A, OUT_B = !A, power-clock PC |
 | wcl__eespfal_and2_1 | 10 | EE-SPFAL AND/NAND with discharge input DIS (lab 2 reference) |
-| wcl__spgal_and2_1 | 8 | SPGAL AND/NAND with discharge input DIS (lab 3 reference) |
+| wcl__spgal_and2_1 | 9 | SPGAL AND/NAND with discharge input DIS (lab 3 reference) |
 | wcl__wcs_and2_1 | 26 | WCS-QuAL AND/NAND, balanced dual-rail wiring (lab 4 reference) |
 | wcl__wcs_or2_1 | 26 | WCS-QuAL OR/NOR, same plan as the AND (lab 4 reference) |
 | wcl__wcs_xor2_1 | 26 | WCS-QuAL XOR/XNOR, same plan as the AND (lab 4 reference) |
