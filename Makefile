@@ -4,7 +4,7 @@ BUILD ?= build
 JOBS  ?= $(shell nproc)
 export DRC_THREADS ?= 1
 
-.PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block release clean
+.PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block release mag clean
 
 # Main job: build every cell and view, run every sign-off check, print the table, grade the
 # lab references, place and route the block.
@@ -71,6 +71,10 @@ test: bin
 # KLayout DRC, netgen LVS and OpenSTA on the merged 6_final.gds. Writes under $(BUILD)/flow.
 block: bin
 	@bash flow/run_block.sh $(BUILD)
+
+# Every lab reference's .mag in build/mag/, to start a candidate from (edited copies are kept).
+mag: cells
+	@bash tools/export_mag.sh . $(BUILD)/cells $(BUILD)/mag
 
 # make release VERSION=x.y.z: folder and archive under build/release/ from the last test run
 # (bash .ci/run); refused while a test failed or a figure of FIGURES.tsv is not met.
