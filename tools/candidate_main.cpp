@@ -2,7 +2,10 @@
 // on our core; this writes the drawn cell as .mag (and GDS) for the grader.
 //   candidate_gen OUTDIR CELLNAME
 #include <iostream>
+#include <string>
+#include <vector>
 
+#include "core/cli.hpp"
 #include "core/error.hpp"
 #include "core/gds_writer.hpp"
 #include "core/mag_writer.hpp"
@@ -10,15 +13,27 @@
 void draw_candidate(wcl::Cell& c);
 
 int main(int argc, char** argv) {
-  if (argc != 3) {
-    std::cerr << "usage: candidate_gen OUTDIR CELLNAME\n";
-    return 2;
-  }
+  const wcl::cli::Usage usage{
+      "candidate_gen", "usage: candidate_gen OUTDIR CELLNAME",
+      "Draws the candidate (draw_candidate) as cell CELLNAME and writes OUTDIR/CELLNAME.mag\n"
+      "(with any subcells) and OUTDIR/CELLNAME.gds; OUTDIR must exist.\n"
+      "options:\n"
+      "  -h, --help   this text; nothing is written\n"
+      "exit status:\n"
+      "  0  the cell was drawn and written\n"
+      "  1  the generator or a write failed\n"
+      "  2  bad usage\n"};
+  wcl::cli::Args args(usage, argc, argv);
+  std::vector<std::string> pos;
+  while (args.next())
+    if (args.is_option() || pos.size() == 2) args.unknown();
+    else pos.push_back(args.arg());
+  if (pos.size() != 2) wcl::cli::fail(usage, pos.empty() ? "missing OUTDIR and CELLNAME" : "missing CELLNAME");
   try {
-    wcl::Cell c(argv[2]);
+    wcl::Cell c(pos[1]);
     draw_candidate(c);
-    wcl::write_mag_tree(argv[1], c);
-    wcl::write_gds_file(std::string(argv[1]) + "/" + argv[2] + ".gds", c);
+    wcl::write_mag_tree(pos[0], c);
+    wcl::write_gds_file(pos[0] + "/" + pos[1] + ".gds", c);
   } catch (const wcl::Error& e) {
     std::cerr << "candidate generator: " << e.what() << "\n";
     return 1;

@@ -10,6 +10,7 @@
 #include <iostream>
 
 #include "cells/common/catalog.hpp"
+#include "core/cli.hpp"
 #include "core/error.hpp"
 #include "core/gds_writer.hpp"
 #include "core/flat_dump.hpp"
@@ -23,12 +24,25 @@
 namespace fs = std::filesystem;
 using namespace wcl;
 
+const cli::Usage kUsage{
+    "gen_cells", "usage: gen_cells OUTDIR",
+    "Draws every catalog cell and the check layouts into OUTDIR (created if missing):\n"
+    "  gds/, mag/, flat/, lef/, manifest.tsv, pin_access.tsv\n"
+    "options:\n"
+    "  -h, --help   this text; nothing is written\n"
+    "exit status:\n"
+    "  0  every layout written\n"
+    "  1  a cell could not be drawn or a file not written\n"
+    "  2  bad usage\n"};
+
 int main(int argc, char** argv) {
-  if (argc < 2) {
-    std::cerr << "usage: gen_cells OUTDIR\n";
-    return 2;
-  }
-  const fs::path out = argv[1];
+  cli::Args args(kUsage, argc, argv);
+  std::string outdir;
+  while (args.next())
+    if (args.is_option() || !outdir.empty()) args.unknown();
+    else outdir = args.arg();
+  if (outdir.empty()) cli::fail(kUsage, "missing OUTDIR");
+  const fs::path out = outdir;
   try {
     fs::create_directories(out / "gds");
     fs::create_directories(out / "mag");
