@@ -5,11 +5,13 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 #include "char/bench.hpp"
 #include "char/metrics.hpp"
 #include "char/subckt_ports.hpp"
+#include "core/cli.hpp"
 #include "core/error.hpp"
 
 using namespace wcl;
@@ -17,11 +19,32 @@ using namespace wcl::charz;
 
 namespace {
 
-const char* kUsage =
+const cli::Usage kUsage{
+    "adiabatic_bench",
     "usage: adiabatic_bench --netlist F --subckt NAME --in A:A_B [--in B:B_B] --out OUT:OUT_B --pc PC\n"
     "         --dc PIN=VOLTS ... [--discharge PIN] [--corner tt|ss|ff|sf|fs] [--freq HZ] [--load F] [--vdd V]\n"
     "         [--temp C] [--max-step S] --work DIR\n"
-    "         [--truth SPEC [--energy-fj LO:HI]]   check outputs against SPEC's 'truth' rows\n";
+    "         [--truth SPEC --energy-fj LO:HI]",
+    "Runs every input transition of an adiabatic cell through ngspice and prints per-cycle\n"
+    "energies, mid-hold output voltages and %NED/%NSD.\n"
+    "options:\n"
+    "  --netlist F        SPICE netlist holding the cell (required)\n"
+    "  --subckt NAME      the cell's subckt (required)\n"
+    "  --in X:X_B         a dual-rail input pair, in order (at least one)\n"
+    "  --out Y:Y_B        a dual-rail output pair (at least one)\n"
+    "  --pc PC            the power-clock pin (required)\n"
+    "  --dc PIN=VOLTS     a constant supply or well pin (repeatable)\n"
+    "  --discharge PIN    a discharge input (repeatable)\n"
+    "  --corner K         model corner, tt|ss|ff|sf|fs\n"
+    "  --freq HZ, --load F, --vdd V, --temp C, --max-step S   bench settings\n"
+    "  --work DIR         ngspice run folder (required)\n"
+    "  --truth SPEC       check the mid-hold outputs against SPEC's 'truth' rows ...\n"
+    "  --energy-fj LO:HI  ... and every cycle's energy against LO..HI fJ (both or neither)\n"
+    "  -h, --help         this text; nothing is run or written\n"
+    "exit status:\n"
+    "  0  the bench ran (and with --truth every check passed)\n"
+    "  1  a --truth/--energy-fj check failed (\"check: FAILED\")\n"
+    "  2  bad usage, or the bench could not run\n"};
 
 double number(const std::string& opt, const std::string& v) {
   char* end = nullptr;
@@ -47,14 +70,15 @@ Args parse(int argc, char** argv) {
   Args a;
   BenchSpec& s = a.spec;
   bool have_erange = false;
-  for (int i = 1; i < argc; ++i) {
-    const std::string opt = argv[i];
-    if (opt == "-h" || opt == "--help") {
-      std::cout << kUsage;
-      std::exit(0);
-    }
-    if (i + 1 >= argc) throw Error("option " + opt + " needs a value");
-    const std::string v = argv[++i];
+  // Every option takes a value: an unknown one is reported before its value is looked for.
+  static const std::set<std::string> kOptions{"--netlist", "--subckt", "--in", "--out", "--pc", "--discharge",
+                                              "--dc", "--corner", "--freq", "--load", "--vdd", "--temp",
+                                              "--max-step", "--work", "--truth", "--energy-fj"};
+  cli::Args args(kUsage, argc, argv);
+  while (args.next()) {
+    const std::string opt = args.arg();
+    if (!kOptions.count(opt)) args.unknown();
+    const std::string v = args.value();
     if (opt == "--netlist") s.netlist = v;
     else if (opt == "--subckt") s.subckt = v;
     else if (opt == "--in") { auto [t, f] = split(opt, v, ':'); s.inputs.push_back({t, f}); }
@@ -77,7 +101,6 @@ Args parse(int argc, char** argv) {
       auto [lo, hi] = split(opt, v, ':');
       a.e_lo = number(opt, lo), a.e_hi = number(opt, hi), have_erange = true;
     }
-    else throw Error("unknown option " + opt);
   }
   for (auto [name, val] : {std::pair{"--netlist", &s.netlist}, {"--subckt", &s.subckt}, {"--pc", &s.pc},
                            {"--work", &a.work}})
@@ -158,8 +181,7 @@ int main(int argc, char** argv) {
     a = parse(argc, argv);
     a.spec.sequence = all_transitions(int(a.spec.inputs.size()));
   } catch (const Error& e) {
-    std::cerr << "adiabatic_bench: " << e.what() << "\n" << kUsage;
-    return 2;
+    cli::fail(kUsage, e.what());
   }
   try {
     const BenchSpec& s = a.spec;

@@ -33,6 +33,7 @@
 #include "char/liberty.hpp"
 #include "char/nldm.hpp"
 #include "char/specify.hpp"
+#include "core/cli.hpp"
 #include "core/error.hpp"
 #include "core/process.hpp"
 #include "tech/template.hpp"
@@ -54,20 +55,59 @@ struct Options {
   int jobs = 0;
 };
 
-[[noreturn]] void usage(const std::string& why) {
-  throw Error("characterize: " + why +
-              "\nusage: characterize --cells DIR --work DIR --corner tt|ss [--cell NAME ...] --out DIR [--cell-dirs] [--merged FILE] [--jobs N]"
-              "\n       characterize --verify LIB --cells DIR --work DIR [--seed N] [--cell NAME] [--arc TABLE] [--point I,J]"
-              "\n       characterize --compare COMMITTED REGENERATED [--rel R]");
+const cli::Usage kUsage{
+    "characterize",
+    "usage: characterize --cells DIR --work DIR --corner tt|ss [--corner ..] [--cell NAME ..] --out DIR\n"
+    "                    [--cell-dirs] [--merged FILE] [--jobs N]\n"
+    "       characterize --verify LIB --cells DIR --work DIR [--seed N] [--cell NAME] [--arc TABLE] [--point I,J]\n"
+    "       characterize --specify LIB --verilog FILE [--check]\n"
+    "       characterize --compare COMMITTED REGENERATED [--rel R]",
+    "Liberty characterization of the catalog cells on Magic's extraction with ngspice.\n"
+    "characterization (the default mode):\n"
+    "  --cells DIR       gen_cells output (required)\n"
+    "  --work DIR        extraction and ngspice run folders (required)\n"
+    "  --corner K        tt or ss (required, repeatable)\n"
+    "  --cell NAME       only this cell (repeatable; default every characterized cell)\n"
+    "  --out DIR         writes DIR/<cell>__<corner>.lib (required)\n"
+    "  --cell-dirs       ... as DIR/<cell>/<cell>__<corner>.lib, as committed under cells/\n"
+    "  --merged FILE     also one library of every cell (a single --corner only)\n"
+    "  --jobs N          ngspice sessions side by side (default: the cores, at most 8)\n"
+    "--verify LIB: re-simulates one table point of LIB (random unless given)\n"
+    "  --cells DIR, --work DIR (required), --seed N, --cell NAME, --arc TABLE, --point I,J\n"
+    "--specify LIB --verilog FILE: writes FILE's specify block from LIB's cell\n"
+    "  --check           only compare: FILE's block must already match\n"
+    "--compare COMMITTED REGENERATED: two Liberty files equal within --rel R (default 1e-6)\n"
+    "  -h, --help        this text; nothing is run or written\n"
+    "exit status:\n"
+    "  0  written; --verify within 10 %; --specify --check matches; --compare equal\n"
+    "  1  --verify beyond 10 %; --specify --check differs; --compare finds differences\n"
+    "  2  bad usage, or an error (a failed extraction or ngspice session, an unreadable file)\n"};
+
+[[noreturn]] void usage(const std::string& why) { cli::fail(kUsage, why); }
+
+// Bad usage naming every required option the mode was not given.
+void require(const std::string& mode, std::initializer_list<std::pair<const char*, bool>> given) {
+  std::string missing;
+  for (const auto& [name, ok] : given)
+    if (!ok) missing += (missing.empty() ? "" : ", ") + std::string(name);
+  if (!missing.empty()) usage(mode + ": missing " + missing);
 }
 
 Options parse(int argc, char** argv) {
   Options o;
-  for (int i = 1; i < argc; ++i) {
-    const std::string a = argv[i];
-    auto val = [&]() -> std::string {
-      if (i + 1 >= argc) usage(a + " needs a value");
-      return argv[++i];
+  cli::Args args(kUsage, argc, argv);
+  while (args.next()) {
+    const std::string& a = args.arg();
+    auto val = [&] { return args.value(); };
+    auto number = [&](auto convert) {
+      const std::string v = val();
+      try {
+        size_t end = 0;
+        const auto x = convert(v, &end);
+        if (end == v.size()) return x;
+      } catch (const std::exception&) {
+      }
+      args.fail("option " + a + ": '" + v + "' is not a number");
     };
     if (a == "--cells") o.cells = val();
     else if (a == "--work") o.work = val();
@@ -75,20 +115,20 @@ Options parse(int argc, char** argv) {
     else if (a == "--merged") o.merged = val();
     else if (a == "--corner") o.corners.push_back(val());
     else if (a == "--cell") o.names.push_back(val());
-    else if (a == "--jobs") o.jobs = std::stoi(val());
+    else if (a == "--jobs") o.jobs = number([](const std::string& v, size_t* e) { return std::stoi(v, e); });
     else if (a == "--cell-dirs") o.cell_dirs = true;
     else if (a == "--verify") o.verify = val();
     else if (a == "--seed") o.seed = val();
     else if (a == "--arc") o.arc = val();
     else if (a == "--point") o.point = val();
-    else if (a == "--rel") o.rel = std::stod(val());
+    else if (a == "--rel") o.rel = number([](const std::string& v, size_t* e) { return std::stod(v, e); });
     else if (a == "--specify") o.specify = val();
     else if (a == "--verilog") o.verilog = val();
     else if (a == "--check") o.check = true;
     else if (a == "--compare") {
       o.compare.push_back(val());
       o.compare.push_back(val());
-    } else usage("unknown argument " + a);
+    } else args.unknown();
   }
   return o;
 }
@@ -225,7 +265,8 @@ BenchSpec adiabatic_bench(const Target& t, const Corner& k) {
 // ---- characterization run ----
 
 int run_characterize(const Options& o) {
-  if (o.cells.empty() || o.work.empty() || o.out.empty() || o.corners.empty()) usage("--cells, --work, --corner and --out are required");
+  require("characterization", {{"--cells", !o.cells.empty()}, {"--work", !o.work.empty()},
+                                {"--corner", !o.corners.empty()}, {"--out", !o.out.empty()}});
   if (!o.merged.empty() && o.corners.size() != 1) usage("--merged needs exactly one --corner");
   std::vector<Corner> corners;
   for (const std::string& c : o.corners) corners.push_back(nldm_corner(c));
@@ -475,7 +516,7 @@ int verify_adiabatic(const Options& o, const lib::Group& cell, const Corner& cor
 }
 
 int run_verify(const Options& o) {
-  if (o.cells.empty() || o.work.empty()) usage("--verify needs --cells and --work");
+  require("--verify", {{"--cells", !o.cells.empty()}, {"--work", !o.work.empty()}});
   const lib::Group L = read_library(o.verify);
   if (L.type != "library") throw Error(o.verify + ": not a library");
   // The corner is the one whose voltage and temperature the library states.
@@ -555,7 +596,7 @@ int run_verify(const Options& o) {
 }
 
 int run_specify(const Options& o) {
-  if (o.verilog.empty()) usage("--specify needs --verilog");
+  require("--specify", {{"--verilog", !o.verilog.empty()}});
   const lib::Group L = read_library(o.specify);
   const auto cells = L.children("cell");
   if (cells.size() != 1) throw Error(o.specify + ": expected one cell for --specify");

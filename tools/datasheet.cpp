@@ -21,6 +21,7 @@
 #include "char/nldm.hpp"
 #include "char/static_energy.hpp"
 #include "char/svg_plot.hpp"
+#include "core/cli.hpp"
 #include "core/error.hpp"
 #include "core/process.hpp"
 #include "tech/template.hpp"
@@ -235,18 +236,32 @@ std::string page(const Sheet& s, const std::map<std::string, Row>& kits, const s
 
 }  // namespace
 
+const cli::Usage kUsage{
+    "datasheet", "usage: datasheet --cells build/cells --work DIR --out DIR",
+    "Writes one datasheet per catalog cell (OUT/<cell>.md and .png) and OUT/index.md, each cell\n"
+    "beside the kit's closest sky130_fd_sc_hd cell measured by the same bench.\n"
+    "options:\n"
+    "  --cells DIR   gen_cells output (required)\n"
+    "  --work DIR    extraction and ngspice run folders (required)\n"
+    "  --out DIR     where the datasheets go (required)\n"
+    "  -h, --help    this text; nothing is written\n"
+    "exit status:\n"
+    "  0  every datasheet written\n"
+    "  1  an extraction, simulation or write failed\n"
+    "  2  bad usage\n"};
+
 int main(int argc, char** argv) {
   std::string cells, work, out;
-  for (int i = 1; i + 1 < argc; i += 2) {
-    const std::string a = argv[i];
-    if (a == "--cells") cells = argv[i + 1];
-    else if (a == "--work") work = argv[i + 1];
-    else if (a == "--out") out = argv[i + 1];
+  cli::Args args(kUsage, argc, argv);
+  while (args.next()) {
+    const std::string& a = args.arg();
+    if (a == "--cells") cells = args.value();
+    else if (a == "--work") work = args.value();
+    else if (a == "--out") out = args.value();
+    else args.unknown();
   }
-  if (cells.empty() || work.empty() || out.empty()) {
-    std::cerr << "usage: datasheet --cells build/cells --work DIR --out DIR\n";
-    return 2;
-  }
+  for (auto [name, v] : {std::pair{"--cells", &cells}, {"--work", &work}, {"--out", &out}})
+    if (v->empty()) cli::fail(kUsage, std::string("missing ") + name);
   try {
     fs::create_directories(out);
     std::map<std::string, std::future<Row>> kit_runs;

@@ -8,32 +8,38 @@
 #include <vector>
 
 #include "char/extract.hpp"
+#include "core/cli.hpp"
 #include "core/error.hpp"
+
+const wcl::cli::Usage kUsage{
+    "extract", "usage: extract --mag DIR --script checks/extract.tcl --work DIR CELL...",
+    "Extracts each CELL from DIR/CELL.mag as the benches do and prints one line per cell:\n"
+    "  <cell> <rcx|pex> <sorted netlist>\n"
+    "options:\n"
+    "  --mag DIR      folder of the .mag layouts (required)\n"
+    "  --script FILE  Magic extraction script, checks/extract.tcl (required)\n"
+    "  --work DIR     run folders, one per cell (required)\n"
+    "  -h, --help     this text; nothing is written\n"
+    "exit status:\n"
+    "  0  every cell extracted\n"
+    "  1  a cell's extraction failed (the others are still printed)\n"
+    "  2  bad usage, or a CELL has no layout in --mag\n"};
 
 int main(int argc, char** argv) {
   std::string mag, script, work;
   std::vector<std::string> cells;
-  for (int i = 1; i < argc; ++i) {
-    const std::string a = argv[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= argc) throw wcl::Error(a + " needs a value");
-      return argv[++i];
-    };
-    try {
-      if (a == "--mag") mag = value();
-      else if (a == "--script") script = value();
-      else if (a == "--work") work = value();
-      else if (a.rfind("--", 0) == 0) throw wcl::Error("unknown option " + a);
-      else cells.push_back(a);
-    } catch (const wcl::Error& e) {
-      std::cerr << "extract: " << e.what() << "\n";
-      return 2;
-    }
+  wcl::cli::Args args(kUsage, argc, argv);
+  while (args.next()) {
+    const std::string& a = args.arg();
+    if (a == "--mag") mag = args.value();
+    else if (a == "--script") script = args.value();
+    else if (a == "--work") work = args.value();
+    else if (args.is_option()) args.unknown();
+    else cells.push_back(a);
   }
-  if (mag.empty() || script.empty() || work.empty() || cells.empty()) {
-    std::cerr << "usage: extract --mag DIR --script checks/extract.tcl --work DIR CELL...\n";
-    return 2;
-  }
+  for (auto [name, v] : {std::pair{"--mag", &mag}, {"--script", &script}, {"--work", &work}})
+    if (v->empty()) wcl::cli::fail(kUsage, std::string("missing ") + name);
+  if (cells.empty()) wcl::cli::fail(kUsage, "missing CELL (at least one)");
   for (const std::string& c : cells)
     if (!std::filesystem::exists(mag + "/" + c + ".mag")) {
       std::cerr << "extract: no layout " << mag << "/" << c << ".mag\n";

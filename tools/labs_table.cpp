@@ -14,6 +14,7 @@
 #include "char/bench.hpp"
 #include "char/extract.hpp"
 #include "char/metrics.hpp"
+#include "core/cli.hpp"
 #include "core/error.hpp"
 #include "core/process.hpp"
 #include "labs/spec.hpp"
@@ -88,18 +89,32 @@ std::map<std::string, std::vector<std::string>> paper_rows() {
 
 }  // namespace
 
+const cli::Usage kUsage{
+    "labs_table", "usage: labs_table --cells build/cells --work DIR --out FILE.md",
+    "Runs every lab reference after extraction at 1, 10 and 100 MHz, tt and ss, and writes the\n"
+    "table beside the paper's Table I to FILE.md (a run that breaks the truth table is a FAIL row).\n"
+    "options:\n"
+    "  --cells DIR   gen_cells output (required)\n"
+    "  --work DIR    extraction and ngspice run folders (required)\n"
+    "  --out FILE    the Markdown table (required)\n"
+    "  -h, --help    this text; nothing is written\n"
+    "exit status:\n"
+    "  0  the table was written (FAIL rows from truth-table breaks included)\n"
+    "  1  a lab spec could not be read or its gate not extracted (row written as FAIL), or an error\n"
+    "  2  bad usage\n"};
+
 int main(int argc, char** argv) {
   std::string cells, work, out;
-  for (int i = 1; i + 1 < argc; i += 2) {
-    const std::string a = argv[i];
-    if (a == "--cells") cells = argv[i + 1];
-    else if (a == "--work") work = argv[i + 1];
-    else if (a == "--out") out = argv[i + 1];
+  cli::Args args(kUsage, argc, argv);
+  while (args.next()) {
+    const std::string& a = args.arg();
+    if (a == "--cells") cells = args.value();
+    else if (a == "--work") work = args.value();
+    else if (a == "--out") out = args.value();
+    else args.unknown();
   }
-  if (cells.empty() || work.empty() || out.empty()) {
-    std::cerr << "usage: labs_table --cells build/cells --work DIR --out FILE.md\n";
-    return 2;
-  }
+  for (auto [name, v] : {std::pair{"--cells", &cells}, {"--work", &work}, {"--out", &out}})
+    if (v->empty()) cli::fail(kUsage, std::string("missing ") + name);
   try {
     std::vector<Gate> gates;
     std::vector<std::string> dirs;
