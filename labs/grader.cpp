@@ -4,6 +4,9 @@
 #include <ctime>
 #include <filesystem>
 #include <future>
+#include <iterator>
+#include <mutex>
+#include <ostream>
 #include <sstream>
 
 #include "cells/common/catalog.hpp"
@@ -13,6 +16,7 @@
 #include "core/mag_reader.hpp"
 #include "core/mag_writer.hpp"
 #include "core/process.hpp"
+#include "labs/drc_evidence.hpp"
 #include "labs/functional.hpp"
 #include "labs/netlist_caps.hpp"
 #include "labs/template_check.hpp"
@@ -26,13 +30,47 @@ namespace {
 
 constexpr double kVdd = 1.8;
 
+// Progress lines "grade: <check> ..." from any thread, whole lines only.
+class Progress {
+ public:
+  explicit Progress(std::ostream* os) : os_(os) {}
+  template <class F>
+  Verdict timed(const std::string& name, F&& f) {
+    say("start " + name);
+    const auto t0 = std::chrono::steady_clock::now();
+    Verdict v = f();
+    const double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    char secs[32];
+    std::snprintf(secs, sizeof secs, "%.1f s", s);
+    say("done  " + name + ": " + (v.pass ? "pass" : "FAIL") + " (" + secs + ")");
+    return v;
+  }
+  void say(const std::string& line) {
+    if (!os_) return;
+    std::lock_guard<std::mutex> lock(m_);
+    *os_ << "grade: " << line << std::endl;
+  }
+
+ private:
+  std::ostream* os_;
+  std::mutex m_;
+};
+
 struct Run {
   const GradeOptions& opt;
   LabSpec spec;
   std::string dir, cell;
+  Coord tap_width = 0;  // the candidate's offset in the tap | candidate | tap DRC layout
   std::string mag_dir() const { return dir + "/mag"; }
   std::string script(const std::string& name) const { return shell_quote(opt.repo + "/checks/" + name); }
 };
+
+// An absolute folder path without a trailing slash, so prefixes match tools' realpath output.
+std::string abs_dir(const std::string& dir) {
+  std::string s = fs::absolute(dir).lexically_normal().string();
+  while (s.size() > 1 && s.back() == '/') s.pop_back();
+  return s;
+}
 
 std::string stem(const std::string& path) { return fs::path(path).stem().string(); }
 
@@ -72,7 +110,7 @@ Verdict prepare(Run& r) {
     return {"read layout", true, "reference " + r.cell + " drawn by its generator"};
   }
   if (!fs::exists(c)) return {"read layout", false, "candidate " + c + " not found"};
-  r.cell = stem(c);
+  r.cell = r.spec.cell;  // check_name made sure a .mag is named so; a generator's cell is named here
   if (fs::path(c).extension() == ".mag") {
     fs::copy_file(c, r.mag_dir() + "/" + r.cell + ".mag");
     return {"read layout", true, "copied " + c};
@@ -83,24 +121,79 @@ Verdict prepare(Run& r) {
                               " " + shell_quote(r.opt.repo + "/tools/candidate_main.cpp") + " " +
                               shell_quote(b + "/libwcl_cells.a") + " " + shell_quote(b + "/libwcl_tech.a") + " " +
                               shell_quote(b + "/libwcl_core.a") + " -o " + shell_quote(exe);
-  if (run_logged(compile, r.dir, r.dir + "/compile.log") != 0)
-    return {"read layout", false, "generator does not compile: " + read_file(r.dir + "/compile.log").substr(0, 600)};
+  if (run_logged(compile, r.dir, r.dir + "/compile.log") != 0) {
+    Verdict v{"read layout", false, "generator does not compile (compile.log)"};
+    v.detail = read_file(r.dir + "/compile.log").substr(0, 4000);
+    return v;
+  }
   if (run_logged(shell_quote(exe) + " " + shell_quote(r.mag_dir()) + " " + shell_quote(r.cell), r.dir,
-                 r.dir + "/generate.log") != 0)
-    return {"read layout", false, "generator failed: " + read_file(r.dir + "/generate.log").substr(0, 600)};
+                 r.dir + "/generate.log") != 0) {
+    Verdict v{"read layout", false, "generator failed (generate.log)"};
+    v.detail = read_file(r.dir + "/generate.log").substr(0, 4000);
+    return v;
+  }
   return {"read layout", true, "compiled and ran " + c};
 }
 
+// A .mag candidate's file names its cell; it must be the spec's cell (see grader.hpp).
+Verdict check_name(const Run& r) {
+  const std::string& c = r.opt.candidate;
+  const std::string want = r.spec.cell;
+  if (c == "reference") return {"cell name", true, want + " (the reference)"};
+  if (fs::path(c).extension() != ".mag") return {"cell name", true, want + " (a generator's cell is named by the grader)"};
+  if (stem(c) == want) return {"cell name", true, want};
+  return {"cell name", false,
+          "the candidate's file and cell must be named " + want + " (rename " + fs::path(c).filename().string() + " to " +
+              want + ".mag)"};
+}
+
 // tap | candidate | tap, written beside the candidate; the candidate's own file is untouched.
-void write_context(const Run& r, const Box& bbox) {
+void write_context(Run& r, const Box& bbox) {
   Cell tap("wcl__tap_1");
   catalog_entry("wcl__tap_1").draw(tap);
+  r.tap_width = tap.boundary().width();  // assemble::row puts the candidate right of one tap
   Cell proxy(r.cell);
   proxy.set_boundary(bbox);
   Library lib("ctx");
   Cell& ctx = assemble::row(lib, "ctx_" + r.cell, {&tap, &proxy, &tap});
   write_mag_tree(r.mag_dir(), tap);
   write_file_atomic(r.mag_dir() + "/ctx_" + r.cell + ".mag", mag_text(ctx));
+}
+
+// candidate.png in the run folder: Magic writes the candidate alone as GDS (as it writes the
+// DRC layout), KLayout draws it. Returns the file name, or empty with *note saying why not.
+std::string draw_picture(const Run& r, std::string* note) {
+  const std::string gds = r.dir + "/candidate.gds", png = r.dir + "/candidate.png";
+  run_logged("bash " + r.script("magic_sealed.sh") + " -m " + shell_quote(r.mag_dir()) + " " + r.script("mag_gds_write.tcl") +
+                 " " + shell_quote(r.dir) + " " + shell_quote(r.dir + "/picture_gds.log") + " WCL_CELL=" + r.cell +
+                 " WCL_OUT=candidate.gds",
+             r.dir, r.dir + "/picture_gds.sealed.log");
+  if (!fs::exists(gds)) {
+    *note = "no picture: Magic wrote no GDS (picture_gds.log)";
+    return "";
+  }
+  const std::string title = r.cell + " - lab " + std::to_string(r.opt.lab) + " candidate";
+  const int rc = run_logged("klayout -zz -r " + r.script("render_png.py") + " -rd " + shell_quote("gds=" + gds) + " -rd " +
+                                shell_quote("png=" + png) + " -rd width=1000 -rd " + shell_quote("title=" + title),
+                            r.dir, r.dir + "/picture.log");
+  if (rc != 0 || !fs::exists(png) || fs::file_size(png) == 0) {
+    *note = "no picture: KLayout could not draw it (picture.log)";
+    return "";
+  }
+  return "candidate.png";
+}
+
+// Every absolute path the grader knows, made relative: to the run folder (where the report
+// lives), to the candidate's folder, to the repository.
+std::string relativize(std::string text, const Run& r) {
+  const std::string cand_dir =
+      r.opt.candidate == "reference" ? r.dir + "/" : fs::absolute(r.opt.candidate).parent_path().string() + "/";
+  const std::string prefixes[] = {r.dir + "/", r.dir, cand_dir, abs_dir(r.opt.repo) + "/"};
+  for (const std::string& p : prefixes) {
+    const std::string to = p == r.dir ? "." : "";
+    for (size_t at = text.find(p); at != std::string::npos; at = text.find(p, at + to.size())) text.replace(at, p.size(), to);
+  }
+  return text;
 }
 
 Verdict magic_drc(const Run& r) {
@@ -110,7 +203,7 @@ Verdict magic_drc(const Run& r) {
                             r.dir, log);
   const std::string out = read_file(log);
   if (rc == 2 || out.find("MAGIC_DRC") == std::string::npos) return {"Magic DRC (between taps)", false, "did not run: " + out.substr(0, 400)};
-  return {"Magic DRC (between taps)", rc == 0, first_lines(out, "MAGIC_DRC", 1) + " " + first_lines(out, "  WHY", 3)};
+  return {"Magic DRC (between taps)", rc == 0, magic_drc_evidence(out, r.tap_width)};
 }
 
 Verdict klayout_drc(const Run& r) {
@@ -126,7 +219,8 @@ Verdict klayout_drc(const Run& r) {
                             r.dir, log);
   const std::string out = read_file(log);
   if (rc == 2 || out.find("KLAYOUT_DRC") == std::string::npos) return {"KLayout DRC (between taps)", false, "did not run: " + out.substr(0, 400)};
-  return {"KLayout DRC (between taps)", rc == 0, first_lines(out, "KLAYOUT_DRC", 1) + " " + first_lines(out, "  ", 3)};
+  return {"KLayout DRC (between taps)", rc == 0,
+          klayout_drc_evidence(read_file(r.dir + "/klayout_drc.lyrdb"), "ctx_" + r.cell, r.cell, r.tap_width)};
 }
 
 Verdict lvs(const Run& r) {
@@ -135,8 +229,11 @@ Verdict lvs(const Run& r) {
                                 " " + shell_quote(r.spec.schematic) + " " + shell_quote(r.dir + "/lvs") + " " + r.spec.cell,
                             r.dir, log);
   const std::string out = read_file(log);
+  // The first line is the verdict; on a mismatch the lines after it say why.
+  const size_t eol = out.find('\n');
+  const std::string why = eol == std::string::npos ? "" : first_lines(out.substr(eol + 1), "", 4);
   return {"LVS against the spec's schematic", rc == 0,
-          out.substr(0, out.find('\n')) + (rc == 0 ? " (netgen: Circuits match uniquely)" : " " + first_lines(out, "", 4))};
+          out.substr(0, eol) + (rc == 0 ? " (netgen: Circuits match uniquely)" : why.empty() ? "" : "; " + why)};
 }
 
 // Extraction for the bench, shared with characterization: R and C where Magic's extresist
@@ -229,15 +326,27 @@ GradeReport grade(const GradeOptions& opt) {
   rep.lab = opt.lab;
   rep.title = r.spec.title;
   rep.candidate = opt.candidate;
+  if (opt.candidate != "reference") {  // shown relative to the repository when it lies inside
+    const fs::path rel = fs::path(fs::absolute(opt.candidate).lexically_normal()).lexically_relative(abs_dir(opt.repo));
+    if (!rel.empty() && *rel.begin() != "..") rep.candidate = rel.string();
+  }
+  rep.repo = opt.repo;
+  rep.spec_cell = r.spec.cell;
+  Progress progress(opt.progress);
   {
     Cell ref(r.spec.cell);
     catalog_entry(r.spec.cell).draw(ref);
     rep.reference_sites = ref.boundary().width() / tmpl::kSiteWidth;
   }
-  r.dir = new_run_dir(opt.build + "/grade/lab" + std::to_string(opt.lab), stem(opt.candidate));
+  r.dir = new_run_dir(abs_dir(opt.build) + "/grade/lab" + std::to_string(opt.lab), stem(opt.candidate));
   rep.run_dir = r.dir;
   auto& checks = rep.checks;
+  std::future<std::string> picture;
   auto finish = [&] {
+    if (picture.valid()) rep.picture = picture.get();
+    else if (rep.picture_note.empty()) rep.picture_note = "no picture: the layout was not read";
+    for (Verdict& v : checks) v.evidence = relativize(v.evidence, r), v.detail = relativize(v.detail, r);
+    for (CornerResult& c : rep.corners) c.error = relativize(c.error, r);
     rep.pass = !checks.empty();
     for (const Verdict& v : checks) rep.pass = rep.pass && v.pass;
     rep.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -246,39 +355,54 @@ GradeReport grade(const GradeOptions& opt) {
     return rep;
   };
 
-  checks.push_back(prepare(r));
-  rep.cell = r.cell;
-  MagCell m;
-  if (checks.back().pass) {
-    try {
-      m = read_mag(r.mag_dir() + "/" + r.cell + ".mag");
-    } catch (const Error& e) {
-      checks.back() = {"read layout", false, std::string("Magic layout unreadable: ") + e.what()};
-    }
-  }
-  const char* later[] = {"template", "pin access", "Magic DRC (between taps)", "KLayout DRC (between taps)",
+  const char* later[] = {"read layout", "template", "pin access", "Magic DRC (between taps)", "KLayout DRC (between taps)",
                          "LVS against the spec's schematic", "devices", "extraction with parasitics"};
+  // The name first: a misnamed candidate is told so at once, not after a minute of checks.
+  checks.push_back(progress.timed("cell name", [&] { return check_name(r); }));
+  rep.cell = checks.back().pass ? r.spec.cell : stem(opt.candidate);
   if (!checks.back().pass) {
-    for (const char* n : later) checks.push_back(not_run(n, "the layout could not be read"));
+    for (const char* n : later) checks.push_back(not_run(n, "the candidate is misnamed"));
+    checks.push_back(not_run("energy and NED bound", "the candidate is misnamed"));
+    checks.push_back(not_run("functional sampling", "the candidate is misnamed"));
+    return finish();
+  }
+  MagCell m;
+  checks.push_back(progress.timed("read layout", [&] {
+    Verdict v = prepare(r);
+    if (v.pass) try {
+        m = read_mag(r.mag_dir() + "/" + r.cell + ".mag");
+      } catch (const Error& e) {
+        v = {"read layout", false, std::string("Magic layout unreadable: ") + e.what()};
+      }
+    return v;
+  }));
+  if (!checks.back().pass) {
+    for (size_t k = 1; k < std::size(later); ++k) checks.push_back(not_run(later[k], "the layout could not be read"));
     checks.push_back(not_run("energy and NED bound", "no layout"));
     checks.push_back(not_run("functional sampling", "no layout"));
     return finish();
   }
   rep.width_sites = width_sites(m);
   rep.area_score = rep.reference_sites ? double(rep.width_sites) / rep.reference_sites : 0;
-  checks.push_back(check_template(m, r.spec));
-  checks.push_back(check_pin_access(m, r.spec));
+  picture = std::async(std::launch::async, [&] {
+    progress.say("start picture");
+    std::string png = draw_picture(r, &rep.picture_note);
+    progress.say("done  picture: " + (png.empty() ? rep.picture_note : png));
+    return png;
+  });
+  checks.push_back(progress.timed("template", [&] { return check_template(m, r.spec); }));
+  checks.push_back(progress.timed("pin access", [&] { return check_pin_access(m, r.spec); }));
   write_context(r, m.bbox());
   // The two DRCs and LVS are independent: run them side by side.
-  auto f_magic = std::async(std::launch::async, [&] { return magic_drc(r); });
-  auto f_klayout = std::async(std::launch::async, [&] { return klayout_drc(r); });
-  auto f_lvs = std::async(std::launch::async, [&] { return lvs(r); });
+  auto f_magic = std::async(std::launch::async, [&] { return progress.timed("Magic DRC (between taps)", [&] { return magic_drc(r); }); });
+  auto f_klayout = std::async(std::launch::async, [&] { return progress.timed("KLayout DRC (between taps)", [&] { return klayout_drc(r); }); });
+  auto f_lvs = std::async(std::launch::async, [&] { return progress.timed("LVS against the spec's schematic", [&] { return lvs(r); }); });
   checks.push_back(f_magic.get());
   checks.push_back(f_klayout.get());
   checks.push_back(f_lvs.get());
-  checks.push_back(check_devices(r.dir + "/lvs/" + r.cell + "_lvs.spice"));
+  checks.push_back(progress.timed("devices", [&] { return check_devices(r.dir + "/lvs/" + r.cell + "_lvs.spice"); }));
   std::string netlist;
-  checks.push_back(extract(r, &netlist));
+  checks.push_back(progress.timed("extraction with parasitics", [&] { return extract(r, &netlist); }));
   if (!checks.back().pass) {
     checks.push_back(not_run("energy and NED bound", "no extracted netlist"));
     checks.push_back(not_run("functional sampling", "no extracted netlist"));
@@ -290,7 +414,12 @@ GradeReport grade(const GradeOptions& opt) {
 
   std::vector<std::future<CornerResult>> runs;
   for (const std::string& c : opt.corners)
-    runs.push_back(std::async(std::launch::async, [&, c] { return bench_corner(r, netlist, c); }));
+    runs.push_back(std::async(std::launch::async, [&, c] {
+      progress.say("start bench " + c + " (energy and functional sampling)");
+      CornerResult cr = bench_corner(r, netlist, c);
+      progress.say("done  bench " + c + ": " + (cr.error.empty() ? "ran" : "FAIL") + " (" + fixed2(cr.seconds) + " s ngspice)");
+      return cr;
+    }));
   for (auto& f : runs) rep.corners.push_back(f.get());
 
   Verdict energy{"energy and NED bound", true, ""}, func{"functional sampling", true, ""};

@@ -1,6 +1,7 @@
 // The lab grader: runs every check on a candidate layout, in order, and reports each verdict
 // with its evidence and the area score. Labs 1 to 6 share it; a lab is its spec.
 #pragma once
+#include <iosfwd>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,7 @@ struct GradeOptions {
   std::string build;      // build tree (libraries for generator candidates, grade reports)
   std::vector<std::string> corners = {"tt", "ss"};
   double freq_hz = 10e6, load_f = 10e-15;
+  std::ostream* progress = nullptr;  // one line as each check starts and ends, so a long grade is not a silent wait
 };
 
 struct CornerResult {
@@ -33,16 +35,25 @@ struct CornerResult {
 
 struct GradeReport {
   int lab = 0;
-  std::string title, candidate, cell, run_dir;
+  std::string title, candidate, cell, run_dir;  // cell: the graded cell (the file's stem when misnamed)
+  std::string spec_cell;
+  std::string repo;     // paths in the report are printed relative to this or to run_dir
+  std::string picture;  // "candidate.png" in run_dir, or empty
+  std::string picture_note;  // why there is no picture
   bool pass = false;
   std::vector<Verdict> checks;
   int width_sites = 0, reference_sites = 0;
-  double area_score = 0;  // candidate width / reference width: 1.00 for the reference, lower wins
+  double area_score = 0;  // candidate width / reference width: 1.00 for the reference, lower wins; shown only on a pass
   std::vector<CornerResult> corners;
   double rail_cap_ff[2] = {0, 0};  // extracted capacitance on the first output pair's rails
   double seconds = 0;
 };
 
+// The candidate's file (a .mag) must be named as the spec's cell, <cell>.mag: Magic names a
+// cell by its file, and the schematic, pins and reports name the spec's cell. A generator's
+// cell is named by the grader. A misnamed candidate fails the "cell name" check at once and
+// nothing else runs (exit 1 from the CLI: a check failed).
+//
 // Creates a new run folder build/grade/lab<N>/<run-id>/ (never reusing one), runs every
 // check and writes report.md and report.json there. Throws wcl::Error only for a bad lab or
 // options; a bad candidate is a failed check in the report.

@@ -1,4 +1,5 @@
 // The grade report in two forms: Markdown for people, JSON for machines.
+#include <filesystem>
 #include <iomanip>
 #include <sstream>
 
@@ -26,20 +27,73 @@ std::string num(double v, int digits = 4) {
   return o.str();
 }
 
+// Evidence longer than this, or on several lines, is cut in the table and given in full below it.
+constexpr size_t kCellMax = 300;
+
+bool long_text(const std::string& s) { return s.size() > kCellMax || s.find('\n') != std::string::npos; }
+
+// One table cell: on one line, '|' escaped so tool output cannot open a new column.
+std::string table_cell(const std::string& s) {
+  std::string out;
+  for (char c : s.substr(0, kCellMax)) {
+    if (c == '|') out += "\\|";
+    else if (c == '\n' || c == '\r') out += ' ';
+    else out += c;
+  }
+  return out;
+}
+
+// A fence longer than any run of backticks in the text, so the text cannot close it.
+std::string fenced(const std::string& text) {
+  size_t run = 0, longest = 0;
+  for (char c : text) longest = std::max(longest, run = c == '`' ? run + 1 : 0);
+  const std::string fence(std::max<size_t>(3, longest + 1), '`');
+  return fence + "text\n" + text + (text.empty() || text.back() != '\n' ? "\n" : "") + fence + "\n";
+}
+
+// The run folder as a reader finds it: relative to the repository when it lies inside.
+std::string shown_dir(const std::string& dir, const std::string& repo) {
+  namespace fs = std::filesystem;
+  const fs::path rel = fs::absolute(dir).lexically_relative(fs::absolute(repo));
+  return rel.empty() || *rel.begin() == ".." ? fs::path(dir).filename().string() : rel.string();
+}
+
 }  // namespace
 
 std::string report_markdown(const GradeReport& r) {
   std::ostringstream o;
-  o << "# Lab " << r.lab << ": " << r.title << "\n\n"
-    << "Candidate `" << r.candidate << "` (cell `" << r.cell << "`): **" << (r.pass ? "PASS" : "FAIL") << "**\n\n"
-    << "Area: " << r.width_sites << " sites against the reference's " << r.reference_sites
-    << ", score " << std::fixed << std::setprecision(2) << r.area_score << std::defaultfloat
-    << " (lower wins once every check passes)\n\n"
-    << "| # | check | verdict | evidence |\n|---|---|---|---|\n";
+  int failed = 0;
+  for (const Verdict& v : r.checks) failed += !v.pass;
+  // The verdict comes first: it is the first thing printed and the first line of the file.
+  o << "# " << (r.pass ? "PASS" : "FAIL") << ": lab " << r.lab << ", " << r.title << "\n\n"
+    << (r.cell == r.spec_cell ? "Graded cell `" + r.cell + "`"
+                              : "Cell `" + r.cell + "`, not graded: the spec's cell is `" + r.spec_cell + "`")
+    << " (candidate `" << r.candidate << "`): "
+    << (r.pass ? "every check passed" : std::to_string(failed) + " of " + std::to_string(r.checks.size()) + " checks failed or did not run")
+    << ".\n\n";
+  // An area score only means something for a layout that passed; 0.00 would read as the best.
+  if (r.pass)
+    o << "Area: " << r.width_sites << " sites against the reference's " << r.reference_sites << ", score " << std::fixed
+      << std::setprecision(2) << r.area_score << std::defaultfloat << " (lower wins)\n\n";
+  else
+    o << "Area: no score (only a candidate that passes every check is scored)\n\n";
+  o << "The candidate's file and cell must be named as the spec's cell, `" << r.spec_cell
+    << ".mag`; a generator's cell is named by the grader. DRC positions are in the candidate's own coordinates, in um.\n\n";
+  if (!r.picture.empty()) o << "![" << r.cell << "](" << r.picture << ")\n\n";
+  else o << "(" << r.picture_note << ")\n\n";
+  o << "| # | check | verdict | evidence |\n|---|---|---|---|\n";
   int i = 0;
-  for (const Verdict& v : r.checks)
-    o << "| " << ++i << " | " << v.name << " | " << (v.pass ? "pass" : (v.ran ? "FAIL" : "not run")) << " | "
-      << v.evidence << " |\n";
+  std::string below;
+  for (const Verdict& v : r.checks) {
+    ++i;
+    const bool cut = long_text(v.evidence);
+    o << "| " << i << " | " << v.name << " | " << (v.pass ? "pass" : (v.ran ? "FAIL" : "not run")) << " | "
+      << table_cell(v.evidence) << (cut ? " ... (in full below)" : !v.detail.empty() ? " (output below)" : "") << " |\n";
+    if (cut || !v.detail.empty())
+      below += "\n### " + std::to_string(i) + ". " + v.name + "\n\n" + fenced(cut ? v.evidence : v.detail) +
+               (cut && !v.detail.empty() ? "\n" + fenced(v.detail) : "");
+  }
+  o << below;
   if (r.rail_cap_ff[0] > 0)
     o << "\nExtracted capacitance of the first output pair: " << num(r.rail_cap_ff[0]) << " fF and "
       << num(r.rail_cap_ff[1]) << " fF.\n";
@@ -56,22 +110,24 @@ std::string report_markdown(const GradeReport& r) {
       << "), %NSD " << num(c.stats.nsd_pct) << "; functional mismatches " << c.mismatches << "; ngspice "
       << num(c.seconds, 3) << " s\n";
   }
-  o << "\nGraded in " << num(r.seconds, 3) << " s; work files in `" << r.run_dir << "`.\n";
+  o << "\nGraded in " << num(r.seconds, 3) << " s; work files beside this report, in `" << shown_dir(r.run_dir, r.repo)
+    << "`.\n";
   return o.str();
 }
 
 std::string report_json(const GradeReport& r) {
   std::ostringstream o;
   o << "{\n  \"lab\": " << r.lab << ",\n  \"title\": " << json_string(r.title)
-    << ",\n  \"candidate\": " << json_string(r.candidate) << ",\n  \"cell\": " << json_string(r.cell)
+    << ",\n  \"candidate\": " << json_string(r.candidate) << ",\n  \"cell\": " << json_string(r.cell) << ",\n  \"spec_cell\": " << json_string(r.spec_cell)
     << ",\n  \"pass\": " << (r.pass ? "true" : "false") << ",\n  \"checks\": [";
   for (size_t i = 0; i < r.checks.size(); ++i) {
     const Verdict& v = r.checks[i];
     o << (i ? "," : "") << "\n    {\"name\": " << json_string(v.name) << ", \"pass\": " << (v.pass ? "true" : "false")
-      << ", \"ran\": " << (v.ran ? "true" : "false") << ", \"evidence\": " << json_string(v.evidence) << "}";
+      << ", \"ran\": " << (v.ran ? "true" : "false") << ", \"evidence\": " << json_string(v.evidence)
+      << ", \"detail\": " << json_string(v.detail) << "}";
   }
   o << "\n  ],\n  \"width_sites\": " << r.width_sites << ",\n  \"reference_sites\": " << r.reference_sites
-    << ",\n  \"area_score\": " << num(r.area_score, 6) << ",\n  \"rail_capacitance_fF\": [" << num(r.rail_cap_ff[0], 6)
+    << ",\n  \"area_score\": " << (r.pass ? num(r.area_score, 6) : "null") << ",\n  \"rail_capacitance_fF\": [" << num(r.rail_cap_ff[0], 6)
     << ", " << num(r.rail_cap_ff[1], 6) << "],\n  \"corners\": [";
   for (size_t i = 0; i < r.corners.size(); ++i) {
     const CornerResult& c = r.corners[i];
@@ -85,7 +141,8 @@ std::string report_json(const GradeReport& r) {
       << ", \"nsd_pct\": " << num(c.stats.nsd_pct, 6) << ", \"ned_bound_pct\": " << num(c.ned_bound_pct, 6)
       << ", \"functional_mismatches\": " << c.mismatches << ", \"seconds\": " << num(c.seconds, 4) << "}";
   }
-  o << "\n  ],\n  \"seconds\": " << num(r.seconds, 4) << ",\n  \"run_dir\": " << json_string(r.run_dir) << "\n}\n";
+  o << "\n  ],\n  \"seconds\": " << num(r.seconds, 4) << ",\n  \"run_dir\": " << json_string(shown_dir(r.run_dir, r.repo))
+    << ",\n  \"picture\": " << json_string(r.picture) << "\n}\n";
   return o.str();
 }
 

@@ -34,5 +34,7 @@ for spec in a.check:
     got = "pass" if c["pass"] else "fail"
     say(got == want, f"{name}: {got} (wanted {want}) - {c['evidence'][:160]}")
 if a.score is not None:
-    say(abs(r["area_score"] - a.score) < 1e-9, f"area score {r['area_score']:.2f} (wanted {a.score:.2f})")
+    got = r["area_score"]  # null: no score, as for every failed grade
+    say(got is not None and abs(got - a.score) < 1e-9,
+        f"area score {'none' if got is None else format(got, '.2f')} (wanted {a.score:.2f})")
 sys.exit(0 if ok else 1)

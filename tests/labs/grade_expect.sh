@@ -4,6 +4,14 @@
 set -uo pipefail
 grade=$1; lab=$2; gate=$3; cand=$4; shift 5
 here=$(dirname "$(realpath "$0")")
+# The grader takes a .mag only under the spec's cell name (Magic names a cell by its file);
+# damaged copies carry their own names, so they are graded from a copy named as a learner must.
+cell=$(awk '$1 == "cell" {print $2}' "$here/../cases/lab${lab}_${gate}/spec.txt")
+if [[ $cand == *.mag && -f $cand && $(basename "$cand" .mag) != "$cell" ]]; then
+  tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
+  dir=$tmp/$(basename "$cand" .mag); mkdir "$dir"  # the folder keeps the copy's own name in the report
+  cp "$cand" "$dir/$cell.mag"; echo "graded as $cell.mag: $cand"; cand=$dir/$cell.mag
+fi
 out=$("$grade" --lab "$lab" --gate "$gate" --candidate "$cand" 2>&1); rc=$?
 report=$(printf '%s\n' "$out" | sed -n 's/^report: \(.*\)\.md$/\1.json/p')
 if [ -z "$report" ] || [ ! -f "$report" ]; then
