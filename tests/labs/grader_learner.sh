@@ -77,9 +77,9 @@ markdown)  # compiler output and LVS evidence in report.md: table intact, once, 
   expect "LVS failed" '[ "$(js "c[\"LVS against the spec'"'"'s schematic\"][\"pass\"]")" = False ]'
   expect "LVS verdict line given once" '[ "$(grep -o "LVS wcl__wcs_buf_1 MISMATCH" <<< "$lvs" | wc -l)" = 1 ]'
   for d in "$gen_dir" "$dir"; do
-    # Every table row has its 5 column bars; an unescaped | in evidence (compiler, netgen) adds more.
-    bad=$(grep '^|' "$d/report.md" | sed 's/\\|//g' | awk -F'|' 'NF != 6' | head -3)
-    expect "every table row of $(basename "$d")/report.md has 4 columns" '[ -z "$bad" ] || { echo "$bad"; false; }'
+    # Every row of the checks table has its 5 column bars; an unescaped | in evidence (compiler, netgen) adds more.
+    bad=$(grep -E '^\| ([0-9]+|#) \|' "$d/report.md" | sed 's/\\|//g' | awk -F'|' 'NF != 6' | head -3)
+    expect "every checks-table row of $(basename "$d")/report.md has 4 columns" '[ -z "$bad" ] || { echo "$bad"; false; }'
     expect "no absolute path in $(basename "$d")/report.*" \
       '! grep -lF -e "$d" -e "$src/" -e "$(realpath "$work")/" "$d/report.md" "$d/report.json"'
   done
