@@ -5,6 +5,10 @@ make         # main job: build every cell and view, sign-off table, Liberty and 
 make test    # tests: unit, sign-off, views, labs, routed block, read-back and damage tests; ends with CTest's summary
 ```
 
+`make test` takes about 14 minutes on 8 cores and 42 on 2 (`make` about 13 and 35). `JOBS=N`
+sets how many builds and tests run at once (default: every core, `nproc`). The checkout needs
+`../shared` beside it (the papers in `../shared/references/` are cited by the lab pages).
+
 Both run `make deps` first (idempotent: installs GoogleTest from Debian's packages if
 missing, and stops with a message if magic, netgen, klayout, ngspice, iverilog or the kit
 under `$PDK_ROOT` cannot be found). Everything is written under `build/`.
@@ -24,7 +28,7 @@ of our own cells drawn by C++ generators on our own geometry core.
 | `labs/` | lab specs' reader, template checks, the grader and its reports |
 | `flow/` | the OpenROAD-flow-scripts platform, the block that uses every cell, its DRC/LVS/STA checks (`make block`) |
 | `tests/` | unit tests, read-back tests, damage tests, lab tests; `tests/cases/` holds inputs we write |
-| `tools/` | `gen_cells`, `grade`, `adiabatic_bench`, `deps.sh` |
+| `tools/` | `gen_cells`, `grade`, `characterize`, `datasheet`, `labs_table`, `extract`, `adiabatic_bench`, `release.sh`, `export_mag.sh`, `deps.sh`; each answers `--help` |
 
 ## Labs
 
@@ -36,8 +40,20 @@ make grade LAB=1                              # grade the reference (score 1.00)
 make grade LAB=1 CANDIDATE=path/to/cell.mag   # or a generator .cpp defining draw_candidate(wcl::Cell&)
 ```
 
-Each run writes `build/grade/lab<N>/<run-id>/report.md` and `report.json` (a new folder per
-run). Labs with more than one gate take `GATE=` (`make grade LAB=4 GATE=wcs_xor`). Each lab's
+Each run writes `build/grade/lab<N>/<run-id>/report.md`, `report.json` and a picture of the
+candidate, `candidate.png` (a new folder per run; nothing is overwritten), and prints each
+check as it starts and ends.
+
+Starting a candidate: `make mag` copies every lab reference's layout to `build/mag/` (a copy
+you have edited is kept). A `.mag` file uses `magscale 1 2` (one unit is 5 nm) and its file
+name is its cell name: a lab-1 candidate must be `wcl__wcs_buf_1.mag`, or the grade fails
+its "cell name" check at once. A generator `.cpp` may have any name.
+
+The result: PASS only when every check passes (template, pin access, Magic and KLayout DRC
+between taps, LVS against the spec's schematic, devices, extraction, the energy and %NED
+bound, functional sampling). Only a passing candidate gets an area score: its width in sites
+divided by the reference's, so 1.00 is the reference and lower wins. A failing one shows "no
+score". `grade` exits 0 on PASS, 1 when a check failed, 2 on bad usage (`grade --help`). Labs with more than one gate take `GATE=` (`make grade LAB=4 GATE=wcs_xor`). Each lab's
 derivation is in its spec folder: `tests/cases/lab1_wcs_buf/`, `lab2_eespfal_and/`,
 `lab3_spgal_and/`, `lab4_wcs_and/` (the page for all three lab-4 gates).
 
@@ -89,7 +105,8 @@ requires byte-identical netlists.
 
 ## Other targets
 
-- `make pictures` – PNG of every cell and check layout in `build/pictures/`.
+- `make pictures` – PNG of every cell and check layout in `build/pictures/`, each with a title (name and sites), pin names, a scale bar in um and a legend of the kit's layers.
+- `make mag` – every lab reference's `.mag` in `build/mag/`.
 - `make damage` – the damage tests alone, printing what each caught.
 - `make drc-magic`, `make drc-klayout`, `make lvs`, `make kit-xor` – one check family.
 
