@@ -3,6 +3,7 @@
 #include "lab1_mutants.hpp"
 #include "lab23_mutants.hpp"
 #include "lab4_mutants.hpp"
+#include "lab_neutral_mutants.hpp"
 
 namespace wcl::damage {
 
@@ -28,6 +29,27 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab4_wcs_xor", "dmg_lab4_xor_swapped", swap_input_rails},
       {"lab4_wcs_xor", "dmg_lab4_xor_loaded", load_outb_wcs2},
       {"lab4_wcs_xor", "dmg_lab4_xor_no_n3", remove_pc_side_nfet_wcs2},
+      // Neutral copies (lab_neutral_mutants.hpp): each lab must still pass them (neutrals.txt).
+      {"lab1_wcs_buf", "neu_lab1_fill", neutral_fill_right},
+      {"lab1_wcs_buf", "neu_lab1_move_pin", neutral_move_input_pin},
+      {"lab1_wcs_buf", "neu_lab1_combined", neutral_combined_pin},
+      {"lab2_eespfal_and", "neu_lab2_fill", neutral_fill_right},
+      {"lab2_eespfal_and", "neu_lab2_stretch", neutral_stretch_a_down},
+      {"lab2_eespfal_and", "neu_lab2_move_pin", neutral_move_input_pin},
+      {"lab2_eespfal_and", "neu_lab2_combined", neutral_combined_a_down},
+      {"lab3_spgal_and", "neu_lab3_fill", neutral_fill_right},
+      {"lab3_spgal_and", "neu_lab3_stretch", neutral_stretch_a_down},
+      {"lab3_spgal_and", "neu_lab3_move_pin", neutral_move_input_pin},
+      {"lab3_spgal_and", "neu_lab3_combined", neutral_combined_a_down},
+      {"lab4_wcs_and", "neu_lab4_and_fill", neutral_fill_right},
+      {"lab4_wcs_and", "neu_lab4_and_stretch", neutral_stretch_bb_left},
+      {"lab4_wcs_and", "neu_lab4_and_combined", neutral_combined_bb_left},
+      {"lab4_wcs_or", "neu_lab4_or_fill", neutral_fill_right},
+      {"lab4_wcs_or", "neu_lab4_or_stretch", neutral_stretch_bb_left},
+      {"lab4_wcs_or", "neu_lab4_or_combined", neutral_combined_bb_left},
+      {"lab4_wcs_xor", "neu_lab4_xor_fill", neutral_fill_right},
+      {"lab4_wcs_xor", "neu_lab4_xor_stretch", neutral_stretch_b_right},
+      {"lab4_wcs_xor", "neu_lab4_xor_combined", neutral_combined_b_right},
   };
   return all;
 }

@@ -1,5 +1,6 @@
 // Damaged copies of each lab's reference cell that the grader must reject. Each lab's spec
-// folder lists, in rejects.txt, which of them it expects to fail and for what reason.
+// folder lists, in rejects.txt, which of them it expects to fail and for what reason; the neutral
+// copies (neu_*, lab_neutral_mutants.hpp) it must still pass are listed in neutrals.txt.
 #pragma once
 #include <string>
 #include <vector>

@@ -1,4 +1,5 @@
-// Writes the damaged copies the damage tests run on, each beside its untouched original.
+// Writes the damaged copies the damage tests run on, each beside its untouched original, and the
+// neutral copies of each lab reference (neu_*) that the lab tests must still see pass.
 //   make_mutants OUTDIR REPO  -> OUTDIR/{gds,mag}/..., OUTDIR/<lab spec>/<mutant>.mag,
 //                                OUTDIR/mutants.tsv (name, original, damage)
 #include <filesystem>
