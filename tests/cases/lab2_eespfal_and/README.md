@@ -121,8 +121,8 @@ The area score is the candidate's width in sites over the reference's (10 sites)
 
 | corner | Emax (fJ) | Emin (fJ) | Eav (fJ) | %NED | %NSD | bound |
 |---|---|---|---|---|---|---|
-| tt | 8.060 | 6.933 | 7.617 | 13.99 | 5.47 | 14.24 |
-| ss | 9.220 | 8.143 | 8.797 | 11.68 | 4.42 | 11.94 |
+| tt | 8.060 | 6.933 | 7.617 | 13.99 | 5.47 | 15.48 |
+| ss | 9.220 | 8.143 | 8.797 | 11.68 | 4.42 | 13.05 |
 
 The cheapest cycles end in A = 0, B = 1 (one complement nfet charges OUT_B and the series node
 x sits with OUT at ground through NB), the dearest in A = 1, B = 0 (OUT_B charged, and x is

@@ -75,8 +75,8 @@ score is the candidate's width in sites over the reference's 9.
 
 | corner | Emax (fJ) | Emin (fJ) | Eav (fJ) | %NED | %NSD | bound |
 |---|---|---|---|---|---|---|
-| tt | 7.588 | 5.717 | 6.908 | 24.66 | 9.92 | 24.91 |
-| ss | 8.642 | 6.818 | 7.974 | 21.11 | 8.27 | 21.37 |
+| tt | 7.588 | 5.717 | 6.908 | 24.66 | 9.92 | 25.98 |
+| ss | 8.642 | 6.818 | 7.974 | 21.11 | 8.27 | 22.34 |
 
 The floating low rail is visible in the hold samples: 0.05 to 0.13 V where lab 2's latch gives
 0.00 V, far from the 30 % (0.54 V) the functional check allows, so the reference passes at tt
@@ -85,3 +85,11 @@ cascades (a raised zero passed on to the next stage's evaluation nfets) and from
 V_tn, neither of which this single-gate 1.8 V bench exercises. The schematic alone gives 22.9 %
 at tt: the spread is the circuit's. The paper reports 7.7 % for SPGAL AND/NAND at 10 MHz in its
 180 nm process (Table I), with its own input shapes and without counting the discharge input.
+
+## Known weakness of the bound at tt
+
+The 2 fF load on one rail (`dmg_lab3_loaded`) gives 23.61 % at tt, below the reference's own
+24.66 %: at tt the extra load happens to even out the SPGAL spread rather than widen it, so no
+%NED bound that the reference itself passes can reject it at tt. It is rejected at ss
+(24.52 % against 22.34 %). Neutral learner changes (`neutrals.txt`) move the reference by up to
+1.07 points, which is what the bound's rule now allows for.

@@ -150,4 +150,5 @@ bound fails, LVS passes), and N3 removed (LVS fails, DRC stays clean).
 | XOR | ss | 15.719 | 15.603 | 15.664 | 0.738 | 0.253 | |
 
 Lab 1's buffer gives 4.02 % at tt on 9 sites. The bounds in each cell's `ned_bound.txt` follow
-lab 1's rule.
+the rule stated there (own %NED, plus the largest rise of each kind of neutral change a learner
+makes, plus 0.25 points; the neutral copies are in `neutrals.txt`).
