@@ -411,6 +411,11 @@ GradeReport grade(const GradeOptions& opt) {
   const RailPair& o = r.spec.outputs.front();
   rep.rail_cap_ff[0] = node_capacitance_ff(netlist, o.t);
   rep.rail_cap_ff[1] = node_capacitance_ff(netlist, o.f);
+  try {
+    rep.balance = balance_from_netlist(read_file(netlist), r.cell, r.spec);
+  } catch (const Error& e) {
+    rep.balance_error = e.what();
+  }
 
   std::vector<std::future<CornerResult>> runs;
   for (const std::string& c : opt.corners)

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "char/metrics.hpp"
+#include "labs/balance.hpp"
 #include "labs/spec.hpp"
 #include "labs/verdict.hpp"
 
@@ -46,6 +47,8 @@ struct GradeReport {
   double area_score = 0;  // candidate width / reference width: 1.00 for the reference, lower wins; shown only on a pass
   std::vector<CornerResult> corners;
   double rail_cap_ff[2] = {0, 0};  // extracted capacitance on the first output pair's rails
+  Balance balance;                 // per input state, from the extracted netlist (informative)
+  std::string balance_error;       // why there is no balance table
   double seconds = 0;
 };
 

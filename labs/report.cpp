@@ -97,6 +97,8 @@ std::string report_markdown(const GradeReport& r) {
   if (r.rail_cap_ff[0] > 0)
     o << "\nExtracted capacitance of the first output pair: " << num(r.rail_cap_ff[0]) << " fF and "
       << num(r.rail_cap_ff[1]) << " fF.\n";
+  if (!r.balance.rows.empty()) o << balance_markdown(r.balance);
+  else if (!r.balance_error.empty()) o << "\nNo balance table: " << r.balance_error << "\n";
   for (const CornerResult& c : r.corners) {
     o << "\n## Corner " << c.corner << "\n\n";
     if (!c.error.empty()) {
@@ -128,7 +130,18 @@ std::string report_json(const GradeReport& r) {
   }
   o << "\n  ],\n  \"width_sites\": " << r.width_sites << ",\n  \"reference_sites\": " << r.reference_sites
     << ",\n  \"area_score\": " << (r.pass ? num(r.area_score, 6) : "null") << ",\n  \"rail_capacitance_fF\": [" << num(r.rail_cap_ff[0], 6)
-    << ", " << num(r.rail_cap_ff[1], 6) << "],\n  \"corners\": [";
+    << ", " << num(r.rail_cap_ff[1], 6) << "],\n  \"balance\": {\"spread_fF\": " << num(r.balance.spread_ff, 6)
+    << ", \"spread_pct\": " << num(r.balance.spread_pct, 6) << ", \"error\": " << json_string(r.balance_error)
+    << ", \"states\": [";
+  for (size_t i = 0; i < r.balance.rows.size(); ++i) {
+    const BalanceRow& b = r.balance.rows[i];
+    o << (i ? ", " : "") << "{\"inputs\": [";
+    for (size_t k = 0; k < b.inputs.size(); ++k) o << (k ? ", " : "") << b.inputs[k];
+    o << "], \"cap_fF\": " << num(b.cap_ff, 6) << "}";
+  }
+  o << "], \"difference\": [";
+  for (size_t i = 0; i < r.balance.difference.size(); ++i) o << (i ? ", " : "") << json_string(r.balance.difference[i]);
+  o << "]},\n  \"corners\": [";
   for (size_t i = 0; i < r.corners.size(); ++i) {
     const CornerResult& c = r.corners[i];
     o << (i ? "," : "") << "\n    {\"corner\": " << json_string(c.corner) << ", \"error\": " << json_string(c.error)
