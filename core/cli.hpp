@@ -5,6 +5,8 @@
 // libraries alone.
 #pragma once
 #include <cstdlib>
+#include <initializer_list>
+#include <utility>
 #include <iostream>
 #include <string>
 
@@ -26,6 +28,12 @@ inline bool is_help(const std::string& a) { return a == "-h" || a == "--help"; }
 [[noreturn]] inline void fail(const Usage& u, const std::string& why) {
   std::cerr << u.tool << ": " << why << "\n" << u.synopsis << "\n" << "(" << u.tool << " --help: options and exit codes)\n";
   std::exit(2);
+}
+
+// Bad usage unless every required option was given: names the first one missing.
+inline void require(const Usage& u, std::initializer_list<std::pair<const char*, const std::string*>> options) {
+  for (const auto& [name, value] : options)
+    if (value->empty()) fail(u, std::string("missing ") + name);
 }
 
 // Walks argv one argument at a time; -h/--help where an option may stand prints the help.

@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "core/error.hpp"
+#include "labs/netlist_caps.hpp"
 
 namespace wcl::labs {
 namespace {
@@ -15,23 +16,6 @@ namespace {
 std::string lower(std::string s) {
   for (auto& c : s) c = char(std::tolower(static_cast<unsigned char>(c)));
   return s;
-}
-
-double spice_farads(std::string v) {
-  v = lower(v);
-  size_t used = 0;
-  const double x = std::stod(v, &used);
-  const std::string suf = v.substr(used);
-  if (suf.rfind("meg", 0) == 0) return x * 1e6;
-  switch (suf.empty() ? ' ' : suf[0]) {
-    case 'a': return x * 1e-18;
-    case 'f': return x * 1e-15;
-    case 'p': return x * 1e-12;
-    case 'n': return x * 1e-9;
-    case 'u': return x * 1e-6;
-    case 'm': return x * 1e-3;
-    default: return x;
-  }
 }
 
 struct Fet {
@@ -68,7 +52,7 @@ void read_subckt(const std::string& text, const std::string& subckt, std::vector
       fets->push_back({base_net(f[1]), base_net(f[2]), base_net(f[3]), model.find("pfet") != std::string::npos});
     } else if (k[0] == 'c') {
       if (f.size() < 4) throw Error("extracted netlist: unreadable capacitor line '" + l + "'");
-      caps->push_back({base_net(f[1]), base_net(f[2]), spice_farads(f[3]) * 1e15});
+      caps->push_back({base_net(f[1]), base_net(f[2]), spice_value(f[3]) * 1e15});
     }
   }
   if (!found) throw Error("extracted netlist: no subckt " + subckt);

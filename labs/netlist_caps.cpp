@@ -9,8 +9,15 @@
 namespace wcl::labs {
 namespace {
 
-// SPICE value with an engineering suffix, in farads.
-double spice_value(std::string v) {
+// With resistance extracted, a net is split into sub-nodes OUT.t0, OUT.n1 ...
+bool on_node(const std::string& n, const std::string& node) {
+  return n == node || (n.size() > node.size() && n.compare(0, node.size(), node) == 0 && n[node.size()] == '.');
+}
+
+}  // namespace
+
+double spice_value(const std::string& text) {
+  std::string v = text;
   for (auto& ch : v) ch = char(std::tolower(static_cast<unsigned char>(ch)));
   size_t used = 0;
   const double x = std::stod(v, &used);
@@ -26,13 +33,6 @@ double spice_value(std::string v) {
     default: return x;
   }
 }
-
-// With resistance extracted, a net is split into sub-nodes OUT.t0, OUT.n1 ...
-bool on_node(const std::string& n, const std::string& node) {
-  return n == node || (n.size() > node.size() && n.compare(0, node.size(), node) == 0 && n[node.size()] == '.');
-}
-
-}  // namespace
 
 double node_capacitance_ff(const std::string& netlist_path, const std::string& node) {
   std::istringstream in(read_file(netlist_path));

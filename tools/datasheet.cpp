@@ -260,8 +260,7 @@ int main(int argc, char** argv) {
     else if (a == "--out") out = args.value();
     else args.unknown();
   }
-  for (auto [name, v] : {std::pair{"--cells", &cells}, {"--work", &work}, {"--out", &out}})
-    if (v->empty()) cli::fail(kUsage, std::string("missing ") + name);
+  cli::require(kUsage, {{"--cells", &cells}, {"--work", &work}, {"--out", &out}});
   try {
     fs::create_directories(out);
     std::map<std::string, std::future<Row>> kit_runs;

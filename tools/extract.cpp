@@ -37,8 +37,7 @@ int main(int argc, char** argv) {
     else if (args.is_option()) args.unknown();
     else cells.push_back(a);
   }
-  for (auto [name, v] : {std::pair{"--mag", &mag}, {"--script", &script}, {"--work", &work}})
-    if (v->empty()) wcl::cli::fail(kUsage, std::string("missing ") + name);
+  wcl::cli::require(kUsage, {{"--mag", &mag}, {"--script", &script}, {"--work", &work}});
   if (cells.empty()) wcl::cli::fail(kUsage, "missing CELL (at least one)");
   for (const std::string& c : cells)
     if (!std::filesystem::exists(mag + "/" + c + ".mag")) {
