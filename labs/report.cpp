@@ -131,13 +131,16 @@ std::string report_json(const GradeReport& r) {
   o << "\n  ],\n  \"width_sites\": " << r.width_sites << ",\n  \"reference_sites\": " << r.reference_sites
     << ",\n  \"area_score\": " << (r.pass ? num(r.area_score, 6) : "null") << ",\n  \"rail_capacitance_fF\": [" << num(r.rail_cap_ff[0], 6)
     << ", " << num(r.rail_cap_ff[1], 6) << "],\n  \"balance\": {\"spread_fF\": " << num(r.balance.spread_ff, 6)
-    << ", \"spread_pct\": " << num(r.balance.spread_pct, 6) << ", \"error\": " << json_string(r.balance_error)
+    << ", \"spread_pct\": " << num(r.balance.spread_pct, 6) << ", \"weighted_spread_fF\": "
+    << num(r.balance.weighted_spread_ff, 6) << ", \"supply_spread_fF\": " << num(r.balance.supply_spread_ff, 6)
+    << ", \"error\": " << json_string(r.balance_error)
     << ", \"states\": [";
   for (size_t i = 0; i < r.balance.rows.size(); ++i) {
     const BalanceRow& b = r.balance.rows[i];
     o << (i ? ", " : "") << "{\"inputs\": [";
     for (size_t k = 0; k < b.inputs.size(); ++k) o << (k ? ", " : "") << b.inputs[k];
-    o << "], \"cap_fF\": " << num(b.cap_ff, 6) << "}";
+    o << "], \"cap_fF\": " << num(b.cap_ff, 6) << ", \"refill_fF\": " << num(b.refill_ff, 6)
+      << ", \"supply_fF\": " << num(b.supply_ff, 6) << ", \"weighted_fF\": " << num(b.weighted_ff, 6) << "}";
   }
   o << "], \"difference\": [";
   for (size_t i = 0; i < r.balance.difference.size(); ++i) o << (i ? ", " : "") << json_string(r.balance.difference[i]);

@@ -1,5 +1,7 @@
 #include "mutate.hpp"
 
+#include "tech/junction.hpp"
+
 #include <cstdlib>
 #include <limits>
 
@@ -69,8 +71,7 @@ double junction_ff(const Region& added, bool pfet, double* area_um2) {
       perim += std::abs(a.x - b.x) + std::abs(a.y - b.y);
     }
   *area_um2 = added.area() / 1e6;
-  const double cjs = pfet ? 0.738 : 1.340, cjsws = pfet ? 0.0989 : 0.0367;  // fF/um2, fF/um
-  return cjs * *area_um2 + cjsws * (perim / 1e3);
+  return junction::ff(pfet, *area_um2, perim / 1e3);
 }
 
 }  // namespace wcl::damage
