@@ -6,7 +6,7 @@ MACRO wcl__wcs_buf_1
   CLASS CORE ;
   FOREIGN wcl__wcs_buf_1 ;
   ORIGIN 0.0 0.0 ;
-  SIZE 4.32 BY 3.33 ;
+  SIZE 3.84 BY 3.33 ;
   SYMMETRY X Y ;
   SITE wcl_site ;
   PIN VGND
@@ -14,9 +14,9 @@ MACRO wcl__wcs_buf_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.0 -0.085 4.32 0.085 ;
-        RECT 1.295 0.085 1.465 0.61 ;
-        RECT 2.855 0.085 3.025 0.61 ;
+        RECT 0.0 -0.085 3.84 0.085 ;
+        RECT 0.795 0.085 0.965 0.61 ;
+        RECT 2.875 0.085 3.045 0.61 ;
       LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;
         RECT 0.635 -0.085 0.805 0.085 ;
@@ -26,9 +26,8 @@ MACRO wcl__wcs_buf_1
         RECT 2.555 -0.085 2.725 0.085 ;
         RECT 3.035 -0.085 3.205 0.085 ;
         RECT 3.515 -0.085 3.685 0.085 ;
-        RECT 3.995 -0.085 4.165 0.085 ;
       LAYER met1 ;
-        RECT 0.0 -0.24 4.32 0.24 ;
+        RECT 0.0 -0.24 3.84 0.24 ;
     END
   END VGND
   PIN VPWR
@@ -36,7 +35,7 @@ MACRO wcl__wcs_buf_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.0 3.245 4.32 3.415 ;
+        RECT 0.0 3.245 3.84 3.415 ;
       LAYER mcon ;
         RECT 0.155 3.245 0.325 3.415 ;
         RECT 0.635 3.245 0.805 3.415 ;
@@ -46,9 +45,8 @@ MACRO wcl__wcs_buf_1
         RECT 2.555 3.245 2.725 3.415 ;
         RECT 3.035 3.245 3.205 3.415 ;
         RECT 3.515 3.245 3.685 3.415 ;
-        RECT 3.995 3.245 4.165 3.415 ;
       LAYER met1 ;
-        RECT 0.0 3.09 4.32 3.57 ;
+        RECT 0.0 3.09 3.84 3.57 ;
     END
   END VPWR
   PIN A
@@ -56,10 +54,8 @@ MACRO wcl__wcs_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.435 0.845 2.245 1.015 ;
-        RECT 0.635 0.84 0.805 0.845 ;
-        RECT 2.075 1.015 2.245 1.185 ;
-        RECT 2.075 1.185 3.885 1.355 ;
+        RECT 1.495 0.845 3.385 1.015 ;
+        RECT 3.035 0.84 3.205 0.845 ;
     END
   END A
   PIN A_B
@@ -67,16 +63,8 @@ MACRO wcl__wcs_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.435 1.185 1.905 1.355 ;
-        RECT 2.415 0.845 3.885 1.015 ;
-        RECT 3.515 0.84 3.685 0.845 ;
-      LAYER mcon ;
-        RECT 1.735 1.185 1.905 1.355 ;
-        RECT 2.415 0.845 2.585 1.015 ;
-      LAYER met1 ;
-        RECT 1.675 0.815 2.645 1.045 ;
-        RECT 1.705 0.785 1.935 0.815 ;
-        RECT 1.705 1.045 1.935 1.415 ;
+        RECT 0.455 1.865 2.345 2.035 ;
+        RECT 0.635 2.035 0.805 2.12 ;
     END
   END A_B
   PIN OUT
@@ -84,20 +72,18 @@ MACRO wcl__wcs_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.28 0.945 0.64 ;
-        RECT 0.695 2.33 1.025 2.5 ;
-        RECT 0.775 1.525 2.245 1.695 ;
-        RECT 1.815 0.28 1.985 0.61 ;
-        RECT 2.075 1.695 2.245 1.865 ;
-        RECT 2.075 1.865 3.545 2.035 ;
+        RECT 0.155 0.28 0.445 0.64 ;
+        RECT 1.235 2.33 1.565 2.5 ;
+        RECT 1.315 0.28 1.485 0.61 ;
+        RECT 1.315 1.185 3.29 1.355 ;
       LAYER mcon ;
-        RECT 0.775 0.41 0.945 0.58 ;
-        RECT 0.775 1.525 0.945 1.695 ;
-        RECT 0.775 2.33 0.945 2.5 ;
-        RECT 1.815 0.41 1.985 0.58 ;
+        RECT 0.275 0.41 0.445 0.58 ;
+        RECT 1.315 0.41 1.485 0.58 ;
+        RECT 1.315 1.185 1.485 1.355 ;
+        RECT 1.315 2.33 1.485 2.5 ;
       LAYER met1 ;
-        RECT 0.715 0.38 2.045 0.61 ;
-        RECT 0.745 0.61 0.975 2.56 ;
+        RECT 0.215 0.38 1.545 0.61 ;
+        RECT 1.285 0.61 1.515 2.56 ;
     END
   END OUT
   PIN OUT_B
@@ -105,24 +91,18 @@ MACRO wcl__wcs_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.775 1.865 1.905 2.035 ;
-        RECT 2.335 0.28 2.505 0.61 ;
-        RECT 2.415 1.525 3.545 1.695 ;
-        RECT 3.295 2.33 3.625 2.5 ;
-        RECT 3.375 0.28 3.685 0.64 ;
+        RECT 0.975 1.525 2.525 1.695 ;
+        RECT 2.275 2.33 2.605 2.5 ;
+        RECT 2.355 0.28 2.525 0.61 ;
+        RECT 3.395 0.28 3.685 0.64 ;
       LAYER mcon ;
-        RECT 1.735 1.865 1.905 2.035 ;
-        RECT 2.335 0.41 2.505 0.58 ;
-        RECT 2.415 1.525 2.585 1.695 ;
-        RECT 3.375 0.41 3.545 0.58 ;
-        RECT 3.375 1.525 3.545 1.695 ;
-        RECT 3.375 2.33 3.545 2.5 ;
+        RECT 2.355 0.41 2.525 0.58 ;
+        RECT 2.355 1.525 2.525 1.695 ;
+        RECT 2.355 2.33 2.525 2.5 ;
+        RECT 3.395 0.41 3.565 0.58 ;
       LAYER met1 ;
-        RECT 1.675 1.835 2.645 2.065 ;
-        RECT 2.275 0.38 3.605 0.61 ;
-        RECT 2.385 1.465 2.615 1.835 ;
-        RECT 2.385 2.065 2.615 2.095 ;
-        RECT 3.345 0.61 3.575 2.56 ;
+        RECT 2.295 0.38 3.625 0.61 ;
+        RECT 2.325 0.61 2.555 2.56 ;
     END
   END OUT_B
   PIN PC
@@ -130,23 +110,18 @@ MACRO wcl__wcs_buf_1
     USE CLOCK ;
     PORT
       LAYER li1 ;
-        RECT 0.255 0.28 0.425 0.61 ;
-        RECT 0.255 2.69 4.065 2.86 ;
-        RECT 1.215 2.33 1.545 2.5 ;
-        RECT 1.295 2.5 1.465 2.69 ;
-        RECT 2.775 2.33 3.105 2.5 ;
-        RECT 2.855 2.5 3.025 2.69 ;
-        RECT 3.895 0.28 4.065 0.61 ;
+        RECT 0.715 2.33 1.045 2.5 ;
+        RECT 0.795 2.5 0.965 2.69 ;
+        RECT 0.795 2.69 3.045 2.86 ;
+        RECT 1.835 0.28 2.005 0.61 ;
+        RECT 2.795 2.33 3.125 2.5 ;
+        RECT 2.875 2.5 3.045 2.69 ;
       LAYER mcon ;
-        RECT 0.255 0.41 0.425 0.58 ;
-        RECT 0.255 2.69 0.425 2.86 ;
-        RECT 3.895 0.41 4.065 0.58 ;
-        RECT 3.895 2.69 4.065 2.86 ;
+        RECT 1.835 0.41 2.005 0.58 ;
+        RECT 1.835 2.69 2.005 2.86 ;
       LAYER met1 ;
-        RECT 0.195 0.38 0.485 0.61 ;
-        RECT 0.225 0.61 0.455 2.92 ;
-        RECT 3.835 0.38 4.125 0.61 ;
-        RECT 3.865 0.61 4.095 2.92 ;
+        RECT 1.775 0.38 2.065 0.61 ;
+        RECT 1.805 0.61 2.035 2.92 ;
     END
   END PC
 END wcl__wcs_buf_1

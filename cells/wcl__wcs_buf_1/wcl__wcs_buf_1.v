@@ -34,14 +34,14 @@ module wcl__wcs_buf_1 (A, A_B, OUT, OUT_B, PC, VPWR, VGND, VPB, VNB);
   // Timing is generated from characterization; edit only via the generator, between the markers.
   specify
     // WCL-SPECIFY-BEGIN
-    $setup(A, posedge PC, 14.8438);
+    $setup(A, posedge PC, 15.625);
     $hold(posedge PC, A, 19.5312);
-    $setup(A_B, posedge PC, 14.8438);
+    $setup(A_B, posedge PC, 15.625);
     $hold(posedge PC, A_B, 19.5312);
-    (posedge PC => (OUT : 1'b1)) = (0.438, 0.438);
-    (negedge PC => (OUT : 1'b0)) = (1.3, 1.3);
-    (posedge PC => (OUT_B : 1'b1)) = (0.4431, 0.4431);
-    (negedge PC => (OUT_B : 1'b0)) = (1.30893, 1.30893);
+    (posedge PC => (OUT : 1'b1)) = (0.424, 0.424);
+    (negedge PC => (OUT : 1'b0)) = (1.257, 1.257);
+    (posedge PC => (OUT_B : 1'b1)) = (0.423, 0.423);
+    (negedge PC => (OUT_B : 1'b0)) = (1.25307, 1.25307);
     // WCL-SPECIFY-END
   endspecify
 endmodule

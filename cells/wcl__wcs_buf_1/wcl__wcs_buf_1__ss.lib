@@ -10,12 +10,12 @@
   the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.
   Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
   margin flips the constraint by one step):
-    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 1 energy
-      0.17 points inside the 5 % window; first failing: OUT in cycle 0 160 mV inside its band, cycle 1
-      energy 5.00 points outside the 5 % window
-    hold: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 0 energy
-      0.14 points inside the 5 % window; first failing: OUT_B in cycle 0 160 mV inside its band, cycle
-      0 energy 0.17 points outside the 5 % window
+    setup: step 0.781 ns; last passing shift: OUT in cycle 2 160 mV inside its band, cycle 1 energy
+      1.48 points inside the 5 % window; first failing: OUT in cycle 2 160 mV inside its band, cycle 1
+      energy 0.15 points outside the 5 % window
+    hold: step 0.781 ns; last passing shift: OUT in cycle 2 160 mV inside its band, cycle 0 energy
+      0.05 points inside the 5 % window; first failing: OUT in cycle 2 160 mV inside its band, cycle 0
+      energy 0.33 points outside the 5 % window
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__wcs_buf_1__ss_100C_1v60") {
@@ -69,7 +69,7 @@ library ("wcl__wcs_buf_1__ss_100C_1v60") {
     index_2 ("0.0005, 0.00218, 0.00952, 0.04155, 0.1813");
   }
   cell ("wcl__wcs_buf_1") {
-    area : 14.3856;
+    area : 12.7872;
     pg_pin ("VPWR") {
       pg_type : primary_power;
       voltage_name : "VPWR";
@@ -101,7 +101,7 @@ library ("wcl__wcs_buf_1__ss_100C_1v60") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0063623");
+          values ("0.00630756");
         }
         fall_power (scalar) {
           values ("0");
@@ -116,10 +116,10 @@ library ("wcl__wcs_buf_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("14.0625");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("14.0625");
         }
       }
       timing () {
@@ -141,10 +141,10 @@ library ("wcl__wcs_buf_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("13.2812");
+          values ("14.0625");
         }
         fall_constraint (scalar) {
-          values ("13.2812");
+          values ("14.0625");
         }
       }
       timing () {
@@ -167,20 +167,20 @@ library ("wcl__wcs_buf_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("1.299");
+          values ("1.263");
         }
         rise_transition (scalar) {
-          values ("13.04");
+          values ("13.086");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.084");
+          values ("2.016");
         }
         fall_transition (scalar) {
-          values ("18.554");
+          values ("18.442");
         }
       }
     }
@@ -193,20 +193,20 @@ library ("wcl__wcs_buf_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("1.30687");
+          values ("1.2591");
         }
         rise_transition (scalar) {
-          values ("13.0321");
+          values ("13.0957");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.09697");
+          values ("2.00797");
         }
         fall_transition (scalar) {
-          values ("18.5737");
+          values ("18.4241");
         }
       }
     }

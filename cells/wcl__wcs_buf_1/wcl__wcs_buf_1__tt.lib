@@ -10,12 +10,12 @@
   the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.
   Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
   margin flips the constraint by one step):
-    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 180 mV inside its band, cycle 0 energy
-      0.19 points inside the 5 % window; first failing: OUT_B in cycle 0 180 mV inside its band, cycle
-      0 energy 0.31 points outside the 5 % window
-    hold: step 0.781 ns; last passing shift: OUT_B in cycle 0 180 mV inside its band, cycle 0 energy
-      0.15 points inside the 5 % window; first failing: OUT_B in cycle 0 180 mV inside its band, cycle
-      0 energy 0.11 points outside the 5 % window
+    setup: step 0.781 ns; last passing shift: OUT in cycle 2 180 mV inside its band, cycle 0 energy
+      0.33 points inside the 5 % window; first failing: OUT in cycle 2 180 mV inside its band, cycle 0
+      energy 0.35 points outside the 5 % window
+    hold: step 0.781 ns; last passing shift: OUT in cycle 2 180 mV inside its band, cycle 0 energy
+      0.12 points inside the 5 % window; first failing: OUT in cycle 2 180 mV inside its band, cycle 0
+      energy 0.18 points outside the 5 % window
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__wcs_buf_1__tt_025C_1v80") {
@@ -69,7 +69,7 @@ library ("wcl__wcs_buf_1__tt_025C_1v80") {
     index_2 ("0.0005, 0.00218, 0.00952, 0.04155, 0.1813");
   }
   cell ("wcl__wcs_buf_1") {
-    area : 14.3856;
+    area : 12.7872;
     pg_pin ("VPWR") {
       pg_type : primary_power;
       voltage_name : "VPWR";
@@ -101,7 +101,7 @@ library ("wcl__wcs_buf_1__tt_025C_1v80") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.00726891");
+          values ("0.00726359");
         }
         fall_power (scalar) {
           values ("0");
@@ -116,10 +116,10 @@ library ("wcl__wcs_buf_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("14.8438");
+          values ("15.625");
         }
         fall_constraint (scalar) {
-          values ("14.8438");
+          values ("15.625");
         }
       }
       timing () {
@@ -141,10 +141,10 @@ library ("wcl__wcs_buf_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("14.8438");
+          values ("15.625");
         }
         fall_constraint (scalar) {
-          values ("14.8438");
+          values ("15.625");
         }
       }
       timing () {
@@ -167,20 +167,20 @@ library ("wcl__wcs_buf_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.438");
+          values ("0.424");
         }
         rise_transition (scalar) {
-          values ("14.572");
+          values ("14.582");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.3");
+          values ("1.257");
         }
         fall_transition (scalar) {
-          values ("17.162");
+          values ("17.094");
         }
       }
     }
@@ -193,20 +193,20 @@ library ("wcl__wcs_buf_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.4431");
+          values ("0.423");
         }
         rise_transition (scalar) {
-          values ("14.5681");
+          values ("14.5861");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.30893");
+          values ("1.25307");
         }
         fall_transition (scalar) {
-          values ("17.1736");
+          values ("17.0824");
         }
       }
     }

@@ -9,7 +9,7 @@ namespace wcl::damage {
 // The input rails' pin labels exchanged (A <-> A_B): the cell now computes NOT where the
 // spec asks BUF. Returns what it did.
 std::string swap_input_rails(Cell& c);
-// A diffusion island of about 2 fF tied to OUT_B only, in two sites added at the right.
+// About 2 fF of n diffusion on OUT_B only: its edge drain grown into four sites added at the right.
 std::string load_one_rail(Cell& c);
 // N5, the ground-side evaluation nfet of OUT, removed (diffusion cut, gate pulled back).
 std::string remove_ground_side_nfet(Cell& c);

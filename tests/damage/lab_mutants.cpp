@@ -32,7 +32,8 @@ const std::vector<LabMutant>& lab_mutants() {
       // Neutral copies (lab_neutral_mutants.hpp): each lab must still pass them (neutrals.txt).
       {"lab1_wcs_buf", "neu_lab1_fill", neutral_fill_right},
       {"lab1_wcs_buf", "neu_lab1_move_pin", neutral_move_input_pin},
-      {"lab1_wcs_buf", "neu_lab1_combined", neutral_combined_pin},
+      {"lab1_wcs_buf", "neu_lab1_stretch", neutral_stretch_ab_right},
+      {"lab1_wcs_buf", "neu_lab1_combined", neutral_combined_ab_right},
       {"lab2_eespfal_and", "neu_lab2_fill", neutral_fill_right},
       {"lab2_eespfal_and", "neu_lab2_stretch", neutral_stretch_a_down},
       {"lab2_eespfal_and", "neu_lab2_move_pin", neutral_move_input_pin},

@@ -28,12 +28,12 @@ std::string describe(const InputStretch& s, Coord by);
 std::string neutral_fill_right(Cell& c);
 // One input's li1 continued by 0.4 um (the known false reject: lab 2's input li1 stretched
 // 0.4 um) at its narrowest free end in one direction. Each lab takes the stretch that raised its
-// %NED most among all of input_stretches() (see each cell's ned_bound.txt): A down in labs 2
-// and 3, B_B left in the AND and OR of lab 4, B right in its XOR. Lab 1 has none: no input end
-// there has 0.4 um of room.
+// %NED most among all of input_stretches() (see each cell's ned_bound.txt): A_B right in lab 1,
+// A down in labs 2 and 3, B_B left in the AND and OR of lab 4, B right in its XOR.
 std::string neutral_stretch_a_down(Cell& c);
 std::string neutral_stretch_b_right(Cell& c);
 std::string neutral_stretch_bb_left(Cell& c);
+std::string neutral_stretch_ab_right(Cell& c);
 // The first input pin (A, B, A_B, B_B) whose li1 holds a second track crossing: its label moved
 // along that li1 to the farthest such crossing where an mcon fits; where the run lies a few nm
 // off the track (as the reference's own pins do) that sliver of li1 is added under the new pin.
@@ -43,6 +43,6 @@ std::string neutral_move_input_pin(Cell& c);
 std::string neutral_combined_a_down(Cell& c);   // fill + A down + pin move (labs 2, 3)
 std::string neutral_combined_b_right(Cell& c);  // fill + B right (lab 4 XOR)
 std::string neutral_combined_bb_left(Cell& c);  // fill + B_B left (lab 4 AND, OR)
-std::string neutral_combined_pin(Cell& c);      // fill + pin move (lab 1)
+std::string neutral_combined_ab_right(Cell& c);  // fill + A_B right + pin move (lab 1)
 
 }  // namespace wcl::damage

@@ -93,7 +93,7 @@ TEST(TemplateCheck, PassesTheReferenceAndNamesWhatIsWrong) {
   const labs::LabSpec s = labs::read_spec(labs::find_spec_dir(test::kRepo.string(), 1));
   MagCell m = read_mag((dir / "wcl__wcs_buf_1.mag").string());
   EXPECT_TRUE(labs::check_template(m, s).pass) << labs::check_template(m, s).evidence;
-  EXPECT_EQ(labs::width_sites(m), 9);
+  EXPECT_EQ(labs::width_sites(m), 8);
 
   MagCell off = m;
   for (MagLabel& l : off.labels)

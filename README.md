@@ -119,7 +119,7 @@ requires byte-identical netlists.
 | wcl__tieh_1 / wcl__tiel_1 | 2 | HI = 1 / LO = 0 (gate never on a rail) |
 | wcl__tap_1 | 1 | nwell and substrate ties (the only cell with taps) |
 | wcl__fill_1/2/4/8 | 1-8 | rails and wells |
-| wcl__wcs_buf_1 | 9 | WCS-QuAL NOT/BUF (lab 1 reference): OUT = A, OUT_B = !A, power-clock PC |
+| wcl__wcs_buf_1 | 8 | WCS-QuAL NOT/BUF (lab 1 reference): OUT = A, OUT_B = !A, power-clock PC |
 | wcl__eespfal_and2_1 | 10 | EE-SPFAL AND/NAND with discharge input DIS (lab 2 reference) |
 | wcl__spgal_and2_1 | 9 | SPGAL AND/NAND with discharge input DIS (lab 3 reference) |
 | wcl__wcs_and2_1 | 26 | WCS-QuAL AND/NAND, balanced dual-rail wiring (lab 4 reference) |

@@ -75,14 +75,75 @@ rails 0 while PC is low, the value sampled at the rising PC edge while PC is hig
    (`cells/wcl__wcs_buf_1/ned_bound.txt`, with its rule);
 9. hold-phase samples of both rails against the Verilog model in Icarus, at tt and ss.
 
-The area score is the candidate's width in sites over the reference's (9 sites); lower wins
+The area score is the candidate's width in sites over the reference's (8 sites); lower wins
 once every check passes.
 
 ## Reference results (10 MHz, 10 fF, extracted R and C)
 
-See `build/grade/lab1/*-reference/report.md` after `make`; at the time of writing tt gives
-Eav 7.23 fJ and %NED 4.02, ss Eav 8.44 fJ and %NED 3.55. The schematic alone gives %NED
-0.001: what remains after extraction is wiring. Both rails' inputs and cross-couplings must
-cross once at the cell centre, and the net that hops over the other in met1 there picks up
-a little more coupling to the outputs than its mirror image; input-to-output coupling is what
-turns into data-dependent clock energy when the input falls in the hold phase.
+See `build/grade/lab1/*-reference/report.md` after `make`. At the time of writing: tt Eav
+7.23 fJ, %NED 0.047; ss Eav 8.37 fJ, %NED 0.062 (the schematic alone: %NED 0.001). The
+previous 9-site reference gave 4.02 and 3.55.
+
+## Balance: what makes the energy depend on the data after extraction
+
+The schematic spends the same energy in every cycle; after extraction the wiring decides.
+Adding 0.1 fF between OUT and one net of the extracted reference and re-running the bench
+(tt, 10 MHz) shows that not every femtofarad costs the same:
+
+| 0.1 fF from OUT to | 0->0 | 0->1 | 1->1 | 1->0 | why |
+|---|---|---|---|---|---|
+| A (high when OUT rises) | 0 | +0.370 | +0.370 | 0 | A falls in hold while the latch holds OUT at PC: the clock refills the coupling at full swing (C V^2 = 0.32 fJ) |
+| A_B, VGND or VNB | 0 | +0.046 | +0.046 | 0 | charged and recovered with the rail (adiabatic) |
+| VPWR or VPB (1.8 V) | 0 | -0.087 | +0.046 | +0.133 | as above, and the bench counts each supply's charge per cycle: the 1.8 V supply's share moves between consecutive cycles |
+
+So a layout is balanced when, for every net, the rising rail's coupling to it equals its
+mirror rail's coupling to the mirror net, and the couplings to the high input and to the
+1.8 V supplies matter most. The 9-site reference was a mirror image about the cell centre in
+which both pairs (A/A_B and the latch cross-couplings) swapped rows at the centre, one net of
+each pair hopping over the other in met1. Those hops were the whole imbalance: OUT_B~A_B
+0.235 fF against OUT~A 0.158 fF, OUT_B~VPWR 0.066 against OUT~VPWR 0.032. No choice of who
+hops, which way the hop turns or where it sits (560 variants, extracted) brought the
+weighted difference below about 0.5 %.
+
+The 8-site reference has no crossings at all (`cells/wcl__wcs_buf_1/plan.hpp`):
+
+- one n chain, a mirror image about the power-clock's shared contact in the middle:
+  `OUT | N5 A_B | GND | N1 | OUT | N3 A | PC | N4 A_B | OUT_B | N2 | GND | N6 A | OUT_B`;
+- every net on one li1 row, bottom to top A (N3 to N6), OUT (its column to the N2/P2 gate),
+  OUT_B (the N1/P1 gate to its column), A_B (N5 to N4). The rows are a half-turn image of
+  themselves (x -> w - x with A <-> A_B, OUT <-> OUT_B), so each rail has its own high input
+  on the neighbouring row over the same length, and the other input two rows away;
+- every input gate stripe runs up to the top row, so each crosses the rail rows as its twin;
+- the nwell comes down to 1.15 um inside the cell, so both rail rows lie over it and couple
+  alike to the 1.8 V well (OUT's row is below the template's nwell edge, OUT_B's above it);
+- the devices themselves are not a half-turn image (n below, p with the clock's sources
+  above), which leaves A_B 0.035 fF closer to PC than A and A 0.015 fF further from OUT than
+  A_B from OUT_B, both refilled in hold. OUT's row runs 0.425 um past its pad along A's row to
+  even them; the trim was chosen on extracted netlists and checked at tt and ss.
+
+How well the grader's balance table (weighted spread x 3.7 fJ/fF, from the extracted netlist
+alone) predicts the simulated spread between the dearest and the cheapest cycle (tt, 10 MHz):
+
+| copy | weighted spread (fF) | predicted (fJ) | simulated Emax - Emin (fJ) | %NED |
+|---|---|---|---|---|
+| reference | 0.0002 | 0.001 | 0.003 | 0.047 |
+| pin A moved along its li1 | 0.0000 | 0.000 | 0.003 | 0.037 |
+| fill site at the right | 0.0005 | 0.002 | 0.004 | 0.052 |
+| A's li1 stretched 0.4 um left | 0.0416 | 0.154 | 0.152 | 2.06 |
+| A_B's li1 stretched 0.4 um right | 0.0446 | 0.165 | 0.175 | 2.36 |
+| fill, A_B stretch and pin move | 0.0448 | 0.166 | 0.169 | 2.28 |
+| about 2 fF of drain on OUT_B (reject) | 0.3251 | 1.203 | 0.969 | 11.83 |
+
+The rank is right in every case and the size within 25 % wherever the spread is above the
+bench's own resolution (a few aJ); the reject is caught because drain diffusion now counts at
+its zero-bias junction value (without it the table saw 0.078 fJ there).
+
+The extracted netlist after the trim: OUT~A 0.264 / OUT_B~A_B 0.235 fF, PC~A 0.041 / PC~A_B
+0.080 fF (together balanced), OUT~VPB 0.169 / OUT_B~VPB 0.171 fF, OUT~VPWR 0.043 / OUT_B~VPWR
+0.040 fF. The grader's balance table weighs the refilled part and the rest as the table above
+measures (1 and 0.125) and lists the 1.8 V part apart.
+
+A learner's layout moves easily: the neutral copies show an input's li1 stretched 0.4 um
+beside the rail rows raising %NED by about 2 points (2.36 % for A_B stretched right), which is
+why this lab's bound is 2.62 % at tt (the rule in `ned_bound.txt`), while 2 fF on one rail
+gives 11.8 %.
