@@ -40,3 +40,38 @@ Dual-rail gates use the same frame with a plan of their own between the rails:
 | balance, lab 1 | no crossings: one shared n chain, every net on one li1 row (A, OUT, OUT_B, A_B bottom to top, a half-turn image of itself), every input stripe up to the top row, nwell brought down to 1.15 um between 0.64 um from each edge, and one measured trim (`cells/wcl__wcs_buf_1/plan.hpp`) | a crossing hop cannot be a mirror image of its twin; the hops were the whole 4 % NED of the 9-site plan (lab 1 README, "Balance") |
 | nwell extension (lab 1) | nwell down to y = 1.15 um for x = 0.64 .. w - 0.64 um | both rail rows over the 1.8 V well alike; 0.495 um from the n strip (diff/tap.9 0.34); two abutting extensions 1.28 um apart (nwell.2a 1.27) |
 
+## Body tie of the latch pfets (measured, issue 12)
+
+The latch pfets' sources are on the power-clock. Their body could be the row's nwell (VPB,
+1.8 V, as drawn) or an nwell island of their own tied to PC. Measured on 2026-12-16, 10 MHz,
+10 fF per rail, 1.8 V, every transition, the lab bench (`tests/cases/bodytie/` reproduces it):
+
+| netlist | body of P1/P2 | sites | tt Eav (fJ) | tt %NED | ss Eav (fJ) | ss %NED |
+|---|---|---|---|---|---|---|
+| schematic (lab 1 CDL) | VPB | - | 4.85 | 0.001 | 5.67 | 0.000 |
+| schematic | PC | - | 3.42 | 0.000 | 3.93 | 0.000 |
+| extracted, 9-site reference of the time | VPB | 9 | 7.23 | 4.02 | 8.44 | 3.55 |
+| extracted, PC-well candidate | PC island | 11 | 5.63 | 13.3 | 6.34 | 11.5 |
+| extracted, 8-site reference (today) | VPB | 8 | 7.23 | 0.047 | 8.37 | 0.062 |
+
+What the PC well costs:
+
+- Area: Magic applies nwell.2a (1.27 um) between any two nwells. The flipped row's VPB well
+  starts at our top edge, so the island must end 1.27 um below it (at 2.06 um), which moves the
+  p strip to 1.175 .. 1.595 um and leaves one li1 row between the strips; the neighbours' well
+  (0.19 um past their edge) keeps the island 1.46 um from each side. Two p strips, a butted
+  n-tap and enclosure make the island 2.25 um wide: 11 sites against 9 (+22 %).
+- Abutment: any template cell may sit beside it (islands of two such cells stand 3.03 um
+  apart), but the row's VPB well is broken there, so tap insertion must treat the cell as a
+  well break; the p strip and the nwell leave the template's bands.
+- Forward bias: at the end of recover the rail stays near |Vtp| while PC reaches 0 V, so the
+  p+ drain / nwell junction is forward-biased by 0.50 V (tt) and 0.55 V (ss) every cycle; with
+  the body on VPB the largest V(rail) - 1.8 V is -0.07 mV.
+- Balance: with one li1 row between the strips the inputs must cross differently (one in li1,
+  one in met1), and the candidate's %NED is 13.3 % at tt.
+
+**Choice: VPB.** The PC body saves 22-31 % of the energy (energy x area 61.9 against 65.1 at
+tt) but costs 2 sites, a well break, a forward-biased junction every cycle and, in the only
+plan that fits, the balance these cells exist for. The energy targets stay open on the
+figures list with this as their limit: the 8-site reference's 7.23 fJ is 4.85 fJ of schematic
+plus about 2.9 fF of extracted wiring per rail (the 9-site plan had 3.5).
