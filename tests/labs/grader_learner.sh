@@ -78,7 +78,12 @@ markdown)  # compiler output and LVS evidence in report.md: table intact, once, 
   expect "LVS verdict line given once" '[ "$(grep -o "LVS wcl__wcs_buf_1 MISMATCH" <<< "$lvs" | wc -l)" = 1 ]'
   for d in "$gen_dir" "$dir"; do
     # Every row of the checks table has its 5 column bars; an unescaped | in evidence (compiler, netgen) adds more.
-    bad=$(grep -E '^\| ([0-9]+|#) \|' "$d/report.md" | sed 's/\\|//g' | awk -F'|' 'NF != 6' | head -3)
+    # The checks table only: from its header to the first blank line (the balance and energy
+    # tables below it have other widths and also start rows with numbers).
+    bad=$(awk '/^\| # \| check \|/{t=1} t && /^$/{exit} t' "$d/report.md" | grep -E '^\| ([0-9]+|#) \|' |
+          sed 's/\\|//g' | awk -F'|' 'NF != 6' | head -3)
+    rows=$(awk '/^\| # \| check \|/{t=1} t && /^$/{exit} t' "$d/report.md" | grep -cE '^\| [0-9]+ \|')
+    expect "the checks table of $(basename "$d")/report.md has its 11 rows" '[ "$rows" = 11 ]'
     expect "every checks-table row of $(basename "$d")/report.md has 4 columns" '[ -z "$bad" ] || { echo "$bad"; false; }'
     expect "no absolute path in $(basename "$d")/report.*" \
       '! grep -lF -e "$d" -e "$src/" -e "$(realpath "$work")/" "$d/report.md" "$d/report.json"'
