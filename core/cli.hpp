@@ -67,4 +67,19 @@ class Args {
   std::string cur_;
 };
 
+// For tools whose options all take a value and are all required: reads argv into them and
+// exits with bad usage on anything else or on a missing one.
+inline void required_options(const Usage& u, int argc, char** argv,
+                             std::initializer_list<std::pair<const char*, std::string*>> options) {
+  Args args(u, argc, argv);
+  while (args.next()) {
+    bool known = false;
+    for (const auto& [name, value] : options)
+      if (args.arg() == name) *value = args.value(), known = true;
+    if (!known) args.unknown();
+  }
+  for (const auto& [name, value] : options)
+    if (value->empty()) fail(u, std::string("missing ") + name);
+}
+
 }  // namespace wcl::cli

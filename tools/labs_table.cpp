@@ -105,15 +105,7 @@ const cli::Usage kUsage{
 
 int main(int argc, char** argv) {
   std::string cells, work, out;
-  cli::Args args(kUsage, argc, argv);
-  while (args.next()) {
-    const std::string& a = args.arg();
-    if (a == "--cells") cells = args.value();
-    else if (a == "--work") work = args.value();
-    else if (a == "--out") out = args.value();
-    else args.unknown();
-  }
-  cli::require(kUsage, {{"--cells", &cells}, {"--work", &work}, {"--out", &out}});
+  cli::required_options(kUsage, argc, argv, {{"--cells", &cells}, {"--work", &work}, {"--out", &out}});
   try {
     std::vector<Gate> gates;
     std::vector<std::string> dirs;
