@@ -11,10 +11,13 @@ for t in magic netgen; do command -v $t >/dev/null || { echo "lvs: $t not on PAT
 [ -f "$cdl" ] || { echo "lvs: schematic not found: $cdl" >&2; exit 2; }
 [ -f "$magdir/$cell.mag" ] || { echo "lvs: layout not found: $magdir/$cell.mag" >&2; exit 2; }
 mkdir -p "$work"; cd "$work"
-rm -f "${cell}_lvs.spice" lvs.report
+rm -f "${cell}_lvs.spice" lvs.report netgen_schematic.cdl
 bash "$here/magic_sealed.sh" -m "$magdir" "$here/extract.tcl" "$work" extract.log WCL_CELL="$cell" WCL_MODE=lvs || true
 grep -q "EXTRACT_DONE" extract.log || { echo "lvs: extraction of $cell failed:" >&2; grep -E "ERROR|rror" extract.log >&2 || tail -5 extract.log >&2; exit 2; }
-netgen -batch lvs "${cell}_lvs.spice $cell" "$cdl $subckt" "$setup" lvs.report > netgen.log 2>&1 || true
+# netgen is handed short relative names only: with a file name past about 256 characters (a
+# checkout deep in a long path) it reads the netlist and then writes no report at all.
+cp "$cdl" netgen_schematic.cdl
+netgen -batch lvs "${cell}_lvs.spice $cell" "netgen_schematic.cdl $subckt" "$setup" lvs.report > netgen.log 2>&1 || true
 if grep -q "Circuits match uniquely" lvs.report; then
   echo "LVS $cell match"
 else

@@ -16,8 +16,10 @@ list=("$@")
 [ ${#list[@]} -gt 0 ] || mapfile -t list < <(cd "$src/cells" && ls -d wcl__* )
 [ ${#list[@]} -gt 0 ] || { echo "extract_two_clones: no cells in $src/cells" >&2; exit 2; }
 
-long=$(printf 'c%.0s' {1..90})
-clones=("$work/a" "$work/$long/deeper/still/b")
+# b lies at least 250 characters below the build folder, so its file names pass 256 characters
+# whatever the checkout's own path (netgen once wrote no report past that; checks/lvs.sh).
+long=$(printf 'c%.0s' {1..120})
+clones=("$work/a" "$work/$long/$long/deeper/still/b")
 rm -rf "$work"
 
 make_clone() {
