@@ -104,6 +104,18 @@ void check_gates(const Cell& c, const Gates& t) {
   if (!ok)
     throw Error("cell " + c.name() + ": layer poly.drawing: gates g1 '" + t.g1 + "' and g2 '" + t.g2 +
                 "' must be A and A_B in some order");
+  auto in_range = [&](Coord v, Coord max, const char* what) {
+    if (v < 0 || v > max)
+      throw Error("cell " + c.name() + ": layer li1.drawing: balance trim " + what + " " + um(v) +
+                  " um outside 0.." + um(max) + " um");
+  };
+  for (int s : {0, 1}) {
+    in_range(t.trim.p0_reach[s], kMaxP0Reach, "p0_reach");
+    in_range(t.trim.outer_cut[s], kMaxCut, "outer_cut");
+    in_range(t.trim.inner_cut[s], kMaxCut, "inner_cut");
+    in_range(t.trim.q1_reach[s], kMaxQ1Reach, "q1_reach");
+  }
+  in_range(t.trim.out_reach, kMaxOutReach, "out_reach");
 }
 
 // Devices, contacts, gates and the half's own wiring; row runs toward the centre are drawn by
@@ -167,8 +179,10 @@ void draw_half(const Half& h, const Gates& t) {
   // the row from the latch to the centre, mirror images of each other about the PC column, so
   // no rail row sees an input row past them and both nodes carry the same wiring.
   for (int col : {kN1a, kN1b, kN2a, kN2b}) rise_to(h, col, kRowJoin);
-  const Coord mid = h.w / 2, n2_end = mid - rule::kLiSpace / 2;
-  const Coord n1_start = 2 * col_x(kPc) - n2_end, gap = rule::kLiSpace / 2;
+  const int side = h.right ? 1 : 0;
+  const Coord mid = h.w / 2, n2_end = mid - rule::kLiSpace / 2 - t.trim.inner_cut[side];
+  const Coord n1_start = 2 * col_x(kPc) - (mid - rule::kLiSpace / 2) + t.trim.outer_cut[side];
+  const Coord gap = rule::kLiSpace / 2;
   li_run(c, h.x(n1_start), h.x(col_x(kPc) - gap), kRowJoin);
   li_run(c, h.x(col_x(kPc) + gap), h.x(n2_end), kRowJoin);
   // The network's source: PC on the left (met1 up to the power-clock line), ground on the right.
@@ -198,7 +212,11 @@ void draw_half(const Half& h, const Gates& t) {
 
   // Rows from their outer ends to where the centre swaps take over.
   li_run(c, h.x(gate_x(kLatchSrc) - kPadReach), h.x(kRailStart), kRowOther);
-  li_run(c, h.x(kP0Start), h.x(kP1Start), kRowP0);
+  li_run(c, h.x(kP0Start - t.trim.p0_reach[side]), h.x(kP1Start), kRowP0);
+  // Balance trims (wcs2.hpp, Trim): OUT's own row past its latch column, the B pair's upper row
+  // toward the latch.
+  if (!h.right && t.trim.out_reach > 0) li_run(c, kRailStart - t.trim.out_reach, kRailStart + kHalf, kRowOwn);
+  if (t.trim.q1_reach[side] > 0) li_run(c, h.x(kQStart - t.trim.q1_reach[side]), h.x(kQStart + kHalf), kRowQ1);
 
   // Input pins: the lower row of each pair, reaching a track where nothing else is.
   const Coord qx = tmpl::track_x(kPinQTrackX), qy = tmpl::track_y(kPinQTrackY);

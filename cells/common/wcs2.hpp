@@ -29,9 +29,28 @@ namespace wcl::wcs2 {
 // One gate's evaluation network to the power-clock: PC-[g1]-n1, PC-[g2]-n2, and from each node
 // one device gated by B and one by B_B; out[node][b] says whether that device's drain is OUT
 // (else OUT_B), with node 0 = n1, 1 = n2 and b 1 = the B device, 0 = the B_B device.
+// Balance trims of one gate (nm, each >= 0; index 0 = left half, OUT's, the power-clock network;
+// 1 = right half, OUT_B's, the ground network, mirrored). The plan is a mirror image, but the
+// mirror exchanges OUT and OUT_B while an input stays itself, and PC and VGND are not alike, so
+// after R+C extraction the four input states charge different capacitance: the internal nodes
+// (about 1.2 fF each; in the extracted netlist all of it lumped to substrate, 0.70 fJ per fF
+// charged, measured), the rails (0.52 fJ/fF) and the rails' couplings to the high inputs, which
+// the clock refills in hold (3.76 fJ/fF). Each trim moves a few of those by a known amount; the
+// values of each gate were fitted on extracted netlists and checked by simulation at tt and ss
+// (lab 4 README, "Balance trims").
+struct Trim {
+  Coord p0_reach[2] = {0, 0};  // the g-pair's lower row continued outward past its pin
+  Coord outer_cut[2] = {0, 0}; // the outer node's join (n1 / m2) shortened at its outer end
+  Coord inner_cut[2] = {0, 0}; // the inner node's join (n2 / m1) shortened at the centre
+  Coord q1_reach[2] = {0, 0};  // the B-pair's upper row continued outward past the first pad
+  Coord out_reach = 0;         // OUT's own row continued past its latch column toward the edge
+};
+constexpr Coord kMaxP0Reach = 2000, kMaxCut = 1100, kMaxQ1Reach = 300, kMaxOutReach = 450;
+
 struct Gates {
   std::string g1, g2;  // "A" or "A_B"
   bool out[2][2];
+  Trim trim = {};
 };
 
 constexpr int kSites = 26;  // 11 contacts a half at the 520 nm pitch and a 1.56 um centre for the swaps

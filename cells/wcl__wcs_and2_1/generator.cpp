@@ -8,7 +8,9 @@ namespace wcl {
 
 void draw_wcs_and2_1(Cell& c) {
   // n1 (A = 1): B -> OUT, B_B -> OUT_B; n2 (A = 0): both -> OUT_B.
-  wcs2::draw(c, wcs2::Gates{"A", "A_B", {{/*B_B*/ false, /*B*/ true}, {false, false}}});
+  // Balance trims (p0_reach, outer_cut, inner_cut, q1_reach per half; out_reach), fitted on
+  // extracted netlists and checked by simulation at tt and ss: wcs2.hpp, Trim.
+  wcs2::draw(c, wcs2::Gates{"A", "A_B", {{/*B_B*/ false, /*B*/ true}, {false, false}}, wcs2::Trim{{2000, 2000}, {60, 100}, {420, 340}, {15, 125}, 400}});
 }
 
 }  // namespace wcl

@@ -7,7 +7,9 @@ namespace wcl {
 
 void draw_wcs_or2_1(Cell& c) {
   // n1 (A = 0): B -> OUT, B_B -> OUT_B; n2 (A = 1): both -> OUT.
-  wcs2::draw(c, wcs2::Gates{"A_B", "A", {{/*B_B*/ false, /*B*/ true}, {true, true}}});
+  // Balance trims (p0_reach, outer_cut, inner_cut, q1_reach per half; out_reach), fitted on
+  // extracted netlists and checked by simulation at tt and ss: wcs2.hpp, Trim.
+  wcs2::draw(c, wcs2::Gates{"A_B", "A", {{/*B_B*/ false, /*B*/ true}, {true, true}}, wcs2::Trim{{1500, 800}, {0, 150}, {95, 165}, {0, 300}, 210}});
 }
 
 }  // namespace wcl
