@@ -91,9 +91,9 @@ MACRO wcl__wcs_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 0.245 0.845 6.325 1.015 ;
         RECT 0.615 2.33 0.945 2.5 ;
         RECT 0.635 0.28 0.865 0.64 ;
-        RECT 0.695 0.845 6.325 1.015 ;
         RECT 2.255 0.28 2.425 0.61 ;
         RECT 4.335 0.28 4.505 0.61 ;
         RECT 6.155 1.015 6.325 1.185 ;
@@ -163,7 +163,7 @@ MACRO wcl__wcs_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.555 1.865 5.985 2.035 ;
+        RECT 1.055 1.865 5.985 2.035 ;
         RECT 2.555 2.035 2.725 2.12 ;
     END
   END A
@@ -215,7 +215,7 @@ MACRO wcl__wcs_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.395 2.885 6.325 3.055 ;
+        RECT 1.095 2.885 6.325 3.055 ;
         RECT 6.155 2.545 11.085 2.715 ;
         RECT 6.155 2.715 6.325 2.885 ;
         RECT 10.715 2.32 10.885 2.545 ;
@@ -227,25 +227,25 @@ MACRO wcl__wcs_xor2_1
     PORT
       LAYER li1 ;
         RECT 2.955 2.205 6.325 2.375 ;
-        RECT 6.155 1.865 9.925 2.035 ;
+        RECT 6.155 1.865 10.725 2.035 ;
         RECT 6.155 2.035 6.325 2.205 ;
         RECT 9.755 2.035 9.925 2.12 ;
     END
   END A_B
   OBS
     LAYER li1 ;
-      RECT 0.605 1.525 3.295 1.695 ;
+      RECT 0.965 1.525 3.295 1.695 ;
       RECT 1.735 0.28 1.905 0.61 ;
       RECT 2.775 0.28 2.945 0.61 ;
-      RECT 3.465 1.525 6.155 1.695 ;
+      RECT 3.465 1.525 6.025 1.695 ;
       RECT 3.815 0.28 3.985 0.61 ;
       RECT 4.855 0.28 5.025 0.61 ;
-      RECT 6.325 1.525 9.015 1.695 ;
+      RECT 6.435 1.525 9.015 1.695 ;
       RECT 6.495 2.205 9.525 2.375 ;
-      RECT 6.495 2.885 11.085 3.055 ;
+      RECT 6.495 2.885 11.09 3.055 ;
       RECT 7.455 0.28 7.625 0.61 ;
       RECT 8.495 0.28 8.665 0.61 ;
-      RECT 9.185 1.525 11.875 1.695 ;
+      RECT 9.185 1.525 11.275 1.695 ;
       RECT 9.535 0.28 9.705 0.61 ;
       RECT 10.575 0.28 10.745 0.61 ;
     LAYER met1 ;

@@ -38,6 +38,7 @@ Dual-rail gates use the same frame with a plan of their own between the rails:
 | power-clock | li1 strip on track 7 along the cell, fed from the p sources; met1 columns bring it to the n chains | the clock pin never touches a rail and stays 0.175 um inside the cell edge, so neighbours on other phases never short |
 | balance | the layout is a mirror image about the cell centre (true rail left, complement right); in labs 2-4 nets that must cross swap rows once at the centre | equal wiring on both rails |
 | balance, lab 1 | no crossings: one shared n chain, every net on one li1 row (A, OUT, OUT_B, A_B bottom to top, a half-turn image of itself), every input stripe up to the top row, nwell brought down to 1.15 um between 0.64 um from each edge, and one measured trim (`cells/wcl__wcs_buf_1/plan.hpp`) | a crossing hop cannot be a mirror image of its twin; the hops were the whole 4 % NED of the 9-site plan (lab 1 README, "Balance") |
+| balance, lab 4 | the mirror plan plus five li1 trims per gate (`wcs2.hpp`, `Trim`): the g-pair's lower row and the B-pair's upper row continued outward, the internal nodes' joins shortened, OUT's row continued past its latch column; fitted on extracted netlists, checked by simulation at tt and ss | the internal nodes (0.70 fJ/fF) and the rails' couplings to the high inputs (3.76 fJ/fF) must be even over the four input states (lab 4 README, "Balance trims") |
 | nwell extension (lab 1) | nwell down to y = 1.15 um for x = 0.64 .. w - 0.64 um | both rail rows over the 1.8 V well alike; 0.495 um from the n strip (diff/tap.9 0.34); two abutting extensions 1.28 um apart (nwell.2a 1.27) |
 
 ## Body tie of the latch pfets (measured, issue 12)

@@ -126,7 +126,48 @@ The largest term is the latch's gate stripe (a rail) facing the first network ga
 one side and to B_B on the other. The rest is OUT_B's met1 hop at the centre (OUT_B carries
 about 0.1 fF more than OUT) and the power-clock column standing in the left half only. A test
 netlist puts the exchange rate at about 2.7 % of %NED per 50 aF of rail-to-input coupling and
-0.3 % per 50 aF of rail capacitance.
+0.3 % per 50 aF of rail capacitance. (That table and these rates are of the untrimmed plan.)
+
+### Balance trims (issue 12)
+
+The untrimmed plan gave AND 1.68/1.55, OR 0.93/0.84, XOR 0.73/0.74 %NED (tt/ss). Measured on the
+extracted AND at tt, 10 MHz (0.1 fF added to the extracted netlist, every transition): an
+internal node costs 0.070 fJ per 0.1 fF in every state that charges it, whatever the inputs do
+(Magic's `extresist` lumps all of an internal node's couplings, about 1.2 fF, to the substrate
+in the R+C netlist, so only its total counts); a rail costs 0.052 fJ per 0.1 fF to ground and
+0.376 fJ per 0.1 fF to the input that is high while it rises. In every state PC charges one rail
+and two internal nodes (for the AND: 11 charges OUT, n1, m2; 10 and 00 OUT_B, n1, n2; 01
+OUT_B, n2, m1), so the four nodes must carry the same total and each rail the same couplings to
+its high inputs. The untrimmed AND had n1 1.186, n2 1.265, m1 1.210, m2 1.151 fF (n2 and m1
+lie under the g-pair's lower row along their whole join, n1 and m2 under a third of it), OUT
+0.11 fF below OUT_B, and the latch stripes' 22 aF to B/B_B; with those weights the extracted
+netlist predicts each state's energy within about 0.01 fJ of the simulation (state 11: -0.135
+predicted, -0.14 simulated).
+
+Five li1 trims per gate (`wcs2.hpp`, `Trim`; each half its own value) move those terms, each
+by a known amount per nm:
+
+| trim | what it draws | what it moves |
+|---|---|---|
+| `p0_reach` | the g-pair's lower row continued outward past its pin (up to 2 um: under the latch column) | the outer node (n1/m2) and, past 1.5 um, the own rail's coupling to that input |
+| `outer_cut`, `inner_cut` | the outer / inner node's join shortened at its end | that node's total |
+| `q1_reach` | the B-pair's upper row continued outward (up to 0.3 um) | B_B (left) or B (right) against the latch: the B-states against the B_B-states |
+| `out_reach` | OUT's own row continued past its latch column toward the edge (up to 0.45 um) | OUT's capacitance |
+
+The values were fitted on extracted netlists (a change of one trim at a time gives each state's
+energy shift; the fit evens the four states), then corrected once on the simulated residual
+(the mean of tt and ss) and checked by the grader at tt and ss:
+
+| gate | p0_reach | outer_cut | inner_cut | q1_reach | out_reach |
+|---|---|---|---|---|---|
+| AND | 2000, 2000 | 60, 100 | 420, 340 | 15, 125 | 400 |
+| OR | 1500, 800 | 0, 150 | 95, 165 | 0, 300 | 210 |
+| XOR | 1500, 800 | 360, 600 | 130, 110 | 300, 5 | 450 |
+
+(nm; left, right.) What is left is of two kinds: about 0.01-0.02 fJ between the four states that
+the fit's linear model does not see, and the spread between transitions into the same state
+(0.002 to 0.014 fJ, the previous cycle's charge on the internal nodes and the 1.8 V supplies),
+which no trim of the states can remove.
 
 The cell is wider than half the 14 um tap pitch: it fits between two taps with one site to
 spare, so in a placed row it only ever abuts taps and 1-site cells. `gen_cells`' abutment array
@@ -142,12 +183,15 @@ bound fails, LVS passes), and N3 removed (LVS fails, DRC stays clean).
 
 | gate | corner | Emax fJ | Emin fJ | Eav fJ | %NED | %NSD | C(OUT), C(OUT_B) fF |
 |---|---|---|---|---|---|---|---|
-| AND | tt | 14.131 | 13.893 | 14.040 | 1.681 | 0.622 | 6.447, 6.555 |
-| AND | ss | 15.756 | 15.512 | 15.664 | 1.552 | 0.576 | |
-| OR | tt | 13.845 | 13.716 | 13.761 | 0.932 | 0.320 | 6.037, 6.155 |
-| OR | ss | 15.410 | 15.281 | 15.331 | 0.840 | 0.281 | |
-| XOR | tt | 14.068 | 13.966 | 14.024 | 0.728 | 0.248 | 6.560, 6.653 |
-| XOR | ss | 15.719 | 15.603 | 15.664 | 0.738 | 0.253 | |
+| AND | tt | 14.260 | 14.246 | 14.254 | 0.097 | 0.031 | 6.625, 6.667 |
+| AND | ss | 15.899 | 15.886 | 15.894 | 0.084 | 0.026 | |
+| OR | tt | 13.875 | 13.855 | 13.863 | 0.148 | 0.042 | 6.102, 6.193 |
+| OR | ss | 15.454 | 15.429 | 15.438 | 0.164 | 0.047 | |
+| XOR | tt | 14.094 | 14.067 | 14.083 | 0.193 | 0.070 | 6.695, 6.713 |
+| XOR | ss | 15.755 | 15.722 | 15.737 | 0.205 | 0.078 | |
+
+Untrimmed (before issue 12): AND 1.681/1.552, OR 0.932/0.840, XOR 0.728/0.738 %NED (tt/ss) at
+14.04, 13.76 and 14.02 fJ (tt); the trims cost 0.21, 0.10 and 0.06 fJ.
 
 Lab 1's buffer gives 4.02 % at tt on 9 sites. The bounds in each cell's `ned_bound.txt` follow
 the rule stated there (own %NED, plus the largest rise of each kind of neutral change a learner
