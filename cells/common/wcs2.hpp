@@ -45,7 +45,7 @@ struct Trim {
   Coord q1_reach[2] = {0, 0};  // the B-pair's upper row continued outward past the first pad
   Coord out_reach = 0;         // OUT's own row continued past its latch column toward the edge
 };
-constexpr Coord kMaxP0Reach = 2000, kMaxCut = 1100, kMaxQ1Reach = 300, kMaxOutReach = 450;
+constexpr Coord kMaxP0Reach = 2000, kMaxCut = 1100, kMaxQ1Reach = 300, kMaxOutReach = 610;
 
 struct Gates {
   std::string g1, g2;  // "A" or "A_B"

@@ -91,7 +91,7 @@ MACRO wcl__wcs_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.245 0.845 6.325 1.015 ;
+        RECT 0.085 0.845 6.325 1.015 ;
         RECT 0.615 2.33 0.945 2.5 ;
         RECT 0.635 0.28 0.865 0.64 ;
         RECT 2.255 0.28 2.425 0.61 ;

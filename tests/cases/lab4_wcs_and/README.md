@@ -152,17 +152,18 @@ by a known amount per nm:
 | `p0_reach` | the g-pair's lower row continued outward past its pin (up to 2 um: under the latch column) | the outer node (n1/m2) and, past 1.5 um, the own rail's coupling to that input |
 | `outer_cut`, `inner_cut` | the outer / inner node's join shortened at its end | that node's total |
 | `q1_reach` | the B-pair's upper row continued outward (up to 0.3 um) | B_B (left) or B (right) against the latch: the B-states against the B_B-states |
-| `out_reach` | OUT's own row continued past its latch column toward the edge (up to 0.45 um) | OUT's capacitance |
+| `out_reach` | OUT's own row continued past its latch column toward the edge (up to 0.61 um) | OUT's capacitance |
 
 The values were fitted on extracted netlists (a change of one trim at a time gives each state's
 energy shift; the fit evens the four states), then corrected once on the simulated residual
-(the mean of tt and ss) and checked by the grader at tt and ss:
+(the mean of tt and ss; the XOR twice, its last step OUT's row alone) and checked by the grader at
+tt and ss:
 
 | gate | p0_reach | outer_cut | inner_cut | q1_reach | out_reach |
 |---|---|---|---|---|---|
 | AND | 2000, 2000 | 60, 100 | 420, 340 | 15, 125 | 400 |
 | OR | 1500, 800 | 0, 150 | 95, 165 | 0, 300 | 210 |
-| XOR | 1500, 800 | 360, 600 | 130, 110 | 300, 5 | 450 |
+| XOR | 1500, 800 | 360, 600 | 130, 110 | 300, 5 | 610 |
 
 (nm; left, right.) What is left is of two kinds: about 0.01-0.02 fJ between the four states that
 the fit's linear model does not see, and the spread between transitions into the same state
@@ -187,11 +188,11 @@ bound fails, LVS passes), and N3 removed (LVS fails, DRC stays clean).
 | AND | ss | 15.899 | 15.886 | 15.894 | 0.084 | 0.026 | |
 | OR | tt | 13.875 | 13.855 | 13.863 | 0.148 | 0.042 | 6.102, 6.193 |
 | OR | ss | 15.454 | 15.429 | 15.438 | 0.164 | 0.047 | |
-| XOR | tt | 14.094 | 14.067 | 14.083 | 0.193 | 0.070 | 6.695, 6.713 |
-| XOR | ss | 15.755 | 15.722 | 15.737 | 0.205 | 0.078 | |
+| XOR | tt | 14.098 | 14.079 | 14.090 | 0.134 | 0.039 | 6.726, 6.714 |
+| XOR | ss | 15.759 | 15.737 | 15.746 | 0.135 | 0.041 | |
 
 Untrimmed (before issue 12): AND 1.681/1.552, OR 0.932/0.840, XOR 0.728/0.738 %NED (tt/ss) at
-14.04, 13.76 and 14.02 fJ (tt); the trims cost 0.21, 0.10 and 0.06 fJ.
+14.04, 13.76 and 14.02 fJ (tt); the trims cost 0.21, 0.10 and 0.07 fJ.
 
 Lab 1's buffer gives 4.02 % at tt on 9 sites. The bounds in each cell's `ned_bound.txt` follow
 the rule stated there (own %NED, plus the largest rise of each kind of neutral change a learner
