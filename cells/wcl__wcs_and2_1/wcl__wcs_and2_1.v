@@ -38,18 +38,18 @@ module wcl__wcs_and2_1 (A, A_B, B, B_B, OUT, OUT_B, PC, VPWR, VGND, VPB, VNB);
   // Timing is generated from characterization; edit only via the generator, between the markers.
   specify
     // WCL-SPECIFY-BEGIN
-    $setup(B, posedge PC, 14.0625);
-    $hold(posedge PC, B, 21.0937);
-    $setup(B_B, posedge PC, 14.0625);
-    $hold(posedge PC, B_B, 21.0937);
-    $setup(A, posedge PC, 14.0625);
-    $hold(posedge PC, A, 21.0937);
-    $setup(A_B, posedge PC, 14.0625);
-    $hold(posedge PC, A_B, 21.0937);
-    (posedge PC => (OUT : 1'b1)) = (0.93125, 0.93125);
-    (negedge PC => (OUT : 1'b0)) = (1.621, 1.621);
-    (posedge PC => (OUT_B : 1'b1)) = (0.943654, 0.943654);
-    (negedge PC => (OUT_B : 1'b0)) = (1.63655, 1.63655);
+    $setup(B, posedge PC, 14.8438);
+    $hold(posedge PC, B, 20.3125);
+    $setup(B_B, posedge PC, 14.8438);
+    $hold(posedge PC, B_B, 20.3125);
+    $setup(A, posedge PC, 14.8438);
+    $hold(posedge PC, A, 20.3125);
+    $setup(A_B, posedge PC, 14.8438);
+    $hold(posedge PC, A_B, 20.3125);
+    (posedge PC => (OUT : 1'b1)) = (0.941, 0.941);
+    (negedge PC => (OUT : 1'b0)) = (1.63975, 1.63975);
+    (posedge PC => (OUT_B : 1'b1)) = (0.946423, 0.946423);
+    (negedge PC => (OUT_B : 1'b0)) = (1.64342, 1.64342);
     // WCL-SPECIFY-END
   endspecify
 endmodule

@@ -10,12 +10,12 @@
   the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.
   Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
   margin flips the constraint by one step):
-    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 3 energy
-      1.71 points inside the 5 % window; first failing: OUT_B in cycle 0 160 mV inside its band, cycle
-      1 energy 1.57 points outside the 5 % window
+    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 1 energy
+      1.56 points inside the 5 % window; first failing: OUT_B in cycle 0 160 mV inside its band, cycle
+      1 energy 1.79 points outside the 5 % window
     hold: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 4 energy
-      0.17 points inside the 5 % window; first failing: OUT_B in cycle 0 160 mV inside its band, cycle
-      4 energy 0.25 points outside the 5 % window
+      0.08 points inside the 5 % window; first failing: OUT_B in cycle 0 160 mV inside its band, cycle
+      4 energy 0.35 points outside the 5 % window
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__wcs_and2_1__ss_100C_1v60") {
@@ -101,7 +101,7 @@ library ("wcl__wcs_and2_1__ss_100C_1v60") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0122399");
+          values ("0.0124233");
         }
         fall_power (scalar) {
           values ("0");
@@ -217,20 +217,20 @@ library ("wcl__wcs_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("2.079");
+          values ("2.0905");
         }
         rise_transition (scalar) {
-          values ("11.6625");
+          values ("11.6565");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.659");
+          values ("2.68025");
         }
         fall_transition (scalar) {
-          values ("19.5575");
+          values ("19.598");
         }
       }
     }
@@ -243,20 +243,20 @@ library ("wcl__wcs_and2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("2.08944");
+          values ("2.09496");
         }
         rise_transition (scalar) {
-          values ("11.6556");
+          values ("11.6474");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.67275");
+          values ("2.68997");
         }
         fall_transition (scalar) {
-          values ("19.5711");
+          values ("19.6027");
         }
       }
     }

@@ -10,11 +10,11 @@
   the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.
   Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
   margin flips the constraint by one step):
-    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 180 mV inside its band, cycle 3 energy
-      0.79 points inside the 5 % window; first failing: OUT_B in cycle 0 180 mV inside its band, cycle
-      3 energy 1.40 points outside the 5 % window
+    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 180 mV inside its band, cycle 0 energy
+      1.45 points inside the 5 % window; first failing: ngspice did not finish the run
     hold: step 0.781 ns; last passing shift: OUT_B in cycle 0 180 mV inside its band, cycle 4 energy
-      1.24 points inside the 5 % window; first failing: ngspice did not finish the run
+      0.51 points inside the 5 % window; first failing: OUT_B in cycle 0 180 mV inside its band, cycle
+      4 energy 0.12 points outside the 5 % window
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__wcs_and2_1__tt_025C_1v80") {
@@ -100,7 +100,7 @@ library ("wcl__wcs_and2_1__tt_025C_1v80") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0140823");
+          values ("0.0142964");
         }
         fall_power (scalar) {
           values ("0");
@@ -115,20 +115,20 @@ library ("wcl__wcs_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("14.0625");
+          values ("14.8438");
         }
         fall_constraint (scalar) {
-          values ("14.0625");
+          values ("14.8438");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
         fall_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
       }
     }
@@ -140,20 +140,20 @@ library ("wcl__wcs_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("14.0625");
+          values ("14.8438");
         }
         fall_constraint (scalar) {
-          values ("14.0625");
+          values ("14.8438");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
         fall_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
       }
     }
@@ -165,20 +165,20 @@ library ("wcl__wcs_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("14.0625");
+          values ("14.8438");
         }
         fall_constraint (scalar) {
-          values ("14.0625");
+          values ("14.8438");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
         fall_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
       }
     }
@@ -190,20 +190,20 @@ library ("wcl__wcs_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("14.0625");
+          values ("14.8438");
         }
         fall_constraint (scalar) {
-          values ("14.0625");
+          values ("14.8438");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
         fall_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
       }
     }
@@ -216,20 +216,20 @@ library ("wcl__wcs_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.93125");
+          values ("0.941");
         }
         rise_transition (scalar) {
-          values ("13.715");
+          values ("13.697");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.621");
+          values ("1.63975");
         }
         fall_transition (scalar) {
-          values ("17.701");
+          values ("17.7375");
         }
       }
     }
@@ -242,20 +242,20 @@ library ("wcl__wcs_and2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.943654");
+          values ("0.946423");
         }
         rise_transition (scalar) {
-          values ("13.6913");
+          values ("13.6885");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.63655");
+          values ("1.64342");
         }
         fall_transition (scalar) {
-          values ("17.72");
+          values ("17.731");
         }
       }
     }

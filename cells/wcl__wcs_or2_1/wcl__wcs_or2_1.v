@@ -46,10 +46,10 @@ module wcl__wcs_or2_1 (A, A_B, B, B_B, OUT, OUT_B, PC, VPWR, VGND, VPB, VNB);
     $hold(posedge PC, A, 21.0937);
     $setup(A_B, posedge PC, 14.8438);
     $hold(posedge PC, A_B, 21.0937);
-    (posedge PC => (OUT : 1'b1)) = (0.92125, 0.92125);
-    (negedge PC => (OUT : 1'b0)) = (1.5905, 1.5905);
-    (posedge PC => (OUT_B : 1'b1)) = (0.92762, 0.92762);
-    (negedge PC => (OUT_B : 1'b0)) = (1.60238, 1.60238);
+    (posedge PC => (OUT : 1'b1)) = (0.924833, 0.924833);
+    (negedge PC => (OUT : 1'b0)) = (1.598, 1.598);
+    (posedge PC => (OUT_B : 1'b1)) = (0.92998, 0.92998);
+    (negedge PC => (OUT_B : 1'b0)) = (1.6068, 1.6068);
     // WCL-SPECIFY-END
   endspecify
 endmodule

@@ -10,11 +10,11 @@
   the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.
   Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
   margin flips the constraint by one step):
-    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 1 energy
-      1.67 points inside the 5 % window; first failing: OUT_B in cycle 0 160 mV inside its band, cycle
-      1 energy 1.53 points outside the 5 % window
-    hold: step 0.781 ns; last passing shift: OUT_B in cycle 0 160 mV inside its band, cycle 4 energy
-      1.19 points inside the 5 % window; first failing: ngspice did not finish the run
+    setup: step 0.781 ns; last passing shift: OUT in cycle 2 160 mV inside its band, cycle 1 energy
+      1.67 points inside the 5 % window; first failing: OUT in cycle 2 160 mV inside its band, cycle 3
+      energy 1.58 points outside the 5 % window
+    hold: step 0.781 ns; last passing shift: OUT in cycle 2 160 mV inside its band, cycle 4 energy
+      1.15 points inside the 5 % window; first failing: ngspice did not finish the run
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__wcs_or2_1__ss_100C_1v60") {
@@ -100,7 +100,7 @@ library ("wcl__wcs_or2_1__ss_100C_1v60") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0119701");
+          values ("0.012056");
         }
         fall_power (scalar) {
           values ("0");
@@ -216,20 +216,20 @@ library ("wcl__wcs_or2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("2.051");
+          values ("2.05733");
         }
         rise_transition (scalar) {
-          values ("11.7");
+          values ("11.6888");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.6005");
+          values ("2.6095");
         }
         fall_transition (scalar) {
-          values ("19.457");
+          values ("19.474");
         }
       }
     }
@@ -242,20 +242,20 @@ library ("wcl__wcs_or2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("2.05836");
+          values ("2.06166");
         }
         rise_transition (scalar) {
-          values ("11.6984");
+          values ("11.6933");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.62006");
+          values ("2.62604");
         }
         fall_transition (scalar) {
-          values ("19.4834");
+          values ("19.4938");
         }
       }
     }

@@ -10,11 +10,11 @@
   the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.
   Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
   margin flips the constraint by one step):
-    setup: step 0.781 ns; last passing shift: OUT_B in cycle 0 180 mV inside its band, cycle 0 energy
-      1.32 points inside the 5 % window; first failing: ngspice did not finish the run
-    hold: step 0.781 ns; last passing shift: OUT_B in cycle 0 180 mV inside its band, cycle 4 energy
-      0.66 points inside the 5 % window; first failing: OUT_B in cycle 0 180 mV inside its band, cycle
-      4 energy 0.11 points outside the 5 % window
+    setup: step 0.781 ns; last passing shift: OUT in cycle 2 180 mV inside its band, cycle 0 energy
+      1.34 points inside the 5 % window; first failing: ngspice did not finish the run
+    hold: step 0.781 ns; last passing shift: OUT in cycle 2 180 mV inside its band, cycle 4 energy
+      0.62 points inside the 5 % window; first failing: OUT in cycle 2 180 mV inside its band, cycle 4
+      energy 0.16 points outside the 5 % window
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__wcs_or2_1__tt_025C_1v80") {
@@ -100,7 +100,7 @@ library ("wcl__wcs_or2_1__tt_025C_1v80") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0138014");
+          values ("0.0139036");
         }
         fall_power (scalar) {
           values ("0");
@@ -216,20 +216,20 @@ library ("wcl__wcs_or2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.92125");
+          values ("0.924833");
         }
         rise_transition (scalar) {
-          values ("13.7165");
+          values ("13.7103");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.5905");
+          values ("1.598");
         }
         fall_transition (scalar) {
-          values ("17.645");
+          values ("17.659");
         }
       }
     }
@@ -242,20 +242,20 @@ library ("wcl__wcs_or2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.92762");
+          values ("0.92998");
         }
         rise_transition (scalar) {
-          values ("13.7095");
+          values ("13.7062");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.60238");
+          values ("1.6068");
         }
         fall_transition (scalar) {
-          values ("17.665");
+          values ("17.6736");
         }
       }
     }

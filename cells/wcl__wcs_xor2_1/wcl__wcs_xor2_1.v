@@ -39,17 +39,17 @@ module wcl__wcs_xor2_1 (A, A_B, B, B_B, OUT, OUT_B, PC, VPWR, VGND, VPB, VNB);
   specify
     // WCL-SPECIFY-BEGIN
     $setup(B, posedge PC, 14.0625);
-    $hold(posedge PC, B, 21.0937);
+    $hold(posedge PC, B, 20.3125);
     $setup(B_B, posedge PC, 14.0625);
-    $hold(posedge PC, B_B, 21.0937);
+    $hold(posedge PC, B_B, 20.3125);
     $setup(A, posedge PC, 14.0625);
-    $hold(posedge PC, A, 21.0937);
+    $hold(posedge PC, A, 20.3125);
     $setup(A_B, posedge PC, 14.0625);
-    $hold(posedge PC, A_B, 21.0937);
-    (posedge PC => (OUT : 1'b1)) = (0.9385, 0.9385);
-    (negedge PC => (OUT : 1'b0)) = (1.63188, 1.63188);
-    (posedge PC => (OUT_B : 1'b1)) = (0.947278, 0.947278);
-    (negedge PC => (OUT_B : 1'b0)) = (1.64166, 1.64166);
+    $hold(posedge PC, A_B, 20.3125);
+    (posedge PC => (OUT : 1'b1)) = (0.94125, 0.94125);
+    (negedge PC => (OUT : 1'b0)) = (1.6475, 1.6475);
+    (posedge PC => (OUT_B : 1'b1)) = (0.948056, 0.948056);
+    (negedge PC => (OUT_B : 1'b0)) = (1.64884, 1.64884);
     // WCL-SPECIFY-END
   endspecify
 endmodule

@@ -11,11 +11,11 @@
   Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
   margin flips the constraint by one step):
     setup: step 0.781 ns; last passing shift: OUT_B in cycle 2 160 mV inside its band, cycle 3 energy
-      1.56 points inside the 5 % window; first failing: OUT_B in cycle 2 160 mV inside its band, cycle
-      3 energy 1.72 points outside the 5 % window
+      1.53 points inside the 5 % window; first failing: OUT_B in cycle 2 160 mV inside its band, cycle
+      3 energy 1.74 points outside the 5 % window
     hold: step 0.781 ns; last passing shift: OUT_B in cycle 2 160 mV inside its band, cycle 4 energy
-      0.15 points inside the 5 % window; first failing: OUT_B in cycle 2 160 mV inside its band, cycle
-      4 energy 0.27 points outside the 5 % window
+      0.43 points inside the 5 % window; first failing: OUT_B in cycle 2 160 mV inside its band, cycle
+      4 energy 0.08 points outside the 5 % window
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__wcs_xor2_1__ss_100C_1v60") {
@@ -101,7 +101,7 @@ library ("wcl__wcs_xor2_1__ss_100C_1v60") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0122389");
+          values ("0.0123044");
         }
         fall_power (scalar) {
           values ("0");
@@ -126,10 +126,10 @@ library ("wcl__wcs_xor2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("18.75");
+          values ("19.5312");
         }
         fall_constraint (scalar) {
-          values ("18.75");
+          values ("19.5312");
         }
       }
     }
@@ -151,10 +151,10 @@ library ("wcl__wcs_xor2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("18.75");
+          values ("19.5312");
         }
         fall_constraint (scalar) {
-          values ("18.75");
+          values ("19.5312");
         }
       }
     }
@@ -176,10 +176,10 @@ library ("wcl__wcs_xor2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("18.75");
+          values ("19.5312");
         }
         fall_constraint (scalar) {
-          values ("18.75");
+          values ("19.5312");
         }
       }
     }
@@ -201,10 +201,10 @@ library ("wcl__wcs_xor2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("18.75");
+          values ("19.5312");
         }
         fall_constraint (scalar) {
-          values ("18.75");
+          values ("19.5312");
         }
       }
     }
@@ -217,20 +217,20 @@ library ("wcl__wcs_xor2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("2.08125");
+          values ("2.09");
         }
         rise_transition (scalar) {
-          values ("11.6613");
+          values ("11.6555");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.67");
+          values ("2.69063");
         }
         fall_transition (scalar) {
-          values ("19.575");
+          values ("19.605");
         }
       }
     }
@@ -243,20 +243,20 @@ library ("wcl__wcs_xor2_1__ss_100C_1v60") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("2.09133");
+          values ("2.09349");
         }
         rise_transition (scalar) {
-          values ("11.6551");
+          values ("11.6519");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("2.68777");
+          values ("2.69169");
         }
         fall_transition (scalar) {
-          values ("19.5979");
+          values ("19.6046");
         }
       }
     }

@@ -11,10 +11,11 @@
   Sensitivity (a change of parasitics that moves the named rail or cycle energy by the stated
   margin flips the constraint by one step):
     setup: step 0.781 ns; last passing shift: OUT_B in cycle 2 180 mV inside its band, cycle 3 energy
-      0.64 points inside the 5 % window; first failing: OUT_B in cycle 2 180 mV inside its band, cycle
-      3 energy 1.59 points outside the 5 % window
+      0.58 points inside the 5 % window; first failing: OUT_B in cycle 2 180 mV inside its band, cycle
+      3 energy 1.64 points outside the 5 % window
     hold: step 0.781 ns; last passing shift: OUT_B in cycle 2 180 mV inside its band, cycle 4 energy
-      1.23 points inside the 5 % window; first failing: ngspice did not finish the run
+      0.38 points inside the 5 % window; first failing: OUT_B in cycle 2 180 mV inside its band, cycle
+      4 energy 0.28 points outside the 5 % window
   Extraction: R+C (Magic extresist).
 */
 library ("wcl__wcs_xor2_1__tt_025C_1v80") {
@@ -100,7 +101,7 @@ library ("wcl__wcs_xor2_1__tt_025C_1v80") {
       related_ground_pin : "VGND";
       internal_power () {
         rise_power (scalar) {
-          values ("0.0140668");
+          values ("0.014133");
         }
         fall_power (scalar) {
           values ("0");
@@ -125,10 +126,10 @@ library ("wcl__wcs_xor2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
         fall_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
       }
     }
@@ -150,10 +151,10 @@ library ("wcl__wcs_xor2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
         fall_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
       }
     }
@@ -175,10 +176,10 @@ library ("wcl__wcs_xor2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
         fall_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
       }
     }
@@ -200,10 +201,10 @@ library ("wcl__wcs_xor2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
         fall_constraint (scalar) {
-          values ("21.0937");
+          values ("20.3125");
         }
       }
     }
@@ -216,20 +217,20 @@ library ("wcl__wcs_xor2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.9385");
+          values ("0.94125");
         }
         rise_transition (scalar) {
-          values ("13.6993");
+          values ("13.6962");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.63188");
+          values ("1.6475");
         }
         fall_transition (scalar) {
-          values ("17.72");
+          values ("17.7413");
         }
       }
     }
@@ -242,20 +243,20 @@ library ("wcl__wcs_xor2_1__tt_025C_1v80") {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (scalar) {
-          values ("0.947278");
+          values ("0.948056");
         }
         rise_transition (scalar) {
-          values ("13.6862");
+          values ("13.6851");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : falling_edge;
         cell_fall (scalar) {
-          values ("1.64166");
+          values ("1.64884");
         }
         fall_transition (scalar) {
-          values ("17.7268");
+          values ("17.7409");
         }
       }
     }
