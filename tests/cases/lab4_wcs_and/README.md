@@ -194,6 +194,15 @@ bound fails, LVS passes), and N3 removed (LVS fails, DRC stays clean).
 Untrimmed (before issue 12): AND 1.681/1.552, OR 0.932/0.840, XOR 0.728/0.738 %NED (tt/ss) at
 14.04, 13.76 and 14.02 fJ (tt); the trims cost 0.21, 0.10 and 0.07 fJ.
 
+The bounds in each cell's `ned_bound.txt` are still those of the untrimmed references (not
+restated here). Graded on the trimmed references, the neutral copies `make_mutants` writes give
+(tt/ss %NED): AND fill 0.066/0.066, B_B stretched 0.312/0.290, combined 0.288/0.274; OR fill
+0.108/0.153, B_B stretched 0.343/0.381, combined 0.318/0.371; XOR fill 0.169/0.168, B stretched
+0.305/0.287, combined 0.341/0.321. By the rule, with only these stretches measured, the bounds
+would be about AND 0.57/0.55, OR 0.60/0.64, XOR 0.60/0.57; the loaded rejects give 22.4-23.0 %.
+An input's li1 stretched 0.4 um now moves %NED by 0.15-0.22 points, more than the trimmed
+references' own %NED.
+
 Lab 1's buffer gives 4.02 % at tt on 9 sites. The bounds in each cell's `ned_bound.txt` follow
 the rule stated there (own %NED, plus the largest rise of each kind of neutral change a learner
 makes, plus 0.25 points; the neutral copies are in `neutrals.txt`).
