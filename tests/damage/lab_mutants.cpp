@@ -43,14 +43,14 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab3_spgal_and", "neu_lab3_move_pin", neutral_move_input_pin},
       {"lab3_spgal_and", "neu_lab3_combined", neutral_combined_a_down},
       {"lab4_wcs_and", "neu_lab4_and_fill", neutral_fill_right},
-      {"lab4_wcs_and", "neu_lab4_and_stretch", neutral_stretch_bb_left},
-      {"lab4_wcs_and", "neu_lab4_and_combined", neutral_combined_bb_left},
+      {"lab4_wcs_and", "neu_lab4_and_stretch", neutral_stretch_a_left},
+      {"lab4_wcs_and", "neu_lab4_and_combined", neutral_combined_a_left},
       {"lab4_wcs_or", "neu_lab4_or_fill", neutral_fill_right},
-      {"lab4_wcs_or", "neu_lab4_or_stretch", neutral_stretch_bb_left},
-      {"lab4_wcs_or", "neu_lab4_or_combined", neutral_combined_bb_left},
+      {"lab4_wcs_or", "neu_lab4_or_stretch", neutral_stretch_ab_left},
+      {"lab4_wcs_or", "neu_lab4_or_combined", neutral_combined_ab_left},
       {"lab4_wcs_xor", "neu_lab4_xor_fill", neutral_fill_right},
-      {"lab4_wcs_xor", "neu_lab4_xor_stretch", neutral_stretch_b_right},
-      {"lab4_wcs_xor", "neu_lab4_xor_combined", neutral_combined_b_right},
+      {"lab4_wcs_xor", "neu_lab4_xor_stretch", neutral_stretch_a_left},
+      {"lab4_wcs_xor", "neu_lab4_xor_combined", neutral_combined_a_left},
   };
   return all;
 }

@@ -29,10 +29,10 @@ std::string neutral_fill_right(Cell& c);
 // One input's li1 continued by 0.4 um (the known false reject: lab 2's input li1 stretched
 // 0.4 um) at its narrowest free end in one direction. Each lab takes the stretch that raised its
 // %NED most among all of input_stretches() (see each cell's ned_bound.txt): A_B right in lab 1,
-// A down in labs 2 and 3, B_B left in the AND and OR of lab 4, B right in its XOR.
+// A down in labs 2 and 3, A left in the AND and XOR of lab 4, A_B left in its OR.
 std::string neutral_stretch_a_down(Cell& c);
-std::string neutral_stretch_b_right(Cell& c);
-std::string neutral_stretch_bb_left(Cell& c);
+std::string neutral_stretch_a_left(Cell& c);
+std::string neutral_stretch_ab_left(Cell& c);
 std::string neutral_stretch_ab_right(Cell& c);
 // The first input pin (A, B, A_B, B_B) whose li1 holds a second track crossing: its label moved
 // along that li1 to the farthest such crossing where an mcon fits; where the run lies a few nm
@@ -41,8 +41,8 @@ std::string neutral_move_input_pin(Cell& c);
 // The changes above together on one copy (fill site, then the lab's stretch, then the pin move
 // where the lab has one): the bound rule adds up their worst shifts, so the sum must hold.
 std::string neutral_combined_a_down(Cell& c);   // fill + A down + pin move (labs 2, 3)
-std::string neutral_combined_b_right(Cell& c);  // fill + B right (lab 4 XOR)
-std::string neutral_combined_bb_left(Cell& c);  // fill + B_B left (lab 4 AND, OR)
+std::string neutral_combined_a_left(Cell& c);   // fill + A left (lab 4 AND, XOR)
+std::string neutral_combined_ab_left(Cell& c);  // fill + A_B left (lab 4 OR)
 std::string neutral_combined_ab_right(Cell& c);  // fill + A_B right + pin move (lab 1)
 
 }  // namespace wcl::damage

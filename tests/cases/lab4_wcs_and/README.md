@@ -194,15 +194,15 @@ bound fails, LVS passes), and N3 removed (LVS fails, DRC stays clean).
 Untrimmed (before issue 12): AND 1.681/1.552, OR 0.932/0.840, XOR 0.728/0.738 %NED (tt/ss) at
 14.04, 13.76 and 14.02 fJ (tt); the trims cost 0.21, 0.10 and 0.07 fJ.
 
-The bounds in each cell's `ned_bound.txt` are still those of the untrimmed references (not
-restated here). Graded on the trimmed references, the neutral copies `make_mutants` writes give
-(tt/ss %NED): AND fill 0.066/0.066, B_B stretched 0.312/0.290, combined 0.288/0.274; OR fill
-0.108/0.153, B_B stretched 0.343/0.381, combined 0.318/0.371; XOR fill 0.169/0.168, B stretched
-0.305/0.287, combined 0.341/0.321. By the rule, with only these stretches measured, the bounds
-would be about AND 0.57/0.55, OR 0.60/0.64, XOR 0.60/0.57; the loaded rejects give 22.4-23.0 %.
-An input's li1 stretched 0.4 um now moves %NED by 0.15-0.22 points, more than the trimmed
-references' own %NED.
+The bounds in each cell's `ned_bound.txt` were restated by their rule on the trimmed
+references, with every 0.4 um input stretch `input_stretches()` admits graded: AND 1.15/1.06,
+OR 1.14/0.99, XOR 1.10/1.07 (tt/ss; were 1.94/1.81, 1.43/1.31, 1.17/1.16). The stretch that
+moves each gate most is an A-pair row continued at its outer end (A left in the AND and XOR,
+0.90 and 0.81 % at tt; A_B left in the OR, 0.88 %): 0.4 um more of it beside the rails adds
+refilled coupling to one state only, so it now moves %NED by 0.7-0.8 points, several times the
+trimmed references' own %NED. The neutral copies graded in every run are that stretch, a fill
+site, and both together; the loaded rejects give 22.4-23.0 %.
 
-Lab 1's buffer gives 4.02 % at tt on 9 sites. The bounds in each cell's `ned_bound.txt` follow
+Lab 1's buffer gives 0.047 % at tt on 8 sites (4.02 % on the 9-site plan before issue 12). The bounds in each cell's `ned_bound.txt` follow
 the rule stated there (own %NED, plus the largest rise of each kind of neutral change a learner
 makes, plus 0.25 points; the neutral copies are in `neutrals.txt`).
