@@ -5,7 +5,7 @@ make         # main job: build every cell and view, sign-off table, Liberty and 
 make test    # tests: unit, sign-off, views, labs, routed block, read-back and damage tests; ends with CTest's summary
 ```
 
-`make test` takes about 13 minutes on 8 cores and 50 on 2 (48 and 51 measured in clean clones, December 2026); `make` about 13 on 8 cores (on 2 cores not yet measured). `JOBS=N`
+`make test` takes about 13 minutes on 8 cores and 50 on 2 (48 and 51 measured in clean clones, December 2026); `make` about 13 on 8 cores and 38 on 2 (measured in a clean clone, December 2026). `JOBS=N`
 sets how many builds and tests run at once (default: every core, `nproc`). The checkout needs
 `../shared` beside it (the papers in `../shared/references/` are cited by the lab pages).
 
