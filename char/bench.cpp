@@ -166,7 +166,7 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
   std::ostringstream d;
   d << "* adiabatic bench of " << s.subckt << ": " << s.corner << ", " << num(s.temp_c) << " C, " << num(s.freq_hz)
     << " Hz, " << n << " cycles; run in " << workdir << "\n";
-  d << ".lib " << pdk_root("the bench") << "/sky130A/libs.tech/combined/sky130.lib.spice " << s.corner << "\n";
+  d << model_section(s.corner, "the bench");
   d << ".include " << netlist << "\n";
   d << ".temp " << num(s.temp_c) << "\n";
   d << ".option reltol=1e-5 abstol=1e-14 vntol=1e-7\n\n";

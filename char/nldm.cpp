@@ -161,7 +161,7 @@ std::string make_deck(const Corner& k, const Grid& g, const CellPins* timed, con
   std::ostringstream d;
   d << "* NLDM bench: corner " << k.name << ", " << num(k.temp_c) << " C, " << num(v) << " V:";
   for (const CellPins* c : all) d << " " << c->cell;
-  d << "\n.lib " << pdk_root("characterization") << "/sky130A/libs.tech/combined/sky130.lib.spice " << k.name << "\n";
+  d << "\n" << model_section(k.name, "characterization");
   std::set<std::string> included;
   for (const CellPins* c : all)
     if (included.insert(fs::absolute(c->netlist).string()).second) d << ".include " << fs::absolute(c->netlist).string() << "\n";

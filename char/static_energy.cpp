@@ -26,14 +26,12 @@ std::string num(double v) {
 StaticResult run_static_bench(const StaticBench& b, const std::string& workdir) {
   const std::string cell = "static bench of " + b.subckt + " (" + b.corner + ")";
   if (b.sequence.empty()) throw Error(cell + ": empty sequence");
-  const std::string pdk = pdk_root(cell);
   const fs::path dir = fs::absolute(workdir);
   fs::create_directories(dir);
   const double T = 1 / b.freq_hz, ramp = b.slew_s / 0.6;  // a 20-80 % slew on a linear ramp
   const size_t n = b.sequence.size();
   std::ostringstream d;
-  d << "* " << cell << "\n.lib " << pdk << "/sky130A/libs.tech/combined/sky130.lib.spice " << b.corner << "\n"
-    << ".include " << fs::absolute(b.netlist).string() << "\n.temp " << num(b.temp_c) << "\n"
+  d << "* " << cell << "\n" << model_section(b.corner, cell) << ".include " << fs::absolute(b.netlist).string() << "\n.temp " << num(b.temp_c) << "\n"
     << ".option reltol=1e-5 abstol=1e-14 vntol=1e-7\n";
   std::vector<std::string> sources;
   for (const auto& [pin, v] : b.supplies) {
