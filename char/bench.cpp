@@ -54,6 +54,10 @@ std::string t_name(const char* what, size_t rail, size_t cycle) {
 
 std::string e_name(size_t src, size_t cycle) { return "e_" + std::to_string(src) + "_" + std::to_string(cycle); }
 std::string h_name(size_t rail, size_t cycle) { return "h_" + std::to_string(rail) + "_" + std::to_string(cycle); }
+// The highest and lowest a rail goes over the whole hold phase ("hi"/"lo").
+std::string x_name(const char* which, size_t rail, size_t cycle) {
+  return std::string(which) + "_" + std::to_string(rail) + "_" + std::to_string(cycle);
+}
 
 void check_spec(const BenchSpec& s) {
   const std::string cell = "bench of " + s.subckt;
@@ -207,6 +211,10 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
         << "\n";
     for (size_t r = 0; r < rails.size(); ++r)
       d << ".meas tran " << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + 5 * T / 8) << "\n";
+    for (size_t r = 0; r < rails.size(); ++r)
+      for (const char* which : {"hi", "lo"})
+        d << ".meas tran " << x_name(which, r, k) << " " << (which[0] == 'h' ? "max" : "min") << " v(" << node(rails[r])
+          << ") from=" << num(k * T + T / 2) << " to=" << num(k * T + 3 * T / 4) << "\n";
     if (!s.timing) continue;
     // Crossings for the timing of whichever rail evaluates high; the others fail harmlessly.
     const std::string pc = "v(" + node(s.pc) + ")";
@@ -281,6 +289,11 @@ BenchResult run_bench(const BenchSpec& s, const std::string& workdir) {
     std::map<std::string, double> hold;
     for (size_t j = 0; j < rails.size(); ++j) hold[rails[j]] = get(h_name(j, k), k, "hold voltage of " + rails[j]);
     r.hold_v.push_back(hold);
+    std::map<std::string, std::pair<double, double>> span;
+    for (size_t j = 0; j < rails.size(); ++j)
+      span[rails[j]] = {get(x_name("lo", j, k), k, "lowest hold voltage of " + rails[j]),
+                        get(x_name("hi", j, k), k, "highest hold voltage of " + rails[j])};
+    r.hold_span_v.push_back(span);
     std::map<std::string, RailTiming> timing;
     for (size_t j = 0; j < rails.size(); ++j) {
       if (!s.timing || hold[rails[j]] < s.vdd / 2) continue;

@@ -46,6 +46,9 @@ struct RailTiming {
 struct BenchResult {
   std::vector<double> energy_fj;                      // one per cycle of s.sequence, cycle 0 included
   std::vector<std::map<std::string, double>> hold_v;  // per cycle: output rail pin -> volts mid-hold
+  // per cycle: output rail pin -> the lowest and highest volts over the hold phase (a floating
+  // low rail shows here what its mid-hold sample may miss)
+  std::vector<std::map<std::string, std::pair<double, double>>> hold_span_v;
   std::vector<std::map<std::string, RailTiming>> timing;  // per cycle: rails that were high in hold
   double seconds = 0;                                 // ngspice wall time
 };

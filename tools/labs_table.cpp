@@ -34,6 +34,7 @@ struct Run {
   double freq = 0;
   std::string corner, fail;  // fail: why the outputs broke the truth table
   charz::EnergyStats stats{};
+  double low_min = 0, low_max = 0;  // the rails that should be low, over every hold phase (V)
 };
 
 struct Gate {
@@ -57,6 +58,15 @@ Run bench(const Gate& g, double freq, const std::string& corner, const std::stri
   b.timing = false;  // energies and hold values are all the table shows
   try {
     const charz::BenchResult res = charz::run_bench(b, work);
+    // How far the low rails stray while the next stage samples them: a floating rail (ECRL, and
+    // SPGAL in the WCS-QuAL paper) is pushed by its coupling to the rising one.
+    for (size_t k = 1; k < b.sequence.size(); ++k)
+      for (const auto& [rail, want] : labs::expected_outputs(g.spec, b.sequence[k]))
+        if (!want) {
+          const auto [lo, hi] = res.hold_span_v[k].at(rail);
+          r.low_min = std::min(r.low_min, lo);
+          r.low_max = std::max(r.low_max, hi);
+        }
     for (size_t k = 0; k < b.sequence.size() && r.fail.empty(); ++k)
       for (const auto& [rail, want] : labs::expected_outputs(g.spec, b.sequence[k])) {
         const double v = res.hold_v[k].at(rail);
@@ -157,14 +167,17 @@ int main(int argc, char** argv) {
     o << "# Lab gates after extraction beside the paper's Table I\n\n"
       << "Ours: R+C extraction of each lab's reference, every input transition in one ngspice session, 10 fF on each "
          "output rail, 1.8 V, tt and ss (27 C), energy per power-clock cycle from the clock, supplies and any "
-         "discharge input. Paper: TSMC 180 nm, minimum devices, 10 fF (Table I). A run whose hold-phase outputs "
-         "break the truth table is FAIL with the cause.\n\n"
+         "discharge input. Paper: TSMC 180 nm, minimum devices, 10 fF (Table I; gates it has no row for are left "
+         "blank). Low rail in hold: the lowest and highest any rail that should be low reaches over the hold phases "
+         "(cycle 0, from reset, left out). A run whose hold-phase outputs break the truth table is FAIL with the "
+         "cause.\n\n"
       << "| lab | gate | sites | MHz | corner | Emax (fJ) | Emin (fJ) | Eav (fJ) | %NED | %NSD | paper Emax | paper Emin | "
-         "paper Eav | paper %NED | paper %NSD |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+         "paper Eav | paper %NED | paper %NSD | low rail in hold (V) |\n"
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const Gate& g : gates) {
       if (!g.error.empty()) {
         o << "| " << g.spec.lab << " | " << g.spec.title << " | " << g.sites << " | - | - | FAIL: " << g.error
-          << " | | | | | | | | | |\n";
+          << " | | | | | | | | | | |\n";
         continue;
       }
       std::vector<Run> sorted = g.runs;
@@ -181,9 +194,10 @@ int main(int argc, char** argv) {
             << " | " << f(r.stats.nsd_pct, "%.3g") << " | ";
         if (p != paper.end() && r.corner == std::string("tt"))
           o << p->second[3] << " | " << p->second[4] << " | " << p->second[5] << " | " << p->second[7] << " | "
-            << p->second[8] << " |\n";
+            << p->second[8] << " | ";
         else
-          o << " | | | | |\n";
+          o << " | | | | | ";
+        o << (r.fail.empty() ? f(r.low_min, "%.3f") + " .. " + f(r.low_max, "%.3f") : "") << " |\n";
       }
     }
     write_file_atomic(out, o.str());

@@ -1,7 +1,9 @@
 """Checks build/labs.md as labs_table wrote it: one row per lab spec, frequency (1, 10, 100 MHz)
 and corner (tt, ss); no run breaks its truth table (a FAIL row names its cycle and rail, and
 none is known for our references - unlike the paper's SPGAL, ours holds at every corner here);
-every tt row carries the paper's Table I figures; and, as the WCS-QuAL paper claims, each
+every tt row of a spec with a 'paper' line carries the paper's Table I figures (and a spec
+without one, a gate the table has no row for, carries none); every row that ran gives the low
+rails' range over the hold phases; and, as the WCS-QuAL paper claims, each
 WCS-QuAL 2-input gate has a lower %NED than the EE-SPFAL and SPGAL AND/NAND at every
 frequency and corner.
    python3 labs_table_check.py LABS_MD CASES_DIR   (the specs: CASES_DIR/lab<N>_<gate>/spec.txt)"""
@@ -17,19 +19,29 @@ rows = [l.strip().strip("|").split("|") for l in open(table) if l.startswith("| 
 rows = [[c.strip() for c in r] for r in rows]
 bad = []
 cells = {}
+has_paper = {}
 for d in spec_dirs:
+    title, paper = None, False
     for line in open(os.path.join(d, "spec.txt")):
         t = line.split()
         if t and t[0] == "title":
-            cells[" ".join(t[1:])] = os.path.basename(d)
+            title = " ".join(t[1:])
+        if t and t[0] == "paper":
+            paper = True
+    cells[title] = os.path.basename(d)
+    has_paper[title] = paper
 seen = {}
 for r in rows:
     lab, title, sites, mhz, corner = r[:5]
     seen[(title, mhz, corner)] = r
     if r[5].startswith("FAIL"):
         bad.append(f"{title} {mhz} MHz {corner}: {r[5]}")
-    elif corner == "tt" and not r[10]:
+    elif corner == "tt" and has_paper.get(title, True) and not r[10]:
         bad.append(f"{title} {mhz} MHz tt: no Table I figures beside it")
+    elif not has_paper.get(title, True) and r[10]:
+        bad.append(f"{title} {mhz} MHz {corner}: Table I figures beside a gate its spec names no row for")
+    if not r[5].startswith("FAIL") and (len(r) < 16 or ".." not in r[15]):
+        bad.append(f"{title} {mhz} MHz {corner}: no low-rail range in hold")
 for title in cells:
     for mhz in ("1", "10", "100"):
         for corner in ("tt", "ss"):

@@ -92,6 +92,9 @@ TEST(Bench, WaveformsFollowTheFourPhases) {
   EXPECT_NE(d.find("bpw0 pw0 0 V=-v(n_pc)*i(vpc)\n"), std::string::npos) << d;
   EXPECT_NE(d.find(".meas tran e_0_1 integ v(pw0) from=1e-07 to=2e-07"), std::string::npos) << d;
   EXPECT_NE(d.find(".meas tran h_0_1 find v(n_out) at=1.625e-07"), std::string::npos);
+  // The whole hold phase of cycle 1 (150 to 175 ns), for the rail's extremes.
+  EXPECT_NE(d.find(".meas tran hi_0_1 max v(n_out) from=1.5e-07 to=1.75e-07"), std::string::npos) << d;
+  EXPECT_NE(d.find(".meas tran lo_0_1 min v(n_out) from=1.5e-07 to=1.75e-07"), std::string::npos) << d;
   EXPECT_NE(d.find("cload0 n_out 0 1e-14"), std::string::npos);
 }
 
