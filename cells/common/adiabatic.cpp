@@ -136,6 +136,15 @@ Box power_clock(Cell& c, const std::vector<Coord>& p_columns, Coord n_column) {
   return strip;
 }
 
+Box power_clock(Cell& c, const std::vector<Coord>& p_columns) {
+  const Coord y = tmpl::track_y(tmpl::kPowerClockTrack);
+  const auto [lo, hi] = std::minmax_element(p_columns.begin(), p_columns.end());
+  for (Coord x : p_columns) c.add(Layer::Li1Drawing, Box{x - kHalf, kPLicon0, x + kHalf, y + kHalf});
+  const Box strip{*lo - kHalf, y - kHalf, *hi + kHalf, y + kHalf};
+  c.add(Layer::Li1Drawing, strip);
+  return strip;
+}
+
 void npc_band(Cell& c, Coord g_first, Coord g_last) {
   const Coord e = kHalf + rule::kPolyEncLicon + rule::kNpcEncLicon;
   c.add(Layer::NpcDrawing, Box{g_first - e, kRowA - kHalf - rule::kNpcEncLicon, g_last + e,

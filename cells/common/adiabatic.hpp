@@ -64,6 +64,8 @@ void riser_met1(Cell& c, Coord x, Coord row);
 // The power-clock: li1 from each p contact in p_columns up to the clock track, a strip
 // along the track joining them (the pin), and a met1 column from the n contact at n_column.
 Box power_clock(Cell& c, const std::vector<Coord>& p_columns, Coord n_column);
+// The same without an n contact on the clock (cells whose nfets never touch it).
+Box power_clock(Cell& c, const std::vector<Coord>& p_columns);
 // One npc over every poly contact between the first and last gate (npc.2 merges them anyway).
 void npc_band(Cell& c, Coord g_first, Coord g_last);
 // li1 holding an mcon at (tx, ty) joined to an input run; returns the pin box.

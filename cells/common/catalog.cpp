@@ -21,6 +21,8 @@ void draw_spgal_and2_1(Cell&);
 void draw_wcs_and2_1(Cell&);
 void draw_wcs_or2_1(Cell&);
 void draw_wcs_xor2_1(Cell&);
+void draw_ecrl_buf_1(Cell&);
+void draw_2n2n2p_buf_1(Cell&);
 
 const char* kind_name(CellKind k) {
   switch (k) {
@@ -46,6 +48,8 @@ const std::vector<CellEntry>& catalog() {
       {"wcl__wcs_and2_1", CellKind::Adiabatic, draw_wcs_and2_1},
       {"wcl__wcs_or2_1", CellKind::Adiabatic, draw_wcs_or2_1},
       {"wcl__wcs_xor2_1", CellKind::Adiabatic, draw_wcs_xor2_1},
+      {"wcl__ecrl_buf_1", CellKind::Adiabatic, draw_ecrl_buf_1},
+      {"wcl__2n2n2p_buf_1", CellKind::Adiabatic, draw_2n2n2p_buf_1},
   };
   return cells;
 }

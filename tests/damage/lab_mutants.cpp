@@ -3,6 +3,7 @@
 #include "lab1_mutants.hpp"
 #include "lab23_mutants.hpp"
 #include "lab4_mutants.hpp"
+#include "lab5_mutants.hpp"
 #include "lab_neutral_mutants.hpp"
 
 namespace wcl::damage {
@@ -29,6 +30,12 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab4_wcs_xor", "dmg_lab4_xor_swapped", swap_input_rails},
       {"lab4_wcs_xor", "dmg_lab4_xor_loaded", load_outb_wcs2},
       {"lab4_wcs_xor", "dmg_lab4_xor_no_n3", remove_pc_side_nfet_wcs2},
+      {"lab5_ecrl_buf", "dmg_lab5_ecrl_swapped", swap_input_rails},
+      {"lab5_ecrl_buf", "dmg_lab5_ecrl_loaded", load_outb_latch_buf},
+      {"lab5_ecrl_buf", "dmg_lab5_ecrl_no_n5", remove_n5_latch_buf},
+      {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_swapped", swap_input_rails},
+      {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_loaded", load_outb_latch_buf},
+      {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_no_n5", remove_n5_latch_buf},
       // Neutral copies (lab_neutral_mutants.hpp): each lab must still pass them (neutrals.txt).
       {"lab1_wcs_buf", "neu_lab1_fill", neutral_fill_right},
       {"lab1_wcs_buf", "neu_lab1_move_pin", neutral_move_input_pin},
@@ -51,6 +58,12 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab4_wcs_xor", "neu_lab4_xor_fill", neutral_fill_right},
       {"lab4_wcs_xor", "neu_lab4_xor_stretch", neutral_stretch_a_left},
       {"lab4_wcs_xor", "neu_lab4_xor_combined", neutral_combined_a_left},
+      {"lab5_ecrl_buf", "neu_lab5_ecrl_fill", neutral_fill_right},
+      {"lab5_ecrl_buf", "neu_lab5_ecrl_stretch", neutral_stretch_a_left},
+      {"lab5_ecrl_buf", "neu_lab5_ecrl_combined", neutral_combined_a_left},
+      {"lab5_2n2n2p_buf", "neu_lab5_2n2n2p_fill", neutral_fill_right},
+      {"lab5_2n2n2p_buf", "neu_lab5_2n2n2p_stretch", neutral_stretch_ab_right},
+      {"lab5_2n2n2p_buf", "neu_lab5_2n2n2p_combined", neutral_combined_fill_ab_right},
   };
   return all;
 }

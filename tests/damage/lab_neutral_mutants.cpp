@@ -114,6 +114,7 @@ std::string neutral_combined_a_down(Cell& c) {
 }
 std::string neutral_combined_a_left(Cell& c) { return neutral_fill_right(c) + "; " + neutral_stretch_a_left(c); }
 std::string neutral_combined_ab_left(Cell& c) { return neutral_fill_right(c) + "; " + neutral_stretch_ab_left(c); }
+std::string neutral_combined_fill_ab_right(Cell& c) { return neutral_fill_right(c) + "; " + neutral_stretch_ab_right(c); }
 std::string neutral_combined_ab_right(Cell& c) {
   return neutral_fill_right(c) + "; " + neutral_stretch_ab_right(c) + "; " + neutral_move_input_pin(c);
 }

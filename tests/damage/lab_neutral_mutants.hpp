@@ -29,7 +29,8 @@ std::string neutral_fill_right(Cell& c);
 // One input's li1 continued by 0.4 um (the known false reject: lab 2's input li1 stretched
 // 0.4 um) at its narrowest free end in one direction. Each lab takes the stretch that raised its
 // %NED most among all of input_stretches() (see each cell's ned_bound.txt): A_B right in lab 1,
-// A down in labs 2 and 3, A left in the AND and XOR of lab 4, A_B left in its OR.
+// A down in labs 2 and 3, A left in the AND and XOR of lab 4, A_B left in its OR; A left in
+// lab 5's ECRL, A_B right in its 2N-2N2P.
 std::string neutral_stretch_a_down(Cell& c);
 std::string neutral_stretch_a_left(Cell& c);
 std::string neutral_stretch_ab_left(Cell& c);
@@ -44,5 +45,6 @@ std::string neutral_combined_a_down(Cell& c);   // fill + A down + pin move (lab
 std::string neutral_combined_a_left(Cell& c);   // fill + A left (lab 4 AND, XOR)
 std::string neutral_combined_ab_left(Cell& c);  // fill + A_B left (lab 4 OR)
 std::string neutral_combined_ab_right(Cell& c);  // fill + A_B right + pin move (lab 1)
+std::string neutral_combined_fill_ab_right(Cell& c);  // fill + A_B right, no pin move (lab 5 2N-2N2P)
 
 }  // namespace wcl::damage
