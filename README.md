@@ -55,7 +55,8 @@ bound, functional sampling). Only a passing candidate gets an area score: its wi
 divided by the reference's, so 1.00 is the reference and lower wins. A failing one shows "no
 score". `grade` exits 0 on PASS, 1 when a check failed, 2 on bad usage (`grade --help`). Labs with more than one gate take `GATE=` (`make grade LAB=4 GATE=wcs_xor`). Each lab's
 derivation is in its spec folder: `tests/cases/lab1_wcs_buf/`, `lab2_eespfal_and/`,
-`lab3_spgal_and/`, `lab4_wcs_and/` (the page for all three lab-4 gates).
+`lab3_spgal_and/`, `lab4_wcs_and/` (the page for all three lab-4 gates), `lab5_ecrl_buf/` (the
+page for both lab-5 gates, ECRL and 2N-2N2P: `make grade LAB=5 GATE=ecrl_buf` or `GATE=2n2n2p_buf`).
 
 `make` grades every reference and writes `build/labs.md`: each reference gate after extraction
 at 1, 10 and 100 MHz, tt and ss, set beside the paper's Table I row for the same gate.
@@ -125,6 +126,8 @@ requires byte-identical netlists.
 | wcl__wcs_and2_1 | 26 | WCS-QuAL AND/NAND, balanced dual-rail wiring (lab 4 reference) |
 | wcl__wcs_or2_1 | 26 | WCS-QuAL OR/NOR, same plan as the AND (lab 4 reference) |
 | wcl__wcs_xor2_1 | 26 | WCS-QuAL XOR/XNOR, same plan as the AND (lab 4 reference) |
+| wcl__ecrl_buf_1 | 7 | ECRL NOT/BUF: OUT = A, OUT_B = !A, power-clock PC (lab 5 reference) |
+| wcl__2n2n2p_buf_1 | 7 | 2N-2N2P NOT/BUF, the ECRL cell plus an nfet latch (lab 5 reference) |
 
 Tap and fill cells have no devices; LVS proves them in a bench
 (`tests/cases/lvs_bench/`): the tap alone must bias an inverter, a fill must carry the
