@@ -3,6 +3,8 @@
 // to the middle of recover, 0 otherwise. The gate samples its dual-rail input at posedge PC;
 // both rails equal (or X/Z) is not a valid dual-rail value and gives X on both outputs.
 // While PC is 1 the outputs hold the evaluated value; while PC is 0 both rails are recovered (0).
+// (A recovered rail rests near |Vtp|, about 0.67 V, until the next idle empties it: below the
+// 50 % threshold, so 0 here; lab 5 README, "Phases".)
 // VPWR, VGND, VPB and VNB are kept as ports for netlist compatibility and are not modelled.
 `timescale 1ns/1ps
 `celldefine
