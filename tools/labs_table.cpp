@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <future>
 #include <iostream>
+#include <limits>
 #include <sstream>
 
 #include "cells/common/catalog.hpp"
@@ -34,7 +35,8 @@ struct Run {
   double freq = 0;
   std::string corner, fail;  // fail: why the outputs broke the truth table
   charz::EnergyStats stats{};
-  double low_min = 0, low_max = 0;  // the rails that should be low, over every hold phase (V)
+  // the rails that should be low, over every hold phase (V)
+  double low_min = std::numeric_limits<double>::infinity(), low_max = -std::numeric_limits<double>::infinity();
 };
 
 struct Gate {
