@@ -149,3 +149,17 @@ because nothing moves during hold except the falling input, whose coupling (N6's
 lies on OUT_B) can only pull it a few millivolts below ground; the clock that would couple it up (SPGAL's case in the
 WCS-QuAL paper, 0.12 V in our SPGAL) is flat in hold. ECRL's weakness is the one above: energy,
 not level.
+
+## Views, and one doubtful figure
+
+Both cells have LEF, Verilog with specify, Liberty at tt and ss from our own runs
+(`cells/wcl__*_buf_1/`) and a datasheet beside the kit's `sky130_fd_sc_hd__inv_1`
+(`make views`); both sit in the routed block (`make block`: DRC 0, LVS match).
+
+ECRL's setup and hold (24.2 ns at tt) are bounded by a shifted run ngspice could not finish, not
+by the gate: the search's run with the inputs 1.56 ns late stops with "timestep too small" at the
+last clock corner (the Liberty header says so), and the same deck run with gear integration
+matches the nominal run within 2.6 % in every cycle, where the search allows 5 %, with every
+rail on its side in hold. The constraint is therefore pessimistic by at
+least 0.78 ns, one search step, which is all the routed block's one negative slack is (-0.17 ns,
+`wcs_xor2` into `ecrl_buf`). 2N-2N2P's search ends on the gate's own behaviour (7.0 ns).
