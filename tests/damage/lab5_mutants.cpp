@@ -12,7 +12,8 @@ std::string load_outb_latch_buf(Cell& c) {
   if (c.boundary().width() != kWidth) throw Error("cell " + c.name() + ": not a " + std::to_string(kSites) + "-site lab-5 BUF");
   // Three sites, about 2 fF, where lab 1 takes four (2.5 fF): on the ECRL cell the four-site drain
   // made Magic's extresist put -14 fF on one of OUT_B's sub-nodes and ngspice then crept on
-  // femtosecond steps at 6 ns for minutes. Three sites extract to ordinary values and run.
+  // femtosecond steps at 6 ns for minutes. Three sites still leave -1.6 fF there (extresist splits
+  // the widened drain so), but the bench runs in seconds at both corners.
   return load_edge_drain(c, col_x(kOutbEdge), 3);
 }
 
