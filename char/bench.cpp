@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <cstdint>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -102,86 +103,139 @@ void check_binding(const BenchSpec& s, const std::vector<std::string>& ports) {
       throw Error(cell + ": port " + p + " of .subckt " + s.subckt + " is neither driven nor loaded by the spec");
 }
 
-// PWL points "t v" for one cycle; consecutive cycles share their end points.
-void pwl_point(std::ostringstream& o, double t, double v) { o << "\n+ " << num(t) << " " << num(v); }
+// PWL points (t, v); consecutive cycles share their end points.
+using Pwl = std::vector<std::pair<double, double>>;
 
-// A discharge input: high through the idle phase, with T/16 ramps inside it.
-std::string discharge_pwl(const BenchSpec& s, double T) {
+// As deck text: one "+ t v" continuation line per point.
+std::string pwl_text(const Pwl& p) {
   std::ostringstream o;
-  for (size_t k = 0; k < s.sequence.size(); ++k) {
-    const double t0 = k * T;
-    if (k == 0) pwl_point(o, 0, 0);
-    pwl_point(o, t0 + T / 16, s.vdd);
-    pwl_point(o, t0 + 3 * T / 16, s.vdd);
-    pwl_point(o, t0 + T / 4, 0);
-    pwl_point(o, t0 + T, 0);
-  }
+  for (const auto& [t, v] : p) o << "\n+ " << num(t) << " " << num(v);
   return o.str();
 }
 
-std::string pc_pwl(const BenchSpec& s, double T) {
+// As an ngspice vector for `alter @src[pwl] = [ ... ]` in a .control block.
+std::string pwl_vector(const Pwl& p) {
   std::ostringstream o;
+  o << "[";
+  for (const auto& [t, v] : p) o << " " << num(t) << " " << num(v);
+  o << " ]";
+  return o.str();
+}
+
+// A discharge input: high through the idle phase, with T/16 ramps inside it.
+Pwl discharge_pwl(const BenchSpec& s, double T) {
+  Pwl o;
   for (size_t k = 0; k < s.sequence.size(); ++k) {
     const double t0 = k * T;
-    if (k == 0) pwl_point(o, 0, 0);
-    pwl_point(o, t0 + T / 4, 0);         // idle
-    pwl_point(o, t0 + T / 2, s.vdd);     // evaluate
-    pwl_point(o, t0 + 3 * T / 4, s.vdd); // hold
-    pwl_point(o, t0 + T, 0);             // recover
+    if (k == 0) o.emplace_back(0, 0);
+    o.emplace_back(t0 + T / 16, s.vdd);
+    o.emplace_back(t0 + 3 * T / 16, s.vdd);
+    o.emplace_back(t0 + T / 4, 0);
+    o.emplace_back(t0 + T, 0);
   }
-  return o.str();
+  return o;
+}
+
+Pwl pc_pwl(const BenchSpec& s, double T) {
+  Pwl o;
+  for (size_t k = 0; k < s.sequence.size(); ++k) {
+    const double t0 = k * T;
+    if (k == 0) o.emplace_back(0, 0);
+    o.emplace_back(t0 + T / 4, 0);          // idle
+    o.emplace_back(t0 + T / 2, s.vdd);      // evaluate
+    o.emplace_back(t0 + 3 * T / 4, s.vdd);  // hold
+    o.emplace_back(t0 + T, 0);              // recover
+  }
+  return o;
 }
 
 // A rail shaped like the output of the stage one quarter earlier: up in our idle, high in
 // evaluate, down in hold, low in recover; it pulses in cycle k when its value is `when`.
-std::string rail_pwl(const BenchSpec& s, double T, size_t input, int when) {
-  std::ostringstream o;
+Pwl rail_pwl(const BenchSpec& s, double T, size_t input, int when) {
+  Pwl o;
   for (size_t k = 0; k < s.sequence.size(); ++k) {
     const double t0 = k * T + s.input_shift_s, hi = s.sequence[k][input] == when ? s.vdd : 0;
-    if (k == 0) pwl_point(o, std::min(0.0, t0), 0);
-    if (k == 0 && t0 > 0) pwl_point(o, t0, 0);
-    pwl_point(o, t0 + T / 4, hi);
-    pwl_point(o, t0 + T / 2, hi);
-    pwl_point(o, t0 + 3 * T / 4, 0);
-    pwl_point(o, t0 + T, 0);
+    if (k == 0) o.emplace_back(std::min(0.0, t0), 0);
+    if (k == 0 && t0 > 0) o.emplace_back(t0, 0);
+    o.emplace_back(t0 + T / 4, hi);
+    o.emplace_back(t0 + T / 2, hi);
+    o.emplace_back(t0 + 3 * T / 4, 0);
+    o.emplace_back(t0 + T, 0);
   }
-  return o.str();
+  return o;
 }
 
-}  // namespace
-
-std::string make_deck(const BenchSpec& s, const std::string& workdir) {
-  check_spec(s);
-  const std::vector<std::string> ports = subckt_ports(s.netlist, s.subckt);
-  check_binding(s, ports);
+// Every driven source of the deck with its waveform: name, node, DC volts or PWL points.
+struct Drive {
+  std::string name, node;
+  bool dc = false;
+  double volts = 0;
+  Pwl pwl;
+};
+std::vector<Drive> drives(const BenchSpec& s) {
   const double T = 1 / s.freq_hz;
-  const size_t n = s.sequence.size();
-  // Max step T/4000: on the lab-1 buffer at 10 MHz the per-cycle energy moves by 0.0013 fJ
-  // from T/2000 to T/4000 and by 0.0006 fJ from T/4000 to T/8000 (first order, the same in
-  // every cycle), far below the ~0.01 fJ between transitions. reltol 1e-5 changed nothing
-  // there (same 6 printed digits as 1e-4) but costs only ~15 % and guards stiffer cells.
-  const double tmax = s.max_step_s > 0 ? s.max_step_s : T / 4000;
-  const std::string netlist = fs::absolute(s.netlist).string();
+  std::vector<Drive> v{{"vpc", node(s.pc), false, 0, pc_pwl(s, T)}};
+  const auto sources = energy_sources(s);
+  for (size_t i = 1; i < sources.size(); ++i)
+    if (s.dc.count(sources[i].pin))
+      v.push_back({sources[i].name, node(sources[i].pin), true, s.dc.at(sources[i].pin), {}});
+    else
+      v.push_back({sources[i].name, node(sources[i].pin), false, 0, discharge_pwl(s, T)});
+  for (size_t i = 0; i < s.inputs.size(); ++i) {
+    v.push_back({"vin" + std::to_string(i) + "t", node(s.inputs[i].t), false, 0, rail_pwl(s, T, i, 1)});
+    v.push_back({"vin" + std::to_string(i) + "f", node(s.inputs[i].f), false, 0, rail_pwl(s, T, i, 0)});
+  }
+  return v;
+}
 
+// The measurements of one run: per cycle the energy of each source and the rails mid-hold,
+// and with s.timing the crossings. `keyword` is ".meas tran " in a deck or "meas tran " in a
+// .control block; `prefix` keeps the names of several runs in one log apart.
+std::string measure_lines(const BenchSpec& s, const std::string& keyword, const std::string& prefix) {
+  const double T = 1 / s.freq_hz;
+  const auto sources = energy_sources(s);
+  const auto rails = output_rails(s);
   std::ostringstream d;
-  d << "* adiabatic bench of " << s.subckt << ": " << s.corner << ", " << num(s.temp_c) << " C, " << num(s.freq_hz)
-    << " Hz, " << n << " cycles; run in " << workdir << "\n";
+  for (size_t k = 0; k < s.sequence.size(); ++k) {
+    for (size_t i = 0; i < sources.size(); ++i)
+      d << keyword << prefix << e_name(i, k) << " integ v(pw" << i << ") from=" << num(k * T)
+        << " to=" << num((k + 1) * T) << "\n";
+    for (size_t r = 0; r < rails.size(); ++r)
+      d << keyword << prefix << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + 5 * T / 8)
+        << "\n";
+    if (!s.timing) continue;
+    // Crossings for the timing of whichever rail evaluates high; the others fail harmlessly.
+    const std::string pc = "v(" + node(s.pc) + ")";
+    const double up = k * T, down = k * T + T / 2;
+    d << keyword << prefix << t_name("pcr", 0, k) << " when " << pc << "=" << num(s.vdd / 2) << " rise=1 td=" << num(up)
+      << "\n";
+    d << keyword << prefix << t_name("pcf", 0, k) << " when " << pc << "=" << num(s.vdd / 2) << " fall=1 td=" << num(down)
+      << "\n";
+    for (size_t r = 0; r < rails.size(); ++r) {
+      const std::string v = "v(" + node(rails[r]) + ")";
+      const struct { const char* name; double frac; const char* dir; double td; } cross[] = {
+          {"r50", 0.5, "rise", up}, {"r80", 0.8, "rise", up},
+          {"f50", 0.5, "fall", down}, {"f80", 0.8, "fall", down}};
+      for (const auto& x : cross)
+        d << keyword << prefix << t_name(x.name, r, k) << " when " << v << "=" << num(x.frac * s.vdd) << " " << x.dir
+          << "=1 td=" << num(x.td) << "\n";
+    }
+  }
+  return d.str();
+}
+
+// The circuit of a deck: header, sources, the cell, its loads and the power nodes.
+std::string circuit(const BenchSpec& s, const std::vector<std::string>& ports, const std::string& title) {
+  const std::string netlist = fs::absolute(s.netlist).string();
+  std::ostringstream d;
+  d << title;
   d << ".lib " << pdk_root("the bench") << "/sky130A/libs.tech/combined/sky130.lib.spice " << s.corner << "\n";
   d << ".include " << netlist << "\n";
   d << ".temp " << num(s.temp_c) << "\n";
   d << ".option reltol=1e-5 abstol=1e-14 vntol=1e-7\n\n";
 
-  d << "vpc " << node(s.pc) << " 0 PWL(" << pc_pwl(s, T) << ")\n";
-  const auto sources = energy_sources(s);
-  for (size_t i = 1; i < sources.size(); ++i)
-    if (s.dc.count(sources[i].pin))
-      d << sources[i].name << " " << node(sources[i].pin) << " 0 DC " << num(s.dc.at(sources[i].pin)) << "\n";
-    else
-      d << sources[i].name << " " << node(sources[i].pin) << " 0 PWL(" << discharge_pwl(s, T) << ")\n";
-  for (size_t i = 0; i < s.inputs.size(); ++i) {
-    d << "vin" << i << "t " << node(s.inputs[i].t) << " 0 PWL(" << rail_pwl(s, T, i, 1) << ")\n";
-    d << "vin" << i << "f " << node(s.inputs[i].f) << " 0 PWL(" << rail_pwl(s, T, i, 0) << ")\n";
-  }
+  for (const Drive& v : drives(s))
+    d << v.name << " " << v.node << " 0 " << (v.dc ? "DC " + num(v.volts) : "PWL(" + pwl_text(v.pwl) + ")") << "\n";
   d << "\nxdut";
   for (const auto& p : ports) d << " " << node(p);
   d << " " << s.subckt << "\n";
@@ -191,45 +245,52 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
   for (const auto& [pin, c] : s.extra_cap_f)
     if (c > 0) d << "cextra" << x++ << " " << node(pin) << " 0 " << num(c) << "\n";
 
-  // Run a little past the last cycle so its "to=" never falls outside the data.
   // The power each source delivers, as a node of its own: ngspice allows at most 99 par()
   // expressions in .meas lines, and a two-input gate with a discharge input needs more.
+  const auto sources = energy_sources(s);
   for (size_t i = 0; i < sources.size(); ++i)
     d << "bpw" << i << " pw" << i << " 0 V=-v(" << node(sources[i].pin) << ")*i(" << sources[i].name << ")\n";
-  d << "\n.tran " << num(tmax) << " " << num(n * T + T / 100) << " 0 " << num(tmax) << "\n";
+  return d.str();
+}
+
+std::string save_line(const BenchSpec& s) {
+  std::ostringstream d;
   d << ".save";
-  for (size_t i = 0; i < sources.size(); ++i) d << " v(pw" << i << ") v(" << node(sources[i].pin) << ")";
-  for (const auto& r : rails) d << " v(" << node(r) << ")";
+  for (size_t i = 0; i < energy_sources(s).size(); ++i)
+    d << " v(pw" << i << ") v(" << node(energy_sources(s)[i].pin) << ")";
+  for (const auto& r : output_rails(s)) d << " v(" << node(r) << ")";
   d << "\n";
-  for (size_t k = 0; k < n; ++k) {
-    for (size_t i = 0; i < sources.size(); ++i)
-      d << ".meas tran " << e_name(i, k) << " integ v(pw" << i << ") from=" << num(k * T) << " to=" << num((k + 1) * T)
-        << "\n";
-    for (size_t r = 0; r < rails.size(); ++r)
-      d << ".meas tran " << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + 5 * T / 8) << "\n";
-    if (!s.timing) continue;
-    // Crossings for the timing of whichever rail evaluates high; the others fail harmlessly.
-    const std::string pc = "v(" + node(s.pc) + ")";
-    const double up = k * T, down = k * T + T / 2;
-    d << ".meas tran " << t_name("pcr", 0, k) << " when " << pc << "=" << num(s.vdd / 2) << " rise=1 td=" << num(up) << "\n";
-    d << ".meas tran " << t_name("pcf", 0, k) << " when " << pc << "=" << num(s.vdd / 2) << " fall=1 td=" << num(down) << "\n";
-    for (size_t r = 0; r < rails.size(); ++r) {
-      const std::string v = "v(" + node(rails[r]) + ")";
-      const struct { const char* name; double frac; const char* dir; double td; } cross[] = {
-          {"r50", 0.5, "rise", up}, {"r80", 0.8, "rise", up},
-          {"f50", 0.5, "fall", down}, {"f80", 0.8, "fall", down}};
-      for (const auto& x : cross)
-        d << ".meas tran " << t_name(x.name, r, k) << " when " << v << "=" << num(x.frac * s.vdd) << " " << x.dir
-          << "=1 td=" << num(x.td) << "\n";
-    }
-  }
+  return d.str();
+}
+
+// Max step T/4000: on the lab-1 buffer at 10 MHz the per-cycle energy moves by 0.0013 fJ
+// from T/2000 to T/4000 and by 0.0006 fJ from T/4000 to T/8000 (first order, the same in
+// every cycle), far below the ~0.01 fJ between transitions. reltol 1e-5 changed nothing
+// there (same 6 printed digits as 1e-4) but costs only ~15 % and guards stiffer cells.
+// The run goes a little past the last cycle so its "to=" never falls outside the data.
+std::string tran_args(const BenchSpec& s) {
+  const double T = 1 / s.freq_hz, tmax = s.max_step_s > 0 ? s.max_step_s : T / 4000;
+  return num(tmax) + " " + num(s.sequence.size() * T + T / 100) + " 0 " + num(tmax);
+}
+
+}  // namespace
+
+std::string make_deck(const BenchSpec& s, const std::string& workdir) {
+  check_spec(s);
+  const std::vector<std::string> ports = subckt_ports(s.netlist, s.subckt);
+  check_binding(s, ports);
+  std::ostringstream d;
+  d << circuit(s, ports,
+               "* adiabatic bench of " + s.subckt + ": " + s.corner + ", " + num(s.temp_c) + " C, " + num(s.freq_hz) +
+                   " Hz, " + std::to_string(s.sequence.size()) + " cycles; run in " + workdir + "\n");
+  d << "\n.tran " << tran_args(s) << "\n";
+  d << save_line(s);
+  d << measure_lines(s, ".meas tran ", "");
   d << ".end\n";
   return d.str();
 }
 
 namespace {
-
-
 
 std::string describe_status(int status) {
   return status == -1 ? "could not start or was killed" : "exit status " + std::to_string(status);
@@ -240,34 +301,15 @@ std::string first_problem(const NgspiceLog& log, const fs::path& path) {
   return "ngspice says \"" + log.problems.front() + "\" (log " + path.string() + ")";
 }
 
-}  // namespace
-
-BenchResult run_bench(const BenchSpec& s, const std::string& workdir) {
-  const fs::path dir = fs::absolute(workdir);
-  fs::create_directories(dir);
-  const std::string deck = make_deck(s, dir.string());
-  const fs::path deck_path = dir / (s.subckt + ".cir"), log_path = dir / (s.subckt + ".log");
-  {
-    std::ofstream out(deck_path);
-    out << deck;
-    if (!out) throw Error("bench of " + s.subckt + ": cannot write " + deck_path.string());
-  }
-  write_spiceinit(dir.string());
-
-  const std::string cmd = "ngspice -b " + shell_quote(deck_path.filename().string());
-  const auto t0 = std::chrono::steady_clock::now();
-  const int status = run_logged(cmd, dir.string(), log_path.string());
+// The results of one run from the log, its measurements named with `prefix`.
+BenchResult collect(const BenchSpec& s, const NgspiceLog& log, const fs::path& log_path, const std::string& prefix,
+                    const std::string& cell, double seconds) {
   BenchResult r;
-  r.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-
-  const NgspiceLog log = read_ngspice_log(read_file(log_path.string()));
-  const std::string cell = "bench of " + s.subckt + " (" + s.corner + ")";
-  if (status != 0)
-    throw Error(cell + ": ngspice failed (" + describe_status(status) + "), " + first_problem(log, log_path));
-
+  r.seconds = seconds;
   const auto sources = energy_sources(s);
   const auto rails = output_rails(s);
-  auto get = [&](const std::string& name, size_t k, const std::string& what) {
+  auto get = [&](const std::string& bare, size_t k, const std::string& what) {
+    const std::string name = prefix + bare;
     auto it = log.meas.find(name);
     if (it == log.meas.end())
       throw Error(cell + ": cycle " + std::to_string(k) + ": measurement " + name + " (" + what + ") is missing, " +
@@ -294,6 +336,127 @@ BenchResult run_bench(const BenchSpec& s, const std::string& workdir) {
     r.timing.push_back(timing);
   }
   return r;
+}
+
+// The spec at a point: every supply at the point's vdd in proportion (a ground stays 0), its
+// rate and temperature.
+BenchSpec at_point(const BenchSpec& base, const BenchPoint& p) {
+  BenchSpec s = base;
+  if (!(p.vdd > 0) || !(p.freq_hz > 0)) throw Error("bench of " + base.subckt + ": a point needs positive vdd and rate");
+  for (auto& [pin, volts] : s.dc) volts = volts * p.vdd / base.vdd;
+  s.vdd = p.vdd;
+  s.freq_hz = p.freq_hz;
+  s.temp_c = p.temp_c;
+  return s;
+}
+
+// FNV-1a, 64 bits, in hex: the same text gives the same name on every machine.
+std::string hash_text(const std::string& text) {
+  uint64_t h = 1469598103934665603ull;
+  for (unsigned char c : text) h = (h ^ c) * 1099511628211ull;
+  char b[20];
+  std::snprintf(b, sizeof b, "%016llx", static_cast<unsigned long long>(h));
+  return b;
+}
+
+const char* const kSessionDone = "wcl_session_done";
+
+}  // namespace
+
+BenchResult run_bench(const BenchSpec& s, const std::string& workdir) {
+  const fs::path dir = fs::absolute(workdir);
+  fs::create_directories(dir);
+  const std::string deck = make_deck(s, dir.string());
+  const fs::path deck_path = dir / (s.subckt + ".cir"), log_path = dir / (s.subckt + ".log");
+  {
+    std::ofstream out(deck_path);
+    out << deck;
+    if (!out) throw Error("bench of " + s.subckt + ": cannot write " + deck_path.string());
+  }
+  write_spiceinit(dir.string());
+
+  const std::string cmd = "ngspice -b " + shell_quote(deck_path.filename().string());
+  const auto t0 = std::chrono::steady_clock::now();
+  const int status = run_logged(cmd, dir.string(), log_path.string());
+  const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+
+  const NgspiceLog log = read_ngspice_log(read_file(log_path.string()));
+  const std::string cell = "bench of " + s.subckt + " (" + s.corner + ")";
+  if (status != 0)
+    throw Error(cell + ": ngspice failed (" + describe_status(status) + "), " + first_problem(log, log_path));
+
+  return collect(s, log, log_path, "", cell, seconds);
+}
+
+std::vector<PointRun> run_bench_points(const BenchSpec& base, const std::vector<BenchPoint>& points,
+                                          const std::string& workdir) {
+  if (points.empty()) throw Error("bench of " + base.subckt + ": no points to run");
+  check_spec(base);
+  const std::vector<std::string> ports = subckt_ports(base.netlist, base.subckt);
+  check_binding(base, ports);
+  std::vector<BenchSpec> specs;
+  for (const BenchPoint& p : points) {
+    specs.push_back(at_point(base, p));
+    check_spec(specs.back());
+  }
+  const fs::path dir = fs::absolute(workdir);
+  fs::create_directories(dir);
+  // The netlist's text is part of the deck (as a hash), so an unchanged deck means unchanged
+  // inputs and its finished log can be reused instead of simulated again.
+  std::ostringstream d;
+  d << circuit(specs[0], ports,
+               "* adiabatic bench session of " + base.subckt + ": " + base.corner + ", " + std::to_string(points.size()) +
+                   " points of " + std::to_string(base.sequence.size()) + " cycles; netlist text fnv1a " +
+                   hash_text(read_file(base.netlist)) + "\n");
+  d << save_line(base);
+  d << "\n.control\n";
+  for (size_t i = 0; i < specs.size(); ++i) {
+    const BenchSpec& s = specs[i];
+    d << "* point " << i << ": " << num(s.vdd) << " V, " << num(s.freq_hz) << " Hz, " << num(s.temp_c) << " C\n";
+    for (const Drive& v : drives(s))
+      d << "alter " << (v.dc ? v.name + " dc = " + num(v.volts) : "@" + v.name + "[pwl] = " + pwl_vector(v.pwl)) << "\n";
+    d << "option temp=" << num(s.temp_c) << "\n";
+    d << "tran " << tran_args(s) << "\n";
+    d << measure_lines(s, "meas tran ", "p" + std::to_string(i) + "_");
+    d << "destroy all\n";
+  }
+  d << "echo " << kSessionDone << "\n.endc\n.end\n";
+  const std::string deck = d.str();
+
+  const fs::path deck_path = dir / (base.subckt + ".cir"), log_path = dir / (base.subckt + ".log");
+  const bool reuse = read_file(deck_path.string()) == deck &&
+                     read_file(log_path.string()).find(kSessionDone) != std::string::npos;
+  double seconds = 0;
+  int status = 0;
+  if (!reuse) {
+    fs::remove(log_path);  // a log left by an earlier deck must not stand in for this one
+    write_file_atomic(deck_path.string(), deck);
+    write_spiceinit(dir.string());
+    const auto t0 = std::chrono::steady_clock::now();
+    status = run_logged("ngspice -b " + shell_quote(deck_path.filename().string()), dir.string(), log_path.string());
+    seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  }
+  const std::string text = read_file(log_path.string());
+  const NgspiceLog log = read_ngspice_log(text);
+  if (status != 0 || text.find(kSessionDone) == std::string::npos)
+    throw Error("bench session of " + base.subckt + " (" + base.corner + "): ngspice failed (" + describe_status(status) +
+                "), " + first_problem(log, log_path));
+  std::vector<PointRun> out;
+  for (size_t i = 0; i < specs.size(); ++i) {
+    const BenchSpec& s = specs[i];
+    PointRun pr;
+    pr.reused = reuse;
+    try {
+      pr.result = collect(s, log, log_path, "p" + std::to_string(i) + "_",
+                          "bench of " + s.subckt + " (" + s.corner + ", " + num(s.vdd) + " V, " + num(s.freq_hz) +
+                              " Hz, " + num(s.temp_c) + " C)",
+                          seconds / double(specs.size()));
+    } catch (const Error& e) {
+      pr.error = e.what();
+    }
+    out.push_back(pr);
+  }
+  return out;
 }
 
 }  // namespace wcl::charz

@@ -53,6 +53,26 @@ struct BenchResult {
 // One ngspice session in workdir (created if needed) covering the whole sequence.
 BenchResult run_bench(const BenchSpec& s, const std::string& workdir);
 
+// One operating point of a session: every supply, the power-clock and the input swing at vdd
+// (a spec's DC pins scaled in proportion), the power-clock rate and the temperature.
+struct BenchPoint {
+  double vdd = 1.8, freq_hz = 10e6, temp_c = 27;
+};
+
+struct PointRun {
+  BenchResult result;
+  std::string error;    // why this point has no result (its run or a measurement failed)
+  bool reused = false;  // taken from the finished log of an identical deck, not simulated again
+};
+
+// Many points of one spec in one ngspice session in workdir: the model corner (a library
+// section) is loaded once and each point changes the sources (alter) and temperature (option
+// temp) before its transient run. Each point's numbers equal run_bench's at that point. When
+// workdir holds the same deck (same netlist text) with a finished log, nothing is run.
+// Throws when the session cannot run at all; a failing point only fills its error.
+std::vector<PointRun> run_bench_points(const BenchSpec& s, const std::vector<BenchPoint>& points,
+                                          const std::string& workdir);
+
 // Per-cycle input vectors visiting every ordered pair of input symbols once, starting from
 // all zeros: an Euler circuit on the 2^k symbols, length 4^k + 1. Input 0 is the most
 // significant bit of the symbol.

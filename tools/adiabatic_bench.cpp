@@ -38,6 +38,8 @@ const cli::Usage kUsage{
     "  --corner K         model corner, tt|ss|ff|sf|fs\n"
     "  --freq HZ, --load F, --vdd V, --temp C, --max-step S   bench settings\n"
     "  --work DIR         ngspice run folder (required)\n"
+    "  --point V:HZ:C     run at these supply, rate and temperature instead (repeatable): every\n"
+    "                     point in one ngspice session, printed in order\n"
     "  --truth SPEC       check the mid-hold outputs against SPEC's 'truth' rows ...\n"
     "  --energy-fj LO:HI  ... and every cycle's energy against LO..HI fJ (both or neither)\n"
     "  -h, --help         this text; nothing is run or written\n"
@@ -64,6 +66,7 @@ struct Args {
   BenchSpec spec;
   std::string work, truth;
   double e_lo = 0, e_hi = 0;
+  std::vector<BenchPoint> points;
 };
 
 Args parse(int argc, char** argv) {
@@ -73,7 +76,7 @@ Args parse(int argc, char** argv) {
   // Every option takes a value: an unknown one is reported before its value is looked for.
   static const std::set<std::string> kOptions{"--netlist", "--subckt", "--in", "--out", "--pc", "--discharge",
                                               "--dc", "--corner", "--freq", "--load", "--vdd", "--temp",
-                                              "--max-step", "--work", "--truth", "--energy-fj"};
+                                              "--max-step", "--work", "--truth", "--energy-fj", "--point"};
   cli::Args args(kUsage, argc, argv);
   while (args.next()) {
     const std::string opt = args.arg();
@@ -96,6 +99,11 @@ Args parse(int argc, char** argv) {
     else if (opt == "--temp") s.temp_c = number(opt, v);
     else if (opt == "--max-step") s.max_step_s = number(opt, v);
     else if (opt == "--work") a.work = v;
+    else if (opt == "--point") {
+      auto [vdd, rest] = split(opt, v, ':');
+      auto [hz, c] = split(opt, rest, ':');
+      a.points.push_back({number(opt, vdd), number(opt, hz), number(opt, c)});
+    }
     else if (opt == "--truth") a.truth = v;
     else if (opt == "--energy-fj") {
       auto [lo, hi] = split(opt, v, ':');
@@ -140,8 +148,7 @@ std::string bits(const std::vector<int>& v) {
 }
 
 // Returns the number of failed checks.
-int check(const Args& a, const BenchResult& r) {
-  const BenchSpec& s = a.spec;
+int check(const Args& a, const BenchSpec& s, const BenchResult& r) {
   const auto rows = truth_rows(a.truth);
   int bad = 0;
   auto fail = [&](const std::string& m) { std::cout << "FAIL: " << m << "\n"; ++bad; };
@@ -184,10 +191,20 @@ int main(int argc, char** argv) {
     cli::fail(kUsage, e.what());
   }
   try {
-    const BenchSpec& s = a.spec;
-    const BenchResult r = run_bench(s, a.work);
-    std::printf("# %s, %s, %g C, %g Hz, load %g F per rail, ngspice %.1f s\n", s.subckt.c_str(), s.corner.c_str(),
-                s.temp_c, s.freq_hz, s.load_f, r.seconds);
+    // One run, or one session of every --point (each printed as a run of its own).
+    std::vector<std::pair<BenchSpec, BenchResult>> runs;
+    if (a.points.empty()) runs.emplace_back(a.spec, run_bench(a.spec, a.work));
+    const auto points = a.points.empty() ? std::vector<PointRun>{} : run_bench_points(a.spec, a.points, a.work);
+    for (size_t i = 0; i < points.size(); ++i) {
+      if (!points[i].error.empty()) throw Error(points[i].error);
+      BenchSpec s = a.spec;
+      s.vdd = a.points[i].vdd, s.freq_hz = a.points[i].freq_hz, s.temp_c = a.points[i].temp_c;
+      runs.emplace_back(s, points[i].result);
+    }
+    int bad = 0;
+    for (const auto& [s, r] : runs) {
+    std::printf("# %s, %s, %g C, %g Hz, %g V, load %g F per rail, ngspice %.1f s\n", s.subckt.c_str(), s.corner.c_str(),
+                s.temp_c, s.freq_hz, s.vdd, s.load_f, r.seconds);
     std::printf("%-6s %-6s %-6s %12s", "cycle", "prev", "input", "energy_fJ");
     for (const auto& [rail, v] : r.hold_v[0]) std::printf(" %10s", rail.c_str());
     std::printf("\n");
@@ -202,11 +219,12 @@ int main(int argc, char** argv) {
     std::printf("transitions %zu: Emax %.5f fJ  Emin %.5f fJ  Eav %.5f fJ  sigma %.5f fJ  %%NED %.3f  %%NSD %.3f\n",
                 r.energy_fj.size() - 1, st.emax, st.emin, st.eav, st.sigma, st.ned_pct, st.nsd_pct);
     if (!a.truth.empty()) {
-      const int bad = check(a, r);
-      std::printf("check: %s (%d failures)\n", bad ? "FAILED" : "passed", bad);
-      return bad ? 1 : 0;
+      const int n = check(a, s, r);
+      std::printf("check: %s (%d failures)\n", n ? "FAILED" : "passed", n);
+      bad += n;
     }
-    return 0;
+    }
+    return bad ? 1 : 0;
   } catch (const Error& e) {
     std::cerr << "adiabatic_bench: " << e.what() << "\n";
     return 2;
