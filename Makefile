@@ -4,7 +4,7 @@ BUILD ?= build
 JOBS  ?= $(shell nproc)
 export DRC_THREADS ?= 1
 
-.PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block release mag clean
+.PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block release mag clean corners sweep
 
 # Main job: build every cell and view, run every sign-off check, print the table, grade the
 # lab references, place and route the block.
@@ -57,6 +57,14 @@ grade-references: bin
 # build/labs.md: every lab reference at 1, 10 and 100 MHz, tt and ss, beside the paper's Table I.
 labs-table: cells
 	@$(BUILD)/bin/labs_table --cells $(BUILD)/cells --work $(BUILD)/labs_table --out $(BUILD)/labs.md | tail -n 3
+
+# build/corners/: every lab reference at the five corners of the WCS-QuAL paper's Table III, 10 MHz.
+corners: cells
+	@$(BUILD)/bin/corners --cells $(BUILD)/cells --work $(BUILD)/corners/run --out $(BUILD)/corners --jobs $(JOBS)
+
+# build/sweep/: every lab reference from 1.8 V down to 0.5 V at 10 and 1 MHz; lowest working supply, plot.
+sweep: cells
+	@$(BUILD)/bin/sweep --cells $(BUILD)/cells --work $(BUILD)/sweep/run --out $(BUILD)/sweep --jobs $(JOBS)
 
 pictures: cells
 	@bash checks/pictures.sh $(BUILD)

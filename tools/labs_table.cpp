@@ -17,6 +17,7 @@
 #include "core/cli.hpp"
 #include "core/error.hpp"
 #include "core/process.hpp"
+#include "labs/point_runs.hpp"
 #include "labs/spec.hpp"
 #include "tech/template.hpp"
 
@@ -57,15 +58,7 @@ Run bench(const Gate& g, double freq, const std::string& corner, const std::stri
   b.timing = false;  // energies and hold values are all the table shows
   try {
     const charz::BenchResult res = charz::run_bench(b, work);
-    for (size_t k = 0; k < b.sequence.size() && r.fail.empty(); ++k)
-      for (const auto& [rail, want] : labs::expected_outputs(g.spec, b.sequence[k])) {
-        const double v = res.hold_v[k].at(rail);
-        if (want ? v < 0.7 * kVdd : v > 0.3 * kVdd) {
-          r.fail = "cycle " + std::to_string(k) + ": " + rail + " at " + f(v, "%.2f") + " V, wanted " +
-                   (want ? "high" : "low");
-          break;
-        }
-      }
+    r.fail = labs::functional_failure(g.spec, b, res);
     r.stats = charz::energy_stats(std::vector<double>(res.energy_fj.begin() + 1, res.energy_fj.end()));
   } catch (const Error& e) {
     r.fail = std::string("bench failed: ") + e.what();
