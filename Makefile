@@ -4,7 +4,7 @@ BUILD ?= build
 JOBS  ?= $(shell nproc)
 export DRC_THREADS ?= 1
 
-.PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block release mag clean corners sweep
+.PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block release mag clean corners sweep liberty
 
 # Main job: build every cell and view, run every sign-off check, print the table, grade the
 # lab references, place and route the block.
@@ -37,9 +37,15 @@ damage: bin
 # Liberty of every cell and corner, and the datasheets, regenerated under build/views/
 # (the committed Liberty files beside each cell must equal these: make test checks it).
 views: cells
-	@for c in tt ss; do $(BUILD)/bin/characterize --cells $(BUILD)/cells --work $(BUILD)/views/run_$$c --corner $$c \
+	@for c in tt ss ff; do $(BUILD)/bin/characterize --cells $(BUILD)/cells --work $(BUILD)/views/run_$$c --corner $$c \
 	  --out $(BUILD)/views/lib --cell-dirs --merged $(BUILD)/views/wcl_$$c.lib | tail -n 1 || exit 1; done
 	@$(BUILD)/bin/datasheet --cells $(BUILD)/cells --work $(BUILD)/views/datasheet_run --out $(BUILD)/views/datasheets | tail -n 14
+
+# The committed Liberty beside each cell (cells/<cell>/<cell>__{tt,ss,ff}.lib), regenerated from
+# this checkout's layouts: run after a layout change and commit the result (make test compares).
+liberty: cells
+	@set -o pipefail; $(BUILD)/bin/characterize --cells $(BUILD)/cells --work $(BUILD)/liberty_run --corner tt --corner ss --corner ff \
+	  --out cells --cell-dirs | tail -n 1
 
 # make grade LAB=1 grades the lab's reference; make grade LAB=1 CANDIDATE=path grades a candidate.
 LAB ?= 1

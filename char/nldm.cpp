@@ -21,14 +21,15 @@ namespace fs = std::filesystem;
 namespace wcl::charz {
 
 const std::vector<Corner>& nldm_corners() {
-  static const std::vector<Corner> c{{"tt", 25, 1.8}, {"ss", 100, 1.6}};
+  // The kit's library corners (sky130_fd_sc_hd__<name>): typical, slow for setup, fast for hold.
+  static const std::vector<Corner> c{{"tt", 25, 1.8}, {"ss", 100, 1.6}, {"ff", -40, 1.95}};
   return c;
 }
 
 const Corner& nldm_corner(const std::string& name) {
   for (const Corner& c : nldm_corners())
     if (c.name == name) return c;
-  throw Error("unknown corner '" + name + "' (tt, ss)");
+  throw Error("unknown corner '" + name + "' (tt, ss, ff)");
 }
 
 // sky130_fd_sc_hd drive-1 cells use 7 x 7 tables, transitions 0.01 .. 1.5 ns and loads
@@ -298,8 +299,17 @@ PointResult point_result(const Run& r, size_t n, const CellPins& c, const Corner
   if (std::fabs(after_rise - want_rise) > 0.02 * v || std::fabs(after_fall - want_fall) > 0.02 * v)
     throw Error(arc + ": output did not settle within " + num(kPeriod * 1e9) + " ns (" + num(after_rise) + " V, " +
                 num(after_fall) + " V)");
-  for (double t : {x.cell_rise, x.cell_fall, x.rise_transition, x.fall_transition})
-    if (!(t > 0)) throw Error(arc + ": non-positive delay or transition " + num(t) + " ns (log " + r.log_path + ")");
+  for (double t : {x.rise_transition, x.fall_transition})
+    if (!(t > 0)) throw Error(arc + ": non-positive transition " + num(t) + " ns (log " + r.log_path + ")");
+  // A delay may be negative: with a slow input and almost no load a fast cell crosses 50 % before
+  // its input does (ff_n40C_1v95 of the kit's sky130_fd_sc_hd has 985 negative cell_rise/fall
+  // rows). It cannot cross before its input starts moving: the linear ramp's 0-50 % time is its
+  // 20-80 % time / 0.6 / 2.
+  const double ramp_to_half = g.slew_ns.at(p.i) / 0.6 / 2;
+  for (double t : {x.cell_rise, x.cell_fall})
+    if (!(t > -ramp_to_half))
+      throw Error(arc + ": delay " + num(t) + " ns, before the input started to move (" + num(-ramp_to_half) +
+                  " ns; log " + r.log_path + ")");
   return x;
 }
 

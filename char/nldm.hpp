@@ -14,7 +14,7 @@ struct Corner {
   std::string name;  // model section of combined/sky130.lib.spice, and the Liberty corner
   double temp_c, vdd;
 };
-const std::vector<Corner>& nldm_corners();          // tt 25 C 1.80 V, ss 100 C 1.60 V
+const std::vector<Corner>& nldm_corners();          // tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V
 const Corner& nldm_corner(const std::string& name);  // throws for an unknown corner
 
 // Table indexes: input transition (ns, 20-80 %) x output load (pF).

@@ -88,10 +88,11 @@ tclsh "$src/flow/checks/v2spice.tcl" "$res/6_final.v" $top "$src/cells" "$chk/${
 t_lvs=$(secs "$t0" "$(now)")
 if grep -q "Final result: Circuits match uniquely" "$chk/lvs.report"; then lvs=match; else lvs=MISMATCH; fi
 
-# 7. OpenSTA on the final netlist with the routed parasitics.
-WCL_LIB=$out/platform/lib/wcl_tt.lib WCL_NETLIST=$res/6_final.v WCL_SDC=$res/6_final.sdc \
+# 7. OpenSTA on the final netlist with the routed parasitics, at tt, ss and ff.
+WCL_LIB_DIR=$out/platform/lib WCL_CORNERS="tt ss ff" WCL_NETLIST=$res/6_final.v WCL_SDC=$res/6_final.sdc \
   WCL_SPEF=$res/6_final.spef WCL_TOP=$top sta -no_splash "$src/flow/checks/sta.tcl" > "$chk/sta.log" 2>&1
 grep -q STA_DONE "$chk/sta.log" || { tail -5 "$chk/sta.log" >&2; fail "OpenSTA"; }
+for k in tt ss ff; do grep -q "^STA_$k WNS -\?[0-9]" "$chk/sta.log" || fail "OpenSTA gave no slacks at $k (log $chk/sta.log)"; done
 
 # 8. Picture of the routed block.
 klayout -zz -r "$src/checks/render_png.py" -rd gds="$gds" -rd png="$out/$top.png" -rd width=1400 \
@@ -107,6 +108,7 @@ echo "Magic DRC     : $mdrc errors (drc(full), ${t_mdrc} s)"
 echo "KLayout DRC   : $kdrc errors (kit deck feol/beol/offgrid/floating_met, ${t_kdrc} s)"
 echo "LVS           : $lvs (netgen, Magic extraction vs 6_final.v + cells' CDL, ${t_lvs} s)"
 echo "STA           : $(grep -h '^STA_W\|^STA_T' "$chk/sta.log" | tr '\n' ' ')(report $chk/sta.log)"
+echo "STA corners   : $(grep -h '^STA_\(tt\|ss\|ff\) ' "$chk/sta.log" | sed 's/^STA_//' | paste -sd ';' | sed 's/;/; /g') (ns)"
 [ -s "$out/platform/lib/nolib.txt" ] && echo "no Liberty    : $(tr '\n' ' ' < "$out/platform/lib/nolib.txt")(not committed: LEF/Verilog blackboxes, untimed; $(grep -c 'Creating black box' "$chk/sta.log") black boxes in STA)"
 echo "picture       : $out/$top.png"
 } | tee "$out/summary.txt"

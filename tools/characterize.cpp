@@ -1,7 +1,7 @@
 // Liberty characterization of every cell (NLDM tables for the conventional cells, the lab
 // bench's data for the adiabatic ones), a re-simulation check, and a comparison of two
 // Liberty files.
-//   characterize --cells DIR --work DIR --corner tt|ss [--corner ..] [--cell NAME ..] --out DIR
+//   characterize --cells DIR --work DIR --corner tt|ss|ff [--corner ..] [--cell NAME ..] --out DIR
 //                [--cell-dirs] [--merged FILE] [--jobs N]
 //       writes <out>/<cell>__<corner>.lib (one library per cell; with --cell-dirs in
 //       <out>/<cell>/, as committed under cells/) and, with --merged, one library of every
@@ -57,7 +57,7 @@ struct Options {
 
 const cli::Usage kUsage{
     "characterize",
-    "usage: characterize --cells DIR --work DIR --corner tt|ss [--corner ..] [--cell NAME ..] --out DIR\n"
+    "usage: characterize --cells DIR --work DIR --corner tt|ss|ff [--corner ..] [--cell NAME ..] --out DIR\n"
     "                    [--cell-dirs] [--merged FILE] [--jobs N]\n"
     "       characterize --verify LIB --cells DIR --work DIR [--seed N] [--cell NAME] [--arc TABLE] [--point I,J]\n"
     "       characterize --specify LIB --verilog FILE [--check]\n"
@@ -66,7 +66,7 @@ const cli::Usage kUsage{
     "characterization (the default mode):\n"
     "  --cells DIR       gen_cells output (required)\n"
     "  --work DIR        extraction and ngspice run folders (required)\n"
-    "  --corner K        tt or ss (required, repeatable)\n"
+    "  --corner K        tt, ss or ff (required, repeatable)\n"
     "  --cell NAME       only this cell (repeatable; default every characterized cell)\n"
     "  --out DIR         writes DIR/<cell>__<corner>.lib (required)\n"
     "  --cell-dirs       ... as DIR/<cell>/<cell>__<corner>.lib, as committed under cells/\n"
@@ -215,7 +215,10 @@ std::string extraction_script() { return std::string(WCL_SOURCE_DIR) + "/checks/
 std::string oc_name(const Corner& k) {
   char b[64];
   const int mv = int(std::lround(k.vdd * 100));
-  std::snprintf(b, sizeof b, "%s_%03dC_%dv%02d", k.name.c_str(), int(std::lround(k.temp_c)), mv / 100, mv % 100);
+  // The kit's names: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (n for a temperature below zero).
+  const int t = int(std::lround(k.temp_c));
+  if (t < 0) std::snprintf(b, sizeof b, "%s_n%dC_%dv%02d", k.name.c_str(), -t, mv / 100, mv % 100);
+  else std::snprintf(b, sizeof b, "%s_%03dC_%dv%02d", k.name.c_str(), t, mv / 100, mv % 100);
   return b;
 }
 

@@ -50,7 +50,7 @@ mkdir -p "$dir/cells"
 missing=()
 for cdir in "$src"/cells/wcl__*/; do
   c=$(basename "$cdir"); d=$dir/cells/$c; mkdir -p "$d"
-  for f in "$build/cells/gds/$c.gds" "$cdir$c.lef" "$cdir$c.v" "$cdir$c.cdl" "$cdir${c}__tt.lib" "$cdir${c}__ss.lib" \
+  for f in "$build/cells/gds/$c.gds" "$cdir$c.lef" "$cdir$c.v" "$cdir$c.cdl" "$cdir${c}__tt.lib" "$cdir${c}__ss.lib" "$cdir${c}__ff.lib" \
            "$sheets/$c.md" "$sheets/$c.png"; do
     if [ -f "$f" ]; then cp -L "$f" "$d/"; else missing+=("$f"); fi
   done

@@ -31,15 +31,25 @@ while read -r c; do
     awk -f "$src/flow/platform/blackbox.awk" "$src/cells/$c/$c.v" > "$out/lib/$c.bb.v"
   fi
 done < "$out/cells.txt"
-# One Liberty library for the tools (ABC and OpenSTA read one library per file): the committed
-# per-cell files share one header (units, templates), checked here, and their cells are joined.
-libs=("$out"/lib/*__tt.lib)
-header() { awk '/^  cell \(/{exit} {print}' "$1" | sed -e '/^library/d' -e '1,/\*\//d'; }
-for l in "${libs[@]}"; do
-  cmp -s <(header "${libs[0]}") <(header "$l") || { echo "make_platform: $l has another Liberty header than ${libs[0]}" >&2; exit 1; }
+# One Liberty library per corner for the tools (ABC and OpenSTA read one library per file):
+# the committed per-cell files of a corner share one header (units, templates), checked here,
+# and their cells are joined. tt drives synthesis; STA reads tt, ss and ff. A cell with a tt
+# Liberty must have the other corners too, or the corners would time different netlists.
+for k in tt ss ff; do
+  while read -r c; do
+    grep -qx "$c" "$out/lib/nolib.txt" && continue
+    [ -s "$src/cells/$c/${c}__$k.lib" ] || { echo "make_platform: cells/$c has a tt Liberty but no ${c}__$k.lib" >&2; exit 1; }
+    cp "$src/cells/$c/${c}__$k.lib" "$out/lib/"
+  done < "$out/cells.txt"
+  libs=("$out"/lib/*__$k.lib)
+  header() { awk '/^  cell \(/{exit} {print}' "$1" | sed -e '/^library/d' -e '1,/\*\//d'; }
+  for l in "${libs[@]}"; do
+    cmp -s <(header "${libs[0]}") <(header "$l") || { echo "make_platform: $l has another Liberty header than ${libs[0]}" >&2; exit 1; }
+  done
+  name=$(sed -n 's/^library ("[^"]*__\('$k'_[^"]*\)") {/\1/p' "${libs[0]}")
+  { awk '/^  cell \(/{exit} {print}' "${libs[0]}" | sed 's/^library (.*) {/library ("wcl_'"$name"'") {/'
+    for l in "${libs[@]}"; do awk '/^  cell \(/{on=1} on{print}' "$l" | sed '$d'; done
+    echo "}"; } > "$out/lib/wcl_$k.lib"
+  mkdir -p "$out/lib/cells"; mv "${libs[@]}" "$out/lib/cells/"
 done
-{ awk '/^  cell \(/{exit} {print}' "${libs[0]}" | sed 's/^library (.*) {/library ("wcl_tt_025C_1v80") {/'
-  for l in "${libs[@]}"; do awk '/^  cell \(/{on=1} on{print}' "$l" | sed '$d'; done
-  echo "}"; } > "$out/lib/wcl_tt.lib"
-mkdir -p "$out/lib/cells"; mv "${libs[@]}" "$out/lib/cells/"
 echo "platform: $out ($(wc -l < "$out/cells.txt") cells, $(grep -c "^  cell (" "$out/lib/wcl_tt.lib") cells in wcl_tt.lib)"

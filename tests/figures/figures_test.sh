@@ -54,7 +54,7 @@ $rel 0.1.0 --build "$build" --list "$fx/met_list.tsv" --labs "$fx/labs.md" --ci-
 arch=$work/release_met/wcl-0.1.0.tar.gz
 if [ $rc = 0 ] && [ -f "$arch" ]; then
   n=$(ls -d "$src"/cells/wcl__*/ | wc -l)
-  for ext in gds lef v cdl __tt.lib __ss.lib md png; do
+  for ext in gds lef v cdl __tt.lib __ss.lib __ff.lib md png; do
     have=$(tar -tzf "$arch" | grep -c "^wcl-0.1.0/cells/[^/]*/[^/]*${ext/#[a-z]/.&}$")
     [ "$have" = "$n" ] && ok "archive holds $n *${ext}" || bad "archive holds $have of $n *${ext}"
   done

@@ -8,7 +8,7 @@ src=$1; work=$2; here=$src/tests/liberty
 command -v sta >/dev/null || { echo "sta_reads: sta not on PATH"; exit 2; }
 mkdir -p "$work"
 fail=0
-for corner in tt ss; do
+for corner in tt ss ff; do
   libs=$(ls "$src"/cells/*/*__"$corner".lib 2>/dev/null)
   [ -n "$libs" ] || { echo "FAIL $corner: no committed cells/*/*__$corner.lib"; fail=1; continue; }
   log=$work/sta_$corner.log
