@@ -225,14 +225,18 @@ std::string measure_lines(const BenchSpec& s, const std::string& keyword, const 
 }
 
 // The circuit of a deck: header, sources, the cell, its loads and the power nodes.
-std::string circuit(const BenchSpec& s, const std::vector<std::string>& ports, const std::string& title) {
+// With `klu`, ngspice's KLU solver: 7-17 % less CPU for the same energies (about 1e-7 fJ apart).
+// Single runs keep the default solver: the committed Liberty's setup searches end at runs so
+// close to breakdown that the solver decides whether ngspice finishes them (a lab-4 gate's
+// setup moved by one 0.78 ns step under KLU).
+std::string circuit(const BenchSpec& s, const std::vector<std::string>& ports, const std::string& title, bool klu) {
   const std::string netlist = fs::absolute(s.netlist).string();
   std::ostringstream d;
   d << title;
   d << ".lib " << pdk_root("the bench") << "/sky130A/libs.tech/combined/sky130.lib.spice " << s.corner << "\n";
   d << ".include " << netlist << "\n";
   d << ".temp " << num(s.temp_c) << "\n";
-  d << ".option reltol=1e-5 abstol=1e-14 vntol=1e-7\n\n";
+  d << ".option reltol=1e-5 abstol=1e-14 vntol=1e-7\n" << (klu ? ".options klu\n" : "") << "\n";
 
   for (const Drive& v : drives(s))
     d << v.name << " " << v.node << " 0 " << (v.dc ? "DC " + num(v.volts) : "PWL(" + pwl_text(v.pwl) + ")") << "\n";
@@ -282,7 +286,8 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
   std::ostringstream d;
   d << circuit(s, ports,
                "* adiabatic bench of " + s.subckt + ": " + s.corner + ", " + num(s.temp_c) + " C, " + num(s.freq_hz) +
-                   " Hz, " + std::to_string(s.sequence.size()) + " cycles; run in " + workdir + "\n");
+                   " Hz, " + std::to_string(s.sequence.size()) + " cycles; run in " + workdir + "\n",
+               false);
   d << "\n.tran " << tran_args(s) << "\n";
   d << save_line(s);
   d << measure_lines(s, ".meas tran ", "");
@@ -407,7 +412,8 @@ std::vector<PointRun> run_bench_points(const BenchSpec& base, const std::vector<
   d << circuit(specs[0], ports,
                "* adiabatic bench session of " + base.subckt + ": " + base.corner + ", " + std::to_string(points.size()) +
                    " points of " + std::to_string(base.sequence.size()) + " cycles; netlist text fnv1a " +
-                   hash_text(read_file(base.netlist)) + "\n");
+                   hash_text(read_file(base.netlist)) + "\n",
+               true);
   d << save_line(base);
   d << "\n.control\n";
   for (size_t i = 0; i < specs.size(); ++i) {
