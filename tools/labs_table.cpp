@@ -9,6 +9,7 @@
 #include <future>
 #include <iostream>
 #include <sstream>
+#include <thread>
 
 #include "cells/common/catalog.hpp"
 #include "char/bench.hpp"
@@ -48,22 +49,6 @@ std::string f(double v, const char* fmt = "%.4g") {
   char b[32];
   std::snprintf(b, sizeof b, fmt, v);
   return b;
-}
-
-Run bench(const Gate& g, double freq, const std::string& corner, const std::string& work) {
-  Run r{freq, corner, "", {}};
-  charz::BenchSpec b = labs::lab_bench(g.spec, g.netlist, g.spec.cell, kVdd);
-  b.freq_hz = freq;
-  b.corner = corner;
-  b.timing = false;  // energies and hold values are all the table shows
-  try {
-    const charz::BenchResult res = charz::run_bench(b, work);
-    r.fail = labs::functional_failure(g.spec, b, res);
-    r.stats = charz::energy_stats(std::vector<double>(res.energy_fj.begin() + 1, res.energy_fj.end()));
-  } catch (const Error& e) {
-    r.fail = std::string("bench failed: ") + e.what();
-  }
-  return r;
 }
 
 // Table I rows: "gate style MHz" -> the line's fields.
@@ -131,19 +116,29 @@ int main(int argc, char** argv) {
         }
       }));
     for (auto& j : jobs) j.get();
-    std::vector<std::pair<Gate*, std::future<Run>>> runs;
+    // One ngspice session per gate and corner covers the three rates (the models load once;
+    // each point's numbers are those of a run of its own).
+    std::vector<labs::LabGate> benched;
+    benched.reserve(gates.size());
+    std::vector<labs::Session> sessions;
+    std::vector<Gate*> owner;
     for (Gate& g : gates)
-      if (g.error.empty())
-        for (double fr : kFreqs)
-          for (const char* k : kCorners)
-            runs.emplace_back(&g, std::async(std::launch::async, [&g, fr, k, work] {
-                                return bench(g, fr, k, work + "/" + g.spec.cell + "/" + k + "_" + f(fr / 1e6, "%g") + "MHz");
-                              }));
-    for (auto& [g, r] : runs) {
-      g->runs.push_back(r.get());
-      std::cout << "labs_table: " << g->spec.cell << " " << g->runs.back().corner << " " << f(g->runs.back().freq / 1e6, "%g")
-                << " MHz" << (g->runs.back().fail.empty() ? "" : " FAIL") << std::endl;
-    }
+      if (g.error.empty()) {
+        benched.push_back({g.spec, g.netlist, ""});
+        for (const char* k : kCorners) {
+          labs::Session s{&benched.back(), k, k, {}, work + "/" + g.spec.cell + "/" + k};
+          for (double fr : kFreqs) s.points.push_back({kVdd, fr, 27});
+          sessions.push_back(s);
+          owner.push_back(&g);
+        }
+      }
+    const auto rows = labs::run_sessions(sessions, int(std::max(1u, std::thread::hardware_concurrency())), "labs_table");
+    for (size_t s = 0, i = 0; s < sessions.size(); ++s)
+      for (size_t p = 0; p < sessions[s].points.size(); ++p, ++i) {
+        const labs::Row& r = rows.at(i);
+        // Row.functional is "PASS" or "FAIL: " and the cause; the table writes the cause.
+        owner[s]->runs.push_back({r.point.freq_hz, sessions[s].corner, r.works ? "" : r.functional.substr(6), r.stats});
+      }
 
     const auto paper = paper_rows();
     std::ostringstream o;
