@@ -68,7 +68,13 @@ std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, co
   std::vector<std::vector<Row>> out(sessions.size());
   std::mutex print;
   std::atomic<int> done{0};
-  parallel_for(sessions.size(), jobs, [&](size_t i) {
+  // Longest sessions first (points times cycles), so the last to finish are short ones.
+  std::vector<size_t> order(sessions.size());
+  for (size_t i = 0; i < order.size(); ++i) order[i] = i;
+  auto cost = [&](size_t i) { return sessions[i].points.size() << (2 * sessions[i].gate->spec.inputs.size()); };
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return cost(a) > cost(b); });
+  parallel_for(sessions.size(), jobs, [&](size_t n) {
+    const size_t i = order[n];
     const Session& s = sessions[i];
     const LabSpec& spec = s.gate->spec;
     charz::BenchSpec b = lab_bench(spec, s.gate->netlist, spec.cell, 1.8);

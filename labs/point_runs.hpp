@@ -43,8 +43,8 @@ struct Row {
   double seconds = 0;      // this point's share of its session's ngspice time
 };
 
-// Runs every session (at most `jobs` at once), printing one progress line per session; rows in
-// session order, then point order.
+// Runs every session (at most `jobs` at once, the longest first), printing one progress line per
+// session; rows in session order, then point order.
 std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, const std::string& tool);
 
 // The rails mid-hold against the spec's truth table: empty when every cycle is right, else
