@@ -5,7 +5,7 @@ make         # main job: build every cell and view, sign-off table, Liberty and 
 make test    # tests: unit, sign-off, views, labs, routed block, read-back and damage tests; ends with CTest's summary
 ```
 
-`make test` takes about 13 minutes on 8 cores and 50 on 2 (48 and 51 measured in clean clones, December 2026); `make` about 13 on 8 cores and 38 on 2 (measured in a clean clone, December 2026). `JOBS=N`
+`make test` takes about 13 minutes on 8 cores and 50 on 2 (48 and 51 measured in clean clones, December 2026, before `labs.corners` and `labs.sweep`, which add about 1270 CPU s: some 10-11 minutes on 2 cores, see below); `make` about 13 on 8 cores and 38 on 2 (measured in a clean clone, December 2026). `JOBS=N`
 sets how many builds and tests run at once (default: every core, `nproc`). The checkout needs
 `../shared` beside it (the papers in `../shared/references/` are cited by the lab pages).
 
@@ -60,21 +60,83 @@ derivation is in its spec folder: `tests/cases/lab1_wcs_buf/`, `lab2_eespfal_and
 `make` grades every reference and writes `build/labs.md`: each reference gate after extraction
 at 1, 10 and 100 MHz, tt and ss, set beside the paper's Table I row for the same gate.
 
+## Corners and supply sweep
+
+```
+make corners   # build/corners/corners.tsv and corners.md: every lab reference at the paper's five corners
+make sweep     # build/sweep/sweep.tsv, sweep.md, sweep.png: every lab reference from 1.8 V down to 0.5 V
+```
+
+Both run every spec in `tests/cases/lab*/` (a new lab joins by its spec alone) after R+C
+extraction, every input transition, 10 fF on each output rail, and write one row per gate and
+point with the columns `style gate corner V temp_C MHz Emax_fJ Emin_fJ Eav_fJ NED_pct NSD_pct
+functional`; a row whose rails mid-hold break the truth table (high below 0.7 V<sub>DD</sub>,
+low above 0.3 V<sub>DD</sub>) is `FAIL: cycle K: RAIL at V V, wanted high|low`.
+`make corners` takes the WCS-QuAL paper's Table III corners at 10 MHz (FF 1.98 V 100 C, SS
+1.62 V 0 C, SF 1.62 V 100 C, FS 1.98 V 0 C, TT 1.8 V 27 C; the kit's model sections of those
+names). `make sweep` scales the power-clock, the input swing and the supplies together to 1.8,
+1.5, 1.2, 1.0, 0.8, 0.7, 0.6 and 0.5 V at 10 and 1 MHz (tt, 27 C), then every 50 mV between
+the lowest supply that works and the next one down that fails, and states the lowest working
+supply per gate and rate (every supply above it works too).
+
+Cost: the reference is extracted once per run; each gate's points of one model corner run in
+one ngspice session (`alter` of the sources and `option temp` between transient runs; the
+model load, 4 s, is paid once per session, and each point's numbers equal a run of its own:
+`char.session_equals_runs`). Switching the model corner is a full model load, so the corners
+run one session per gate and corner. A session whose deck (the netlist's text hashed into it)
+is unchanged and whose log is finished is read back, not run: a second `make corners` after
+no change takes 2 s (the extraction). Times (December 2026, from scratch, on
+this shared 8-core machine while it ran at a load of 25-70): `make corners JOBS=2` 430 s wall, 316
+CPU s; `make sweep JOBS=2` 1581 s wall, 938 CPU s (12 sessions of 8 points, then 12 one-point
+sessions of finer steps). On two cores of their own that is about 160 s and 470 s. On 8 cores
+the longest session bounds the time: about 1 min for `make corners` (30 sessions, the longest a
+lab-4 gate at one corner, about 15 s) and about 2 min for `make sweep` (a lab-4 gate's 8 points,
+about 100 s, then its finer steps); these two are estimates from the measured CPU times, not
+measured on an idle machine. `make test` runs both in full (`labs.corners`, `labs.sweep`,
+2 sessions at once each): about 1270 CPU s, some 10-11 minutes on 2 cores.
+
+Results (December 2026; the pages hold every row, the lab pages each gate's):
+
+| style | gate | corners PASS (ours / paper's multiplier) | %NED over the five corners | lowest working supply, 10 MHz / 1 MHz | %NED < 1 down to, 10 / 1 MHz | paper, Table IV (multiplier, 10 MHz) |
+|---|---|---|---|---|---|---|
+| WCS-QuAL | wcl__wcs_buf_1 | 5 of 5 / 5 of 5 | 0.047-0.36 | 0.75 V / 0.6 V | 1.0 V / 0.7 V | works down to 0.5 V |
+| EE-SPFAL | wcl__eespfal_and2_1 | 5 of 5 / 5 of 5 | 8.3-20.7 | 0.8 V / 0.65 V | none | works down to 0.5 V |
+| SPGAL | wcl__spgal_and2_1 | 5 of 5 / 3 of 5 (FAIL at FF, SF) | 16.0-32.1 | 0.75 V / 0.6 V | none | works down to 0.6 V, FAIL at 0.5 V |
+| WCS-QuAL | wcl__wcs_and2_1 | 5 of 5 / 5 of 5 | 0.097-0.39 | 0.8 V / 0.65 V | 1.0 V / 0.8 V | works down to 0.5 V |
+| WCS-QuAL | wcl__wcs_or2_1 | 5 of 5 / 5 of 5 | 0.15-0.40 | 0.8 V / 0.65 V | 1.0 V / 0.8 V | works down to 0.5 V |
+| WCS-QuAL | wcl__wcs_xor2_1 | 5 of 5 / 5 of 5 | 0.13-0.33 | 0.8 V / 0.65 V | 1.0 V / 0.8 V | works down to 0.5 V |
+
+As in Table III, WCS-QuAL keeps the lowest %NED at every corner (0.05-0.40 % against 8-32 % for
+EE-SPFAL and SPGAL); unlike the paper's multiplier, a single SPGAL gate with ideal input rails
+works at FF and SF (the paper's failure needs a cascade: a floating zero rail read as a one
+by the next stage). No style of ours works at 0.5 V: on sky130 every gate stops at 0.75-0.8 V
+at 10 MHz and 0.6-0.65 V at 1 MHz, where the outputs no longer reach 0.7 of the supply
+mid-hold; WCS-QuAL's energy stays balanced (%NED < 1) only down to 1.0 V at 10 MHz and 0.7-0.8 V at 1 MHz.
+
 ## Views of every cell
 
 Beside each cell in `cells/<name>/`: the generator, the hand-written CDL, the LEF
 (`<name>.lef`, written from the layout), the Verilog model (`<name>.v`, specify blocks
 generated from the Liberty; `flow/platform/blackbox.awk` derives a blackbox from it) and the Liberty at tt (25 C,
-1.80 V) and ss (100 C, 1.60 V) from our own ngspice runs on Magic's R+C extraction
-(`<name>__{tt,ss}.lib`). `make test` regenerates LEF and Liberty and compares them with the
-committed copies, re-simulates one random arc per cell (the seed is in the log) and checks
-that OpenSTA reads every file and OpenROAD every LEF. `make views` writes the Liberty, the
-merged per-corner libraries (`build/views/wcl_{tt,ss}.lib`) and one datasheet per cell
+1.80 V), ss (100 C, 1.60 V) and ff (-40 C, 1.95 V) from our own ngspice runs on Magic's R+C
+extraction (`<name>__{tt,ss,ff}.lib`). The corners and library names are the kit's
+(`tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`, as `sky130_fd_sc_hd__*.lib`), not the WCS-QuAL
+paper's FF (1.98 V, 100 C): Liberty serves timing, and the kit's fast corner (fast devices,
+highest supply, coldest) gives the shortest delays for hold checks, while the paper's FF is
+its worst-energy choice (measured by `make corners`). At ff a fast cell with a slow input and
+almost no load crosses 50 % before its input does: negative delays, as in the kit's own ff
+library. `make test` regenerates LEF and the tt and ss Liberty and compares them with the
+committed copies (ff is not regenerated there: it costs about 10 CPU minutes), re-simulates one random arc per
+cell at tt (the seed is in the log) and checks that OpenSTA reads every file of the three
+corners and OpenROAD every LEF; the routed block's STA reports tt, ss and ff. `make liberty`
+regenerates the committed Liberty of every cell at the three corners (after a layout change;
+commit the result). `make views` writes the Liberty, the
+merged per-corner libraries (`build/views/wcl_{tt,ss,ff}.lib`) and one datasheet per cell
 (`build/views/datasheets/`), each set beside the kit's `sky130_fd_sc_hd__inv_1` measured by
 the same bench on the kit cell's own extraction.
 
-Re-characterize after a layout change with
-`build/bin/characterize --cells build/cells --work build/char --corner tt --corner ss --out cells --cell-dirs`,
+Re-characterize after a layout change with `make liberty` (that is
+`build/bin/characterize --cells build/cells --work build/liberty_run --corner tt --corner ss --corner ff --out cells --cell-dirs`),
 then regenerate the specify blocks with `build/bin/characterize --specify LIB --verilog FILE`.
 
 ## Figures and releases
@@ -87,7 +149,7 @@ from its own outputs (the labs table of the test run, its own wall time) with
 the CI-time row is measured only on a 2-core run (`taskset -c 0,1 bash .ci/run`).
 
 `make release VERSION=x.y.z` builds `build/release/wcl-x.y.z/` and its `.tar.gz` (every
-cell's GDS, LEF, Liberty at tt and ss, Verilog, CDL, datasheet and picture, the labs table,
+cell's GDS, LEF, Liberty at tt, ss and ff, Verilog, CDL, datasheet and picture, the labs table,
 the figures table, release notes) from the last `bash .ci/run`. It refuses (exit 1, the open
 figures printed) while a test failed or a figure is not met, never overwrites a release
 (exit 2), and tags nothing.

@@ -147,3 +147,28 @@ A learner's layout moves easily: the neutral copies show an input's li1 stretche
 beside the rail rows raising %NED by about 2 points (2.36 % for A_B stretched right), which is
 why this lab's bound is 2.62 % at tt (the rule in `ned_bound.txt`), while 2 fF on one rail
 gives 11.8 %.
+
+## Corners and supply (make corners, make sweep)
+
+After R+C extraction, every input transition, 10 fF per rail (`build/corners/corners.md`, `build/sweep/sweep.md`; measured December 2026). Corners: the WCS-QuAL paper's Table III choices at 10 MHz; the paper's figures are its GF(2^4) multiplier of the same style (180 nm), so they compare in trend only.
+
+| gate | corner | Eav (fJ) | %NED | %NSD | functional | paper Eav (fJ) | paper %NED | paper %NSD |
+|---|---|---|---|---|---|---|---|---|
+| BUF | FF (1.98 V, 100 C) | 6.26 | 0.358 | 0.173 | PASS | 280.13 | 0.853 | 0.334 |
+| BUF | SS (1.62 V, 0 C) | 8.79 | 0.194 | 0.0947 | PASS | 173.25 | 0.455 | 0.240 |
+| BUF | SF (1.62 V, 100 C) | 6.76 | 0.0692 | 0.0316 | PASS | 183.32 | 0.587 | 0.304 |
+| BUF | FS (1.98 V, 0 C) | 6.72 | 0.263 | 0.123 | PASS | 241.14 | 0.657 | 0.340 |
+| BUF | TT (1.8 V, 27 C) | 7.23 | 0.0466 | 0.0202 | PASS | 189.50 | 0.250 | 0.129 |
+
+Supply (every supply, the power-clock and the input swing scaled together; tt, 27 C). The paper (Table IV, its multiplier at 10 MHz): WCS-QuAL works from 1.8 V down to 0.5 V.
+
+| gate | rate | lowest working supply | there: Eav (fJ), %NED | first failure below it | lowest supply with %NED < 1 |
+|---|---|---|---|---|---|
+| BUF | 10 MHz | 0.75 V | 5.30, 26.9 | 0.7 V: cycle 0: OUT_B at 0.43 V, wanted high | 1 V |
+| BUF | 1 MHz | 0.6 V | 2.99, 46.7 | 0.55 V: cycle 2: OUT at 0.14 V, wanted high | 0.7 V |
+
+Below the supply where %NED stays under 1 % the gate still switches, but its energy follows
+the data: at the lowest working supply %NED is tens of percent. Our sky130 gates stop at
+0.75-0.8 V (10 MHz) and 0.6-0.65 V (1 MHz), not at the paper's 0.5 V (180 nm): with every
+supply scaled, the outputs no longer reach 0.7 of the supply mid-hold (the failures name the
+rail and level).

@@ -129,3 +129,22 @@ x sits with OUT at ground through NB), the dearest in A = 1, B = 0 (OUT_B charge
 charged from the clock through NA as well). The schematic alone gives 15.0 % at tt, so the
 spread is the circuit's; the paper reports 5.0 % for EE-SPFAL AND/NAND at 10 MHz in its 180 nm
 process (Table I), with its own input shapes and without counting the discharge input.
+
+## Corners and supply (make corners, make sweep)
+
+After R+C extraction, every input transition, 10 fF per rail (`build/corners/corners.md`, `build/sweep/sweep.md`; measured December 2026). Corners: the WCS-QuAL paper's Table III choices at 10 MHz; the paper's figures are its GF(2^4) multiplier of the same style (180 nm), so they compare in trend only.
+
+| gate | corner | Eav (fJ) | %NED | %NSD | functional | paper Eav (fJ) | paper %NED | paper %NSD |
+|---|---|---|---|---|---|---|---|---|
+| AND | FF (1.98 V, 100 C) | 6.71 | 20.7 | 8.48 | PASS | 189.83 | 2.227 | 1.067 |
+| AND | SS (1.62 V, 0 C) | 9.31 | 8.3 | 3.21 | PASS | 106.90 | 1.421 | 0.620 |
+| AND | SF (1.62 V, 100 C) | 7.13 | 13 | 5.01 | PASS | 97.299 | 2.784 | 1.454 |
+| AND | FS (1.98 V, 0 C) | 7.11 | 16.9 | 6.94 | PASS | 148.00 | 1.688 | 0.613 |
+| AND | TT (1.8 V, 27 C) | 7.62 | 14 | 5.47 | PASS | 119.41 | 1.615 | 0.470 |
+
+Supply (every supply, the power-clock and the input swing scaled together; tt, 27 C). The paper (Table IV, its multiplier at 10 MHz): EE-SPFAL works from 1.8 V down to 0.5 V.
+
+| gate | rate | lowest working supply | there: Eav (fJ), %NED | first failure below it | lowest supply with %NED < 1 |
+|---|---|---|---|---|---|
+| AND | 10 MHz | 0.8 V | 6.55, 6.99 | 0.75 V: cycle 6: OUT at 0.45 V, wanted high | none |
+| AND | 1 MHz | 0.65 V | 4.15, 9.34 | 0.6 V: cycle 6: OUT at 0.35 V, wanted high | none |

@@ -93,3 +93,26 @@ The 2 fF load on one rail (`dmg_lab3_loaded`) gives 23.61 % at tt, below the ref
 %NED bound that the reference itself passes can reject it at tt. It is rejected at ss
 (24.52 % against 22.34 %). Neutral learner changes (`neutrals.txt`) move the reference by up to
 1.07 points, which is what the bound's rule now allows for.
+
+## Corners and supply (make corners, make sweep)
+
+After R+C extraction, every input transition, 10 fF per rail (`build/corners/corners.md`, `build/sweep/sweep.md`; measured December 2026). Corners: the WCS-QuAL paper's Table III choices at 10 MHz; the paper's figures are its GF(2^4) multiplier of the same style (180 nm), so they compare in trend only.
+
+| gate | corner | Eav (fJ) | %NED | %NSD | functional | paper Eav (fJ) | paper %NED | paper %NSD |
+|---|---|---|---|---|---|---|---|---|
+| AND | FF (1.98 V, 100 C) | 6.19 | 32.1 | 13.3 | PASS | FAIL | FAIL | FAIL |
+| AND | SS (1.62 V, 0 C) | 8.36 | 16 | 6.02 | PASS | 164.69 | 2.941 | 1.192 |
+| AND | SF (1.62 V, 100 C) | 6.45 | 23.2 | 9.18 | PASS | FAIL | FAIL | FAIL |
+| AND | FS (1.98 V, 0 C) | 6.51 | 28.8 | 11.9 | PASS | 284.99 | 2.139 | 1.110 |
+| AND | TT (1.8 V, 27 C) | 6.91 | 24.7 | 9.92 | PASS | 218.38 | 2.061 | 0.678 |
+
+Supply (every supply, the power-clock and the input swing scaled together; tt, 27 C). The paper (Table IV, its multiplier at 10 MHz): SPGAL works down to 0.6 V, fails at 0.5 V.
+
+| gate | rate | lowest working supply | there: Eav (fJ), %NED | first failure below it | lowest supply with %NED < 1 |
+|---|---|---|---|---|---|
+| AND | 10 MHz | 0.75 V | 5.74, 3.88 | 0.7 V: cycle 0: OUT_B at 0.42 V, wanted high | none |
+| AND | 1 MHz | 0.6 V | 3.75, 8.34 | 0.55 V: cycle 0: OUT_B at 0.29 V, wanted high | none |
+
+On one gate with ideal input rails SPGAL passes at FF and SF, where the paper's multiplier
+fails: its failure is a floating output rail coupled to 0.8-1 V that the next stage reads as a
+one, which a single gate driven by ideal rails cannot show (a cascade bench can).

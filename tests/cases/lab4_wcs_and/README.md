@@ -206,3 +206,42 @@ site, and both together; the loaded rejects give 22.4-23.0 %.
 Lab 1's buffer gives 0.047 % at tt on 8 sites (4.02 % on the 9-site plan before issue 12). The bounds in each cell's `ned_bound.txt` follow
 the rule stated there (own %NED, plus the largest rise of each kind of neutral change a learner
 makes, plus 0.25 points; the neutral copies are in `neutrals.txt`).
+
+## Corners and supply (make corners, make sweep)
+
+After R+C extraction, every input transition, 10 fF per rail (`build/corners/corners.md`, `build/sweep/sweep.md`; measured December 2026). Corners: the WCS-QuAL paper's Table III choices at 10 MHz; the paper's figures are its GF(2^4) multiplier of the same style (180 nm), so they compare in trend only.
+
+| gate | corner | Eav (fJ) | %NED | %NSD | functional | paper Eav (fJ) | paper %NED | paper %NSD |
+|---|---|---|---|---|---|---|---|---|
+| AND | FF (1.98 V, 100 C) | 14.35 | 0.389 | 0.128 | PASS | 280.13 | 0.853 | 0.334 |
+| AND | SS (1.62 V, 0 C) | 15.69 | 0.171 | 0.0499 | PASS | 173.25 | 0.455 | 0.240 |
+| AND | SF (1.62 V, 100 C) | 13.28 | 0.196 | 0.0613 | PASS | 183.32 | 0.587 | 0.304 |
+| AND | FS (1.98 V, 0 C) | 14.08 | 0.142 | 0.0441 | PASS | 241.14 | 0.657 | 0.340 |
+| AND | TT (1.8 V, 27 C) | 14.25 | 0.097 | 0.0305 | PASS | 189.50 | 0.250 | 0.129 |
+| OR | FF (1.98 V, 100 C) | 14.01 | 0.4 | 0.134 | PASS | 280.13 | 0.853 | 0.334 |
+| OR | SS (1.62 V, 0 C) | 15.22 | 0.281 | 0.0857 | PASS | 173.25 | 0.455 | 0.240 |
+| OR | SF (1.62 V, 100 C) | 12.91 | 0.16 | 0.0455 | PASS | 183.32 | 0.587 | 0.304 |
+| OR | FS (1.98 V, 0 C) | 13.71 | 0.228 | 0.0619 | PASS | 241.14 | 0.657 | 0.340 |
+| OR | TT (1.8 V, 27 C) | 13.86 | 0.148 | 0.0425 | PASS | 189.50 | 0.250 | 0.129 |
+| XOR | FF (1.98 V, 100 C) | 14.11 | 0.334 | 0.131 | PASS | 280.13 | 0.853 | 0.334 |
+| XOR | SS (1.62 V, 0 C) | 15.59 | 0.156 | 0.049 | PASS | 173.25 | 0.455 | 0.240 |
+| XOR | SF (1.62 V, 100 C) | 13.14 | 0.241 | 0.0848 | PASS | 183.32 | 0.587 | 0.304 |
+| XOR | FS (1.98 V, 0 C) | 13.89 | 0.176 | 0.0563 | PASS | 241.14 | 0.657 | 0.340 |
+| XOR | TT (1.8 V, 27 C) | 14.09 | 0.134 | 0.0389 | PASS | 189.50 | 0.250 | 0.129 |
+
+Supply (every supply, the power-clock and the input swing scaled together; tt, 27 C). The paper (Table IV, its multiplier at 10 MHz): WCS-QuAL works from 1.8 V down to 0.5 V.
+
+| gate | rate | lowest working supply | there: Eav (fJ), %NED | first failure below it | lowest supply with %NED < 1 |
+|---|---|---|---|---|---|
+| AND | 10 MHz | 0.8 V | 7.28, 45.2 | 0.75 V: cycle 0: OUT_B at 0.52 V, wanted high | 1 V |
+| AND | 1 MHz | 0.65 V | 4.46, 51.7 | 0.6 V: cycle 6: OUT at 0.14 V, wanted high | 0.8 V |
+| OR | 10 MHz | 0.8 V | 7.11, 44.1 | 0.75 V: cycle 2: OUT at 0.50 V, wanted high | 1 V |
+| OR | 1 MHz | 0.65 V | 4.34, 50.9 | 0.6 V: cycle 2: OUT at 0.15 V, wanted high | 0.8 V |
+| XOR | 10 MHz | 0.8 V | 7.91, 44.3 | 0.75 V: cycle 0: OUT_B at 0.51 V, wanted high | 1 V |
+| XOR | 1 MHz | 0.65 V | 4.92, 50.8 | 0.6 V: cycle 2: OUT at 0.15 V, wanted high | 0.8 V |
+
+Below the supply where %NED stays under 1 % the gate still switches, but its energy follows
+the data: at the lowest working supply %NED is tens of percent. Our sky130 gates stop at
+0.75-0.8 V (10 MHz) and 0.6-0.65 V (1 MHz), not at the paper's 0.5 V (180 nm): with every
+supply scaled, the outputs no longer reach 0.7 of the supply mid-hold (the failures name the
+rail and level).
