@@ -15,7 +15,7 @@ fi
 
 # The sign-off tools are used where they lie; a missing one is an error, never a skip.
 missing=0
-for t in magic netgen klayout ngspice iverilog; do
+for t in magic netgen klayout ngspice iverilog magick; do  # magick: make sweep's plot (SVG to PNG)
   command -v "$t" >/dev/null || { echo "deps: required tool '$t' not on PATH" >&2; missing=1; }
 done
 for f in "${PDK_ROOT:-/nonexistent}/sky130A/libs.tech/magic/sky130A.magicrc" \

@@ -10,7 +10,7 @@ sets how many builds and tests run at once (default: every core, `nproc`). The c
 `../shared` beside it (the papers in `../shared/references/` are cited by the lab pages).
 
 Both run `make deps` first (idempotent: installs GoogleTest from Debian's packages if
-missing, and stops with a message if magic, netgen, klayout, ngspice, iverilog or the kit
+missing, and stops with a message if magic, netgen, klayout, ngspice, iverilog, ImageMagick's magick or the kit
 under `$PDK_ROOT` cannot be found). Everything is written under `build/`.
 
 Graded layout labs for charge-recovery (adiabatic) secure logic on SKY130, with a library
