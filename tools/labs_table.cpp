@@ -10,6 +10,7 @@
 #include <iostream>
 #include <limits>
 #include <sstream>
+#include <thread>
 
 #include "cells/common/catalog.hpp"
 #include "char/bench.hpp"
@@ -18,6 +19,7 @@
 #include "core/cli.hpp"
 #include "core/error.hpp"
 #include "core/process.hpp"
+#include "labs/point_runs.hpp"
 #include "labs/spec.hpp"
 #include "tech/template.hpp"
 
@@ -50,39 +52,6 @@ std::string f(double v, const char* fmt = "%.4g") {
   char b[32];
   std::snprintf(b, sizeof b, fmt, v);
   return b;
-}
-
-Run bench(const Gate& g, double freq, const std::string& corner, const std::string& work) {
-  Run r{freq, corner, "", {}};
-  charz::BenchSpec b = labs::lab_bench(g.spec, g.netlist, g.spec.cell, kVdd);
-  b.freq_hz = freq;
-  b.corner = corner;
-  b.timing = false;  // energies and hold values are all the table shows
-  try {
-    const charz::BenchResult res = charz::run_bench(b, work);
-    // How far the low rails stray while the next stage samples them: a floating rail (ECRL, and
-    // SPGAL in the WCS-QuAL paper) is pushed by its coupling to the rising one.
-    for (size_t k = 1; k < b.sequence.size(); ++k)
-      for (const auto& [rail, want] : labs::expected_outputs(g.spec, b.sequence[k]))
-        if (!want) {
-          const auto [lo, hi] = res.hold_span_v[k].at(rail);
-          r.low_min = std::min(r.low_min, lo);
-          r.low_max = std::max(r.low_max, hi);
-        }
-    for (size_t k = 0; k < b.sequence.size() && r.fail.empty(); ++k)
-      for (const auto& [rail, want] : labs::expected_outputs(g.spec, b.sequence[k])) {
-        const double v = res.hold_v[k].at(rail);
-        if (want ? v < 0.7 * kVdd : v > 0.3 * kVdd) {
-          r.fail = "cycle " + std::to_string(k) + ": " + rail + " at " + f(v, "%.2f") + " V, wanted " +
-                   (want ? "high" : "low");
-          break;
-        }
-      }
-    r.stats = charz::energy_stats(std::vector<double>(res.energy_fj.begin() + 1, res.energy_fj.end()));
-  } catch (const Error& e) {
-    r.fail = std::string("bench failed: ") + e.what();
-  }
-  return r;
 }
 
 // Table I rows: "gate style MHz" -> the line's fields.
@@ -150,19 +119,30 @@ int main(int argc, char** argv) {
         }
       }));
     for (auto& j : jobs) j.get();
-    std::vector<std::pair<Gate*, std::future<Run>>> runs;
+    // One ngspice session per gate and corner covers the three rates (the models load once;
+    // each point's numbers are those of a run of its own).
+    std::vector<labs::LabGate> benched;
+    benched.reserve(gates.size());
+    std::vector<labs::Session> sessions;
+    std::vector<Gate*> owner;
     for (Gate& g : gates)
-      if (g.error.empty())
-        for (double fr : kFreqs)
-          for (const char* k : kCorners)
-            runs.emplace_back(&g, std::async(std::launch::async, [&g, fr, k, work] {
-                                return bench(g, fr, k, work + "/" + g.spec.cell + "/" + k + "_" + f(fr / 1e6, "%g") + "MHz");
-                              }));
-    for (auto& [g, r] : runs) {
-      g->runs.push_back(r.get());
-      std::cout << "labs_table: " << g->spec.cell << " " << g->runs.back().corner << " " << f(g->runs.back().freq / 1e6, "%g")
-                << " MHz" << (g->runs.back().fail.empty() ? "" : " FAIL") << std::endl;
-    }
+      if (g.error.empty()) {
+        benched.push_back({g.spec, g.netlist, ""});
+        for (const char* k : kCorners) {
+          labs::Session s{&benched.back(), k, k, {}, work + "/" + g.spec.cell + "/" + k};
+          for (double fr : kFreqs) s.points.push_back({kVdd, fr, 27});
+          sessions.push_back(s);
+          owner.push_back(&g);
+        }
+      }
+    const auto rows = labs::run_sessions(sessions, int(std::max(1u, std::thread::hardware_concurrency())), "labs_table");
+    for (size_t s = 0, i = 0; s < sessions.size(); ++s)
+      for (size_t p = 0; p < sessions[s].points.size(); ++p, ++i) {
+        const labs::Row& r = rows.at(i);
+        // Row.functional is "PASS" or "FAIL: " and the cause; the table writes the cause.
+        owner[s]->runs.push_back(
+            {r.point.freq_hz, sessions[s].corner, r.works ? "" : r.functional.substr(6), r.stats, r.low_min, r.low_max});
+      }
 
     const auto paper = paper_rows();
     std::ostringstream o;
