@@ -44,7 +44,10 @@ std::vector<Source> energy_sources(const BenchSpec& s) {
 
 std::vector<std::string> output_rails(const BenchSpec& s) {
   std::vector<std::string> v;
-  for (const DualRail& o : s.outputs) v.insert(v.end(), {o.t, o.f});
+  for (const DualRail& o : s.outputs) {
+    v.push_back(o.t);
+    if (!o.f.empty()) v.push_back(o.f);
+  }
   return v;
 }
 
@@ -86,8 +89,14 @@ void check_binding(const BenchSpec& s, const std::vector<std::string>& ports) {
       throw Error(cell + ": " + role + " pin " + pin + " is not a port of .subckt " + s.subckt);
     if (!driven.insert(lower(pin)).second) throw Error(cell + ": pin " + pin + " is named twice in the spec");
   };
-  for (const DualRail& i : s.inputs) use(i.t, "input"), use(i.f, "input");
-  for (const DualRail& o : s.outputs) use(o.t, "output"), use(o.f, "output");
+  for (const DualRail& i : s.inputs) {
+    use(i.t, "input");
+    if (!i.f.empty()) use(i.f, "input");
+  }
+  for (const DualRail& o : s.outputs) {
+    use(o.t, "output");
+    if (!o.f.empty()) use(o.f, "output");
+  }
   use(s.pc, "power-clock");
   for (const std::string& d : s.discharge) use(d, "discharge");
   for (const auto& [pin, v] : s.dc) use(pin, "dc");
@@ -148,6 +157,34 @@ std::string rail_pwl(const BenchSpec& s, double T, size_t input, int when) {
   return o.str();
 }
 
+// A rectangular (CMOS-compatible) input for the sinusoidal clock: it takes cycle k's value
+// with an edge of T/200 from the cycle's start, plus the input shift.
+std::string rect_pwl(const BenchSpec& s, double T, size_t input, int when) {
+  std::ostringstream o;
+  const double edge = T / 200;
+  for (size_t k = 0; k < s.sequence.size(); ++k) {
+    const double t0 = k * T + s.input_shift_s, hi = s.sequence[k][input] == when ? s.vdd : 0;
+    if (k == 0) pwl_point(o, std::min(0.0, t0), hi);
+    if (k > 0) pwl_point(o, t0, s.sequence[k - 1][input] == when ? s.vdd : 0);
+    pwl_point(o, t0 + edge, hi);
+  }
+  return o.str();
+}
+
+// The power-clock source's waveform.
+std::string pc_source(const BenchSpec& s, double T) {
+  if (s.clock == ClockShape::Sine)  // phase 180 degrees: vdd/2 falling at t = 0, trough T/4, peak 3T/4
+    return "SIN(" + num(s.vdd / 2) + " " + num(s.vdd / 2) + " " + num(s.freq_hz) + " 0 0 180)";
+  return "PWL(" + pc_pwl(s, T) + ")";
+}
+
+// When the outputs are sampled in each cycle: mid-hold, or after the sine's peak.
+double sample_time(const BenchSpec& s, double T) { return s.clock == ClockShape::Sine ? 7 * T / 8 : 5 * T / 8; }
+
+std::string input_pwl(const BenchSpec& s, double T, size_t input, int when) {
+  return s.clock == ClockShape::Sine ? rect_pwl(s, T, input, when) : rail_pwl(s, T, input, when);
+}
+
 }  // namespace
 
 std::string make_deck(const BenchSpec& s, const std::string& workdir) {
@@ -171,7 +208,7 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
   d << ".temp " << num(s.temp_c) << "\n";
   d << ".option reltol=1e-5 abstol=1e-14 vntol=1e-7\n\n";
 
-  d << "vpc " << node(s.pc) << " 0 PWL(" << pc_pwl(s, T) << ")\n";
+  d << "vpc " << node(s.pc) << " 0 " << pc_source(s, T) << "\n";
   const auto sources = energy_sources(s);
   for (size_t i = 1; i < sources.size(); ++i)
     if (s.dc.count(sources[i].pin))
@@ -179,8 +216,9 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
     else
       d << sources[i].name << " " << node(sources[i].pin) << " 0 PWL(" << discharge_pwl(s, T) << ")\n";
   for (size_t i = 0; i < s.inputs.size(); ++i) {
-    d << "vin" << i << "t " << node(s.inputs[i].t) << " 0 PWL(" << rail_pwl(s, T, i, 1) << ")\n";
-    d << "vin" << i << "f " << node(s.inputs[i].f) << " 0 PWL(" << rail_pwl(s, T, i, 0) << ")\n";
+    d << "vin" << i << "t " << node(s.inputs[i].t) << " 0 PWL(" << input_pwl(s, T, i, 1) << ")\n";
+    if (!s.inputs[i].f.empty())
+      d << "vin" << i << "f " << node(s.inputs[i].f) << " 0 PWL(" << input_pwl(s, T, i, 0) << ")\n";
   }
   d << "\nxdut";
   for (const auto& p : ports) d << " " << node(p);
@@ -206,7 +244,7 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
       d << ".meas tran " << e_name(i, k) << " integ v(pw" << i << ") from=" << num(k * T) << " to=" << num((k + 1) * T)
         << "\n";
     for (size_t r = 0; r < rails.size(); ++r)
-      d << ".meas tran " << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + 5 * T / 8) << "\n";
+      d << ".meas tran " << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + sample_time(s, T)) << "\n";
     if (!s.timing) continue;
     // Crossings for the timing of whichever rail evaluates high; the others fail harmlessly.
     const std::string pc = "v(" + node(s.pc) + ")";

@@ -7,14 +7,24 @@
 namespace wcl::charz {
 
 struct DualRail {
-  std::string t, f;  // true-rail pin, complement-rail pin
+  std::string t, f;  // true-rail pin, complement-rail pin; f empty: a single-rail pin (ADCL)
 };
+
+// The power-clock's shape. Trapezoid: the four-phase clock of the dual-rail labs (idle,
+// evaluate, hold, recover, a quarter each) with inputs shaped like the stage a quarter
+// earlier; outputs sampled at 5T/8 (mid-hold). Sine: one sinusoidal clock, as the ADCL paper
+// drives its gates (shared/references/001_014efb493b043e12.txt, section III), with
+// CMOS-compatible rectangular inputs. Each cycle starts with the clock at vdd/2 falling, where
+// the inputs switch: a falling output follows the clock down to its trough (T/4), a rising one
+// follows it up to its peak (3T/4); outputs are sampled at 7T/8, after the peak.
+enum class ClockShape { Trapezoid, Sine };
 
 struct BenchSpec {
   std::string netlist;  // SPICE file holding the cell's .subckt (extracted or hand-written)
   std::string subckt;   // its name
   std::vector<DualRail> inputs, outputs;
   std::string pc;                       // the power-clock pin
+  ClockShape clock = ClockShape::Trapezoid;
   // Discharge inputs (EE-SPFAL, SPGAL): high during the idle phase only, ramps of T/16; their
   // energy counts with the clock's and the supplies'.
   std::vector<std::string> discharge;

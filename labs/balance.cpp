@@ -118,7 +118,8 @@ Balance balance_from_netlist(const std::string& text, const std::string& subckt,
     }
     for (const std::string& d : spec.extra_inputs) low.insert(d);
     for (const RailPair& o : spec.outputs)
-      for (const std::string& rail : {o.t, o.f}) (row.at(rail) ? high : low).insert(rail);
+      for (const std::string& rail : {o.t, o.f})
+        if (!rail.empty()) (row.at(rail) ? high : low).insert(rail);  // empty: a single-rail output
     auto on = [&](const Fet& f) { return f.p ? low.count(f.g) > 0 : high.count(f.g) > 0; };
     // Every node the clock reaches through conducting devices, never through a supply.
     std::set<std::string> charged = {spec.power_clock};

@@ -4,6 +4,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -52,14 +53,15 @@ std::string testbench(const std::string& module, const std::vector<DualRailPair>
   std::ostringstream v;
   v << "`timescale 1ns/1ps\nmodule " << kTop << ";\n";
   v << "  reg " << pc << " = 1'b0;\n";
-  for (const auto& in : inputs) v << "  reg " << in.t << " = 1'b0, " << in.f << " = 1'b0;\n";
-  for (const auto& out : outputs) v << "  wire " << out.t << ", " << out.f << ";\n";
+  for (const auto& in : inputs) v << "  reg " << in.t << " = 1'b0" << (in.f.empty() ? "" : ", " + in.f + " = 1'b0") << ";\n";
+  for (const auto& out : outputs) v << "  wire " << out.t << (out.f.empty() ? "" : ", " + out.f) << ";\n";
   for (const auto& d : discharge) v << "  reg " << d << " = 1'b0;\n";
   for (const auto& p : power_pins) v << "  " << (is_ground(p) ? "supply0 " : "supply1 ") << p << ";\n";
   v << "  " << module << " dut (";
   std::vector<std::string> pins{pc};
   for (const auto& in : inputs) pins.insert(pins.end(), {in.t, in.f});
   for (const auto& out : outputs) pins.insert(pins.end(), {out.t, out.f});
+  pins.erase(std::remove(pins.begin(), pins.end(), std::string()), pins.end());  // single-rail pins
   pins.insert(pins.end(), power_pins.begin(), power_pins.end());
   pins.insert(pins.end(), discharge.begin(), discharge.end());
   for (size_t i = 0; i < pins.size(); ++i) v << (i ? ", " : "") << "." << pins[i] << "(" << pins[i] << ")";
@@ -69,7 +71,9 @@ std::string testbench(const std::string& module, const std::vector<DualRailPair>
     v << "    // cycle " << c << ": idle, inputs change while PC is 0\n";
     for (size_t i = 0; i < inputs.size(); ++i) {
       const int b = sequence[c][i];
-      v << "    " << inputs[i].t << " = 1'b" << b << "; " << inputs[i].f << " = 1'b" << (1 - b) << ";\n";
+      v << "    " << inputs[i].t << " = 1'b" << b << ";";
+      if (!inputs[i].f.empty()) v << " " << inputs[i].f << " = 1'b" << (1 - b) << ";";
+      v << "\n";
     }
     for (const auto& d : discharge) v << "    " << d << " = 1'b1;  // discharge in the idle phase\n";
     v << "    #" << half << ";\n";
@@ -78,7 +82,7 @@ std::string testbench(const std::string& module, const std::vector<DualRailPair>
     v << "    #" << (half + half) << ";  // middle of hold\n";
     for (const auto& out : outputs)
       for (const auto& r : {out.t, out.f})
-        v << "    $display(\"" << kTag << " %0d " << r << " %b\", " << c << ", " << r << ");\n";
+        if (!r.empty()) v << "    $display(\"" << kTag << " %0d " << r << " %b\", " << c << ", " << r << ");\n";
     v << "    #" << (half + half) << " " << pc << " = 1'b0;  // middle of recover\n";
     v << "    #" << half << ";\n";
   }
@@ -121,7 +125,7 @@ ModelRun parse_samples(const std::string& log, const std::string& module,
   for (size_t c = 0; c < cycles; ++c)
     for (const auto& out : outputs)
       for (const auto& r : {out.t, out.f})
-        if (!run.hold[c].count(r))
+        if (!r.empty() && !run.hold[c].count(r))
           throw Error("no hold sample of " + r + " in cycle " + std::to_string(c) + ", module " + module +
                       "; vvp printed:\n" + log);
   return run;

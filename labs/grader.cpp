@@ -309,7 +309,7 @@ CornerResult bench_corner(const Run& r, const std::string& netlist, const std::s
       for (const auto& [pin, v] : expected_outputs(r.spec, b.sequence[k]))
         if (m.hold.at(k).at(pin) != v)
           throw Error("the Verilog model disagrees with the spec's truth table at cycle " + std::to_string(k) + " pin " + pin);
-    cr.mismatches = int(compare_hold(m, res.hold_v, 0.3 * kVdd, 0.7 * kVdd).size());
+    cr.mismatches = int(compare_hold(m, res.hold_v, r.spec.sample_lo * kVdd, r.spec.sample_hi * kVdd).size());
   } catch (const Error& e) {
     cr.error = e.what();
   }
@@ -410,7 +410,7 @@ GradeReport grade(const GradeOptions& opt) {
   }
   const RailPair& o = r.spec.outputs.front();
   rep.rail_cap_ff[0] = node_capacitance_ff(netlist, o.t);
-  rep.rail_cap_ff[1] = node_capacitance_ff(netlist, o.f);
+  if (!o.f.empty()) rep.rail_cap_ff[1] = node_capacitance_ff(netlist, o.f);
   try {
     rep.balance = balance_from_netlist(read_file(netlist), r.cell, r.spec);
   } catch (const Error& e) {

@@ -46,8 +46,18 @@ LabSpec read_spec(const std::string& dir) {
       need(1);
       s.reference = t[1];
     } else if (k == "input" || k == "output") {
+      if (t.size() != 2 && t.size() != 3) fail("'" + k + "' takes a true rail and its complement, or one single-rail pin");
+      (k == "input" ? s.inputs : s.outputs).push_back({t[1], t.size() == 3 ? t[2] : ""});
+    } else if (k == "power_clock_shape") {
+      need(1);
+      if (t[1] != "sine" && t[1] != "trapezoid") fail("power_clock_shape is sine or trapezoid, not '" + t[1] + "'");
+      s.clock = t[1] == "sine" ? charz::ClockShape::Sine : charz::ClockShape::Trapezoid;
+    } else if (k == "sample_levels") {
       need(2);
-      (k == "input" ? s.inputs : s.outputs).push_back({t[1], t[2]});
+      s.sample_lo = std::stod(t[1]);
+      s.sample_hi = std::stod(t[2]);
+      if (!(0 < s.sample_lo && s.sample_lo < s.sample_hi && s.sample_hi < 1))
+        fail("sample_levels are two fractions of the supply, 0 < lo < hi < 1");
     } else if (k == "power_clock") {
       need(1);
       s.power_clock = t[1];
@@ -112,6 +122,9 @@ charz::BenchSpec lab_bench(const LabSpec& s, const std::string& netlist, const s
   for (const RailPair& p : s.inputs) b.inputs.push_back({p.t, p.f});
   for (const RailPair& p : s.outputs) b.outputs.push_back({p.t, p.f});
   b.pc = s.power_clock;
+  b.clock = s.clock;
+  // A sinusoidal clock's rails are timed by no Liberty arc of the lab bench: energy and levels only.
+  if (s.clock == charz::ClockShape::Sine) b.timing = false;
   b.discharge = s.extra_inputs;
   for (const PinSpec& p : s.pins)
     if (p.use == "power" || p.use == "ground") b.dc[p.name] = p.use == "power" ? vdd : 0.0;
@@ -128,7 +141,7 @@ std::map<std::string, int> expected_outputs(const LabSpec& s, const std::vector<
     std::map<std::string, int> out;
     for (const RailPair& o : s.outputs) {
       out[o.t] = row.at(o.t);
-      out[o.f] = row.at(o.f);
+      if (!o.f.empty()) out[o.f] = row.at(o.f);
     }
     return out;
   }

@@ -10,7 +10,7 @@
 namespace wcl::labs {
 
 struct RailPair {
-  std::string t, f;  // true rail, complement rail
+  std::string t, f;  // true rail, complement rail; f empty for a single-rail pin (lab 6)
 };
 
 struct PinSpec {
@@ -24,6 +24,9 @@ struct LabSpec {
   std::string reference;          // the reference cell's folder, relative to the repo
   std::vector<RailPair> inputs, outputs;
   std::string power_clock;
+  charz::ClockShape clock = charz::ClockShape::Trapezoid;  // "power_clock_shape sine" (lab 6)
+  // Functional sampling: an output reads 0 below lo x vdd and 1 above hi x vdd ("sample_levels").
+  double sample_lo = 0.3, sample_hi = 0.7;
   std::vector<std::string> extra_inputs;  // driven inputs outside the dual-rail pairs (e.g. a discharge)
   std::string paper_gate, paper_style;    // the row of the paper's Table I it compares with
   std::vector<PinSpec> pins;

@@ -21,6 +21,7 @@ void draw_spgal_and2_1(Cell&);
 void draw_wcs_and2_1(Cell&);
 void draw_wcs_or2_1(Cell&);
 void draw_wcs_xor2_1(Cell&);
+void draw_adcl_nand2_1(Cell&);
 
 const char* kind_name(CellKind k) {
   switch (k) {
@@ -46,6 +47,7 @@ const std::vector<CellEntry>& catalog() {
       {"wcl__wcs_and2_1", CellKind::Adiabatic, draw_wcs_and2_1},
       {"wcl__wcs_or2_1", CellKind::Adiabatic, draw_wcs_or2_1},
       {"wcl__wcs_xor2_1", CellKind::Adiabatic, draw_wcs_xor2_1},
+      {"wcl__adcl_nand2_1", CellKind::Adiabatic, draw_adcl_nand2_1},
   };
   return cells;
 }
@@ -68,9 +70,17 @@ AdiabaticPinNames adiabatic_pin_names(const Cell& c) {
     else if (l.text == kDischargePin) p.discharge.push_back(l.text);
     else (l.dir == PinDir::Output ? outs : ins).push_back(l.text);
   }
+  // A cell with no complement pin at all is single-rail (ADCL): each pin pairs with "".
+  bool dual = false;
+  for (const auto* pins : {&ins, &outs})
+    for (const std::string& x : *pins) dual = dual || (x.size() > 2 && x.compare(x.size() - 2, 2, "_B") == 0);
   auto pair_up = [&](const std::vector<std::string>& pins) {
     std::vector<std::pair<std::string, std::string>> out;
     for (const std::string& x : pins) {
+      if (!dual) {
+        out.push_back({x, ""});
+        continue;
+      }
       if (x.size() > 2 && x.compare(x.size() - 2, 2, "_B") == 0) continue;
       if (std::find(pins.begin(), pins.end(), x + "_B") == pins.end())
         throw Error("cell " + c.name() + ": rail " + x + " has no complement " + x + "_B");

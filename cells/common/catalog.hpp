@@ -23,9 +23,10 @@ std::string lef_class(const CellEntry& e);
 const CellEntry& catalog_entry(const std::string& name);  // throws for an unknown cell
 
 // The signal pins of an adiabatic cell by the library's conventions: each rail X with its
-// complement X_B, the discharge input DIS, and the clock-use pin (the power-clock).
+// complement X_B, the discharge input DIS, and the clock-use pin (the power-clock). A cell
+// without any X_B pin is single-rail (ADCL): its pins pair with an empty complement.
 struct AdiabaticPinNames {
-  std::vector<std::pair<std::string, std::string>> inputs, outputs;  // (true, complement)
+  std::vector<std::pair<std::string, std::string>> inputs, outputs;  // (true, complement or "")
   std::vector<std::string> discharge;
   std::string clock;
 };

@@ -3,6 +3,7 @@
 #include "lab1_mutants.hpp"
 #include "lab23_mutants.hpp"
 #include "lab4_mutants.hpp"
+#include "lab6_mutants.hpp"
 #include "lab_neutral_mutants.hpp"
 
 namespace wcl::damage {
@@ -29,6 +30,8 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab4_wcs_xor", "dmg_lab4_xor_swapped", swap_input_rails},
       {"lab4_wcs_xor", "dmg_lab4_xor_loaded", load_outb_wcs2},
       {"lab4_wcs_xor", "dmg_lab4_xor_no_n3", remove_pc_side_nfet_wcs2},
+      {"lab6_adcl_nand2", "dmg_lab6_swapped", swap_a_y_adcl},
+      {"lab6_adcl_nand2", "dmg_lab6_no_nb", remove_nb_adcl},
       // Neutral copies (lab_neutral_mutants.hpp): each lab must still pass them (neutrals.txt).
       {"lab1_wcs_buf", "neu_lab1_fill", neutral_fill_right},
       {"lab1_wcs_buf", "neu_lab1_move_pin", neutral_move_input_pin},
@@ -51,6 +54,9 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab4_wcs_xor", "neu_lab4_xor_fill", neutral_fill_right},
       {"lab4_wcs_xor", "neu_lab4_xor_stretch", neutral_stretch_a_left},
       {"lab4_wcs_xor", "neu_lab4_xor_combined", neutral_combined_a_left},
+      {"lab6_adcl_nand2", "neu_lab6_fill", neutral_fill_right},
+      {"lab6_adcl_nand2", "neu_lab6_stretch", neutral_stretch_b_right},
+      {"lab6_adcl_nand2", "neu_lab6_combined", neutral_combined_b_right},
   };
   return all;
 }

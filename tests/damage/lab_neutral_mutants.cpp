@@ -108,12 +108,14 @@ std::string neutral_stretch_a_down(Cell& c) { return stretch_input(c, "A", 2); }
 std::string neutral_stretch_a_left(Cell& c) { return stretch_input(c, "A", 0); }
 std::string neutral_stretch_ab_left(Cell& c) { return stretch_input(c, "A_B", 0); }
 std::string neutral_stretch_ab_right(Cell& c) { return stretch_input(c, "A_B", 1); }
+std::string neutral_stretch_b_right(Cell& c) { return stretch_input(c, "B", 1); }
 
 std::string neutral_combined_a_down(Cell& c) {
   return neutral_fill_right(c) + "; " + neutral_stretch_a_down(c) + "; " + neutral_move_input_pin(c);
 }
 std::string neutral_combined_a_left(Cell& c) { return neutral_fill_right(c) + "; " + neutral_stretch_a_left(c); }
 std::string neutral_combined_ab_left(Cell& c) { return neutral_fill_right(c) + "; " + neutral_stretch_ab_left(c); }
+std::string neutral_combined_b_right(Cell& c) { return neutral_fill_right(c) + "; " + neutral_stretch_b_right(c); }
 std::string neutral_combined_ab_right(Cell& c) {
   return neutral_fill_right(c) + "; " + neutral_stretch_ab_right(c) + "; " + neutral_move_input_pin(c);
 }

@@ -34,6 +34,7 @@ std::string neutral_stretch_a_down(Cell& c);
 std::string neutral_stretch_a_left(Cell& c);
 std::string neutral_stretch_ab_left(Cell& c);
 std::string neutral_stretch_ab_right(Cell& c);
+std::string neutral_stretch_b_right(Cell& c);
 // The first input pin (A, B, A_B, B_B) whose li1 holds a second track crossing: its label moved
 // along that li1 to the farthest such crossing where an mcon fits; where the run lies a few nm
 // off the track (as the reference's own pins do) that sliver of li1 is added under the new pin.
@@ -44,5 +45,6 @@ std::string neutral_combined_a_down(Cell& c);   // fill + A down + pin move (lab
 std::string neutral_combined_a_left(Cell& c);   // fill + A left (lab 4 AND, XOR)
 std::string neutral_combined_ab_left(Cell& c);  // fill + A_B left (lab 4 OR)
 std::string neutral_combined_ab_right(Cell& c);  // fill + A_B right + pin move (lab 1)
+std::string neutral_combined_b_right(Cell& c);   // fill + B right (lab 6)
 
 }  // namespace wcl::damage
