@@ -29,9 +29,12 @@ Closeness closeness(const BenchResult& r, const BenchResult& nominal, const Benc
   for (size_t k = 0; k < r.hold_v.size(); ++k) {
     for (const auto& [rail, v] : r.hold_v[k]) {
       const bool high = nominal.hold_v[k].at(rail) > s.vdd / 2;
-      const double m = high ? v - 0.9 * s.vdd : 0.1 * s.vdd - v;
+      const double m = high ? v - s.rail_hi * s.vdd : s.rail_lo * s.vdd - v;
       if (m < c.rail_margin_v) c.rail_margin_v = m, c.rail_where = rail + " in cycle " + std::to_string(k);
     }
+    // A sinusoidal clock's cycle energies are signed (a discharge returns charge to the clock)
+    // and near 0 when the output stays: no relative window means anything there.
+    if (s.clock == ClockShape::Sine) continue;
     const double off = 100 * std::fabs(r.energy_fj[k] - nominal.energy_fj[k]) / nominal.energy_fj[k];
     if (5 - off < c.energy_margin_pts) c.energy_margin_pts = 5 - off, c.energy_where = "cycle " + std::to_string(k);
   }
@@ -43,18 +46,19 @@ std::string describe(const Closeness& c) {
   std::snprintf(b, sizeof b, "%s %.0f mV %s its band, %s energy %.2f points %s the 5 %% window", c.rail_where.c_str(),
                 std::fabs(c.rail_margin_v) * 1e3, c.rail_margin_v >= 0 ? "inside" : "outside", c.energy_where.c_str(),
                 std::fabs(c.energy_margin_pts), c.energy_margin_pts >= 0 ? "inside" : "outside");
+  if (c.energy_where.empty())  // a sinusoidal clock: the rails alone decide
+    std::snprintf(b, sizeof b, "%s %.0f mV %s its band", c.rail_where.c_str(), std::fabs(c.rail_margin_v) * 1e3,
+                  c.rail_margin_v >= 0 ? "inside" : "outside");
   return b;
 }
 
-// The nominal run is in band: one rail of each pair high, the other low.
+// The nominal run is in band: every rail settled, one rail of each dual-rail pair high.
 bool in_band(const BenchResult& r, const BenchSpec& s) {
   for (const auto& cycle : r.hold_v) {
-    int high = 0;
-    for (const auto& [rail, v] : cycle) {
-      if (v >= 0.9 * s.vdd) ++high;
-      else if (v > 0.1 * s.vdd) return false;
-    }
-    if (high != int(s.outputs.size())) return false;
+    for (const auto& [rail, v] : cycle)
+      if (v < s.rail_hi * s.vdd && v > s.rail_lo * s.vdd) return false;
+    for (const DualRail& o : s.outputs)
+      if (!o.f.empty() && (cycle.at(o.t) >= s.rail_hi * s.vdd) == (cycle.at(o.f) >= s.rail_hi * s.vdd)) return false;
   }
   return true;
 }
@@ -115,12 +119,13 @@ AdiabaticChar characterize_adiabatic(BenchSpec base, const std::string& workdir)
   c.temp_c = base.temp_c;
   c.freq_hz = base.freq_hz;
   c.load_f = base.load_f;
+  c.clock = base.clock;
   const std::string dir = workdir + "/" + base.corner;
   std::filesystem::create_directories(dir);
 
   // The nominal run first; then the two constraint searches side by side.
   const BenchResult r = run_bench(base, dir + "/nominal");
-  if (!in_band(r, base))
+  if (!in_band(r, base))  // rail_lo/rail_hi: see BenchSpec
     throw Error("characterization of " + c.cell + " (" + c.corner + "): the nominal run leaves the rails' bands");
   BenchSpec search = base;
   search.sequence = search_sequence(base.inputs.size());
@@ -156,8 +161,15 @@ AdiabaticChar characterize_adiabatic(BenchSpec base, const std::string& workdir)
   // Nominal phases: the input's rising 50 % is T/8 into the cycle, its falling 50 % 5T/8, and
   // the clock's rising 50 % 3T/8. Setup: the latest arrival still in band; hold: the
   // earliest departure still in band, both against the clock's rising 50 %.
-  c.setup_s = (3 * T / 8) - (T / 8 + late);
-  c.hold_s = (5 * T / 8 + early) - (3 * T / 8);
+  if (base.clock == ClockShape::Sine) {
+    // Sine: the inputs switch at the cycle's start (their 50 % after T/400) and hold one period;
+    // the clock's rising 50 % is at T/2.
+    c.setup_s = (T / 2) - (T / 400 + late);
+    c.hold_s = (T + T / 400 + early) - (T / 2);
+  } else {
+    c.setup_s = (3 * T / 8) - (T / 8 + late);
+    c.hold_s = (5 * T / 8 + early) - (3 * T / 8);
+  }
   return c;
 }
 

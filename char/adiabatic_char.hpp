@@ -16,6 +16,7 @@ namespace wcl::charz {
 struct AdiabaticChar {
   std::string cell, corner;
   double vdd = 0, temp_c = 0, freq_hz = 0, load_f = 0;
+  ClockShape clock = ClockShape::Trapezoid;
   EnergyStats energy{};                      // fJ per power-clock cycle over every transition
   std::map<std::string, RailTiming> timing;  // per output rail, mean over the cycles it rose
   double setup_s = 0, hold_s = 0;            // input 50 % to/from the clock's rising 50 %

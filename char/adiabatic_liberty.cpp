@@ -34,6 +34,10 @@ lib::Cell adiabatic_liberty_cell(const AdiabaticChar& c, const AdiabaticPins& p,
   std::vector<std::vector<int>> ones;
   for (const auto& [in, out] : c.truth) {
     const auto t = out.find(p.outputs[0].t), f = out.find(p.outputs[0].f);
+    if (p.outputs[0].f.empty() && t != out.end()) {  // single-rail: the one output alone
+      if (t->second) ones.push_back(in);
+      continue;
+    }
     if (t == out.end() || f == out.end() || t->second == f->second)
       throw Error("cell " + c.cell + ": rails of " + p.outputs[0].t + " are not complementary in the characterization");
     if (t->second) ones.push_back(in);
@@ -56,6 +60,7 @@ lib::Cell adiabatic_liberty_cell(const AdiabaticChar& c, const AdiabaticPins& p,
 
   for (const DualRail& d : p.inputs)
     for (const std::string& rail : {d.t, d.f}) {
+      if (rail.empty()) continue;  // a single-rail input
       lib::Pin in;
       in.name = rail;
       in.direction = "input";
@@ -75,12 +80,13 @@ lib::Cell adiabatic_liberty_cell(const AdiabaticChar& c, const AdiabaticPins& p,
     cell.pins.push_back(in);
   }
   for (const std::string& rail : {p.outputs[0].t, p.outputs[0].f}) {
-    const auto it = c.timing.find(rail);
-    if (it == c.timing.end()) throw Error("cell " + c.cell + ": no timing measured for " + rail);
+    if (rail.empty()) continue;  // a single-rail output
     lib::Pin out;
     out.name = rail;
     out.direction = "output";
     out.function = rail == p.outputs[0].t ? "IQ" : "IQN";
+    const auto it = c.timing.find(rail);
+    if (it == c.timing.end()) throw Error("cell " + c.cell + ": no timing measured for " + rail);
     lib::Timing up, down;
     up.related_pin = down.related_pin = p.pc;
     up.type = "rising_edge";
@@ -96,7 +102,23 @@ lib::Cell adiabatic_liberty_cell(const AdiabaticChar& c, const AdiabaticPins& p,
 }
 
 std::vector<std::string> adiabatic_notes(const AdiabaticChar& c) {
-  std::vector<std::string> notes = {
+  std::vector<std::string> notes = c.clock == ClockShape::Sine ? std::vector<std::string>{
+      "Adiabatic single-rail cell " + c.cell + " (ADCL): the lab bench (char/bench.cpp) at " +
+          lib::fmt_num(c.freq_hz / 1e6) + " MHz, " + lib::fmt_num(c.load_f * 1e15) + " fF on the output, one",
+      "sinusoidal power-clock (vdd/2 falling at each cycle's start, trough T/4, peak 3T/4), rectangular inputs",
+      "switching at each cycle's start, every input transition in one session. Modelled as a flip-flop",
+      "clocked by the power-clock; the output follows the clock through a diode, and only when it",
+      "changes: rising_edge arcs from the clock's rising 50 % to the output's 50 % when it rises,",
+      "falling_edge arcs from the clock's falling 50 % (the cycle's start) to its 50 % when it falls;",
+      "transitions are six times the 50-60 % time (the output swings about Vd to vdd - Vd, so the",
+      "40/60 % band is what every settled output passes). Setup/hold: how far the inputs may move against the clock's",
+      "rising 50 % before a run stops matching the nominal one (the output off its side or inside the",
+      "40/60 % band at 7T/8; cycle energies are signed and not compared), by bisection of half the period",
+      "in steps of T/128, on five cycles of every input rising and falling together. Internal power on",
+      "the clock: the mean energy per clock cycle (pJ) over every input transition, on the rising edge.",
+      "Sensitivity (a change of parasitics that moves the named output by the stated margin flips the",
+      "constraint by one step):",
+  } : std::vector<std::string>{
       "Adiabatic cell " + c.cell + ": the lab bench (char/bench.cpp) at " + lib::fmt_num(c.freq_hz / 1e6) +
           " MHz, " + lib::fmt_num(c.load_f * 1e15) + " fF on each output rail, trapezoidal four-phase",
       "power-clock with quarter-period ramps, inputs shaped as the previous phase's outputs, every input",

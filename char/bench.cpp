@@ -247,15 +247,19 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
       d << ".meas tran " << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + sample_time(s, T)) << "\n";
     if (!s.timing) continue;
     // Crossings for the timing of whichever rail evaluates high; the others fail harmlessly.
+    // A sine's rails rise from its trough (T/4) and fall from the cycle's start, where the
+    // clock crosses vdd/2 falling; they are timed up to the top of the sampling band.
     const std::string pc = "v(" + node(s.pc) + ")";
-    const double up = k * T, down = k * T + T / 2;
+    const bool sine = s.clock == ClockShape::Sine;
+    const double up = k * T + (sine ? T / 4 : 0), down = sine ? std::max(0.0, k * T - T / 8) : k * T + T / 2;
+    const double hi = sine ? s.rail_hi : 0.8;
     d << ".meas tran " << t_name("pcr", 0, k) << " when " << pc << "=" << num(s.vdd / 2) << " rise=1 td=" << num(up) << "\n";
     d << ".meas tran " << t_name("pcf", 0, k) << " when " << pc << "=" << num(s.vdd / 2) << " fall=1 td=" << num(down) << "\n";
     for (size_t r = 0; r < rails.size(); ++r) {
       const std::string v = "v(" + node(rails[r]) + ")";
       const struct { const char* name; double frac; const char* dir; double td; } cross[] = {
-          {"r50", 0.5, "rise", up}, {"r80", 0.8, "rise", up},
-          {"f50", 0.5, "fall", down}, {"f80", 0.8, "fall", down}};
+          {"r50", 0.5, "rise", up}, {"r80", hi, "rise", up},
+          {"f50", 0.5, "fall", down}, {"f80", hi, "fall", down}};
       for (const auto& x : cross)
         d << ".meas tran " << t_name(x.name, r, k) << " when " << v << "=" << num(x.frac * s.vdd) << " " << x.dir
           << "=1 td=" << num(x.td) << "\n";
@@ -276,6 +280,31 @@ std::string describe_status(int status) {
 std::string first_problem(const NgspiceLog& log, const fs::path& path) {
   if (log.problems.empty()) return "no error line in " + path.string();
   return "ngspice says \"" + log.problems.front() + "\" (log " + path.string() + ")";
+}
+
+// A sinusoidal clock's rail changes only with its value: it rises in a cycle after one where it
+// was low, and falls at the start of the next cycle where it is low again. Each rise after
+// cycle 0 is paired with that fall into one RailTiming, kept in the rising cycle; a rise that
+// never falls again is not timed. Both edges are timed between 50 % and rail_hi (the top of
+// the band every settled rail passes) and scaled to a 20-80 % equivalent of the same slope.
+template <class Get>
+void sine_timing(const BenchSpec& s, const std::vector<std::string>& rails, Get get, BenchResult* r) {
+  const double scale = 0.6 / (s.rail_hi - 0.5);
+  const size_t n = r->hold_v.size();
+  auto high = [&](size_t k, const std::string& rail) { return r->hold_v[k].at(rail) > s.vdd / 2; };
+  for (size_t j = 0; j < rails.size(); ++j)
+    for (size_t k = 1; k < n; ++k) {
+      if (!high(k, rails[j]) || high(k - 1, rails[j])) continue;
+      size_t f = k + 1;
+      while (f < n && high(f, rails[j])) ++f;
+      if (f == n) continue;
+      auto t = [&](const char* what, size_t c) {
+        return get(t_name(what, j, c), c, std::string(what) + " crossing of " + rails[j]);
+      };
+      const double pcr = get(t_name("pcr", 0, k), k, "power-clock rise"), pcf = get(t_name("pcf", 0, f), f, "power-clock fall");
+      r->timing[k][rails[j]] = {t("r50", k) - pcr, t("f50", f) - pcf, scale * (t("r80", k) - t("r50", k)),
+                                scale * (t("f50", f) - t("f80", f))};
+    }
 }
 
 }  // namespace
@@ -321,6 +350,7 @@ BenchResult run_bench(const BenchSpec& s, const std::string& workdir) {
     r.hold_v.push_back(hold);
     std::map<std::string, RailTiming> timing;
     for (size_t j = 0; j < rails.size(); ++j) {
+      if (s.clock == ClockShape::Sine) continue;  // after the loop: its edges lie in different cycles
       if (!s.timing || hold[rails[j]] < s.vdd / 2) continue;
       auto t = [&](const char* what) { return get(t_name(what, j, k), k, std::string(what) + " crossing of " + rails[j]); };
       const double pcr = get(t_name("pcr", 0, k), k, "power-clock rise"), pcf = get(t_name("pcf", 0, k), k, "power-clock fall");
@@ -331,7 +361,15 @@ BenchResult run_bench(const BenchSpec& s, const std::string& workdir) {
     }
     r.timing.push_back(timing);
   }
+  if (s.clock == ClockShape::Sine && s.timing) sine_timing(s, rails, get, &r);
   return r;
+}
+
+void single_rail_drive(BenchSpec& s) {
+  for (const DualRail& o : s.outputs)
+    if (!o.f.empty()) return;
+  s.clock = ClockShape::Sine;
+  s.rail_lo = 0.4, s.rail_hi = 0.6;
 }
 
 }  // namespace wcl::charz

@@ -25,6 +25,9 @@ struct BenchSpec {
   std::vector<DualRail> inputs, outputs;
   std::string pc;                       // the power-clock pin
   ClockShape clock = ClockShape::Trapezoid;
+  // Characterization's bands (char/adiabatic_char.hpp): a rail is settled low below rail_lo x vdd
+  // and high above rail_hi x vdd. ADCL swings only Vp - 2 Vd: its cells use lab 6's 40/60 %.
+  double rail_lo = 0.1, rail_hi = 0.9;
   // Discharge inputs (EE-SPFAL, SPGAL): high during the idle phase only, ramps of T/16; their
   // energy counts with the clock's and the supplies'.
   std::vector<std::string> discharge;
@@ -59,6 +62,10 @@ struct BenchResult {
   std::vector<std::map<std::string, RailTiming>> timing;  // per cycle: rails that were high in hold
   double seconds = 0;                                 // ngspice wall time
 };
+
+// The library's single-rail family (ADCL) runs on one sinusoidal power-clock, with the bands
+// of lab 6's spec: sets clock, rail_lo and rail_hi when every output is single-rail.
+void single_rail_drive(BenchSpec& s);
 
 // One ngspice session in workdir (created if needed) covering the whole sequence.
 BenchResult run_bench(const BenchSpec& s, const std::string& workdir);

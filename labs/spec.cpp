@@ -123,7 +123,8 @@ charz::BenchSpec lab_bench(const LabSpec& s, const std::string& netlist, const s
   for (const RailPair& p : s.outputs) b.outputs.push_back({p.t, p.f});
   b.pc = s.power_clock;
   b.clock = s.clock;
-  // A sinusoidal clock's rails are timed by no Liberty arc of the lab bench: energy and levels only.
+  // The grader reads energies and levels only; a sine's timing pairs edges across cycles
+  // (char/bench.cpp), which a damaged candidate need not have.
   if (s.clock == charz::ClockShape::Sine) b.timing = false;
   b.discharge = s.extra_inputs;
   for (const PinSpec& p : s.pins)

@@ -259,6 +259,7 @@ BenchSpec adiabatic_bench(const Target& t, const Corner& k) {
   b.vdd = k.vdd;
   b.corner = k.name;
   b.temp_c = k.temp_c;
+  single_rail_drive(b);
   return b;
 }
 

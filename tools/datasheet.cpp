@@ -147,6 +147,8 @@ Sheet make_sheet(const CellEntry& e, const std::string& cells, const std::string
     b.dc = {{"VPWR", kVdd}, {"VPB", kVdd}, {"VGND", 0}, {"VNB", 0}};
     b.sequence = all_transitions(int(b.inputs.size()));
     b.temp_c = 25;  // the datasheet's corner: tt, 25 C, 1.8 V
+    single_rail_drive(b);
+    const bool single = b.clock == ClockShape::Sine;
     const BenchResult r = run_bench(b, w + "/bench");
     std::vector<std::vector<int>> ones;
     std::vector<std::string> in_names;
@@ -170,11 +172,14 @@ Sheet make_sheet(const CellEntry& e, const std::string& cells, const std::string
     for (const auto& cyc : r.timing)
       for (const auto& [rail, t] : cyc) d += t.rise_delay * 1e9, ++cnt;
     s.ours.delay_ns = cnt ? d / cnt : NAN;
-    s.function = "dual-rail adiabatic gate: " + b.outputs[0].t + " = " + sum_of_products(in_names, ones) + ", " +
+    s.function = single ? "single-rail adiabatic gate (ADCL): " + b.outputs[0].t + " = " + sum_of_products(in_names, ones) +
+                              ", on one sinusoidal power-clock " + n.clock + " (charged in its rise, discharged in its fall)"
+                 : "dual-rail adiabatic gate: " + b.outputs[0].t + " = " + sum_of_products(in_names, ones) + ", " +
                  b.outputs[0].f + " its complement, while the power-clock " + n.clock + " holds" +
                  (n.discharge.empty() ? "" : "; " + n.discharge.front() + " discharges both rails in the idle phase");
     s.kit = in_names.size() == 1 ? &kInv : parity ? &kXor2 : &kNand2;
-    s.ours.note = "power-clock 50 % to the rail's 50 %, Magic " + mode + " extraction";
+    s.ours.note = single ? "no delay on a sinusoidal clock (the output follows it), Magic " + mode + " extraction"
+                         : "power-clock 50 % to the rail's 50 %, Magic " + mode + " extraction";
   } else if (e.kind == CellKind::Logic) {
     const std::string net = extract_netlist(e.name, cells + "/mag", kRepo + "/checks/extract.tcl", w + "/extract", &mode);
     static_energy(s.ours, net, e.name, ins, outs.at(0), w + "/energy");
@@ -226,7 +231,8 @@ std::string page(const Sheet& s, const std::map<std::string, Row>& kits, const s
         << (k < kit.energies.size() ? f(kit.energies[k], "%.5g") : "-") << " |\n";
     std::vector<Bar> bars;
     for (size_t k = 0; k < s.ours.energies.size(); ++k) bars.push_back({s.ours.transitions[k], s.ours.energies[k]});
-    double lo = s.ours.stats.emin * 0.95;
+    // Below the lowest bar, also when it is negative (ADCL's discharges return energy).
+    double lo = std::min(s.ours.stats.emin * 0.95, s.ours.stats.emin * 1.05);
     write_file_atomic(out + "/" + e.name + "_energy.svg",
                       svg_bar_chart(e.name + ": energy per cycle by input transition", bars, "fJ", lo));
     o << "\n![energy per transition](" << e.name << "_energy.svg)\n\nOurs: " << s.ours.note << "; kit: " << kit.note << ".\n";

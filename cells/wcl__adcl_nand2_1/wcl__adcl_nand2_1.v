@@ -29,6 +29,12 @@ module wcl__adcl_nand2_1 (A, B, PC, Y, VPWR, VGND, VPB, VNB);
   // Timing is generated from characterization; edit only via the generator, between the markers.
   specify
     // WCL-SPECIFY-BEGIN
+    $setup(A, posedge PC, 21.625);
+    $hold(posedge PC, A, 35.4062);
+    $setup(B, posedge PC, 21.625);
+    $hold(posedge PC, B, 35.4062);
+    (posedge PC => (Y : 1'b1)) = (16.7125, 16.7125);
+    (negedge PC => (Y : 1'b0)) = (15.85, 15.85);
     // WCL-SPECIFY-END
   endspecify
 endmodule

@@ -2,8 +2,8 @@
 * Sekine, Yokoyama (shared/references/001_014efb493b043e12.txt): a static CMOS NAND2 whose
 * pull-up is fed from the power-clock through a diode and whose pull-down returns to it
 * through a diode. Diodes are diode-connected kit fets: D1 pfets (source PC, gate = drain =
-* PS), D2 nfets (gate = drain = NS, source PC), two in parallel each (lab 6 README, "Diodes":
-* one minimum diode leaves Y outside its sampling band at ss). Every device at the kit minimum
+* PS), D2 nfets (gate = drain = NS, source PC): two D1 and four D2 in parallel (lab 6 README,
+* "Diodes": fewer leave Y's low level outside its band at ss). Every device at the kit minimum
 * W = 0.42 um, L = 0.15 um (the paper uses one size, 0.6/0.18 um, for every device). VPWR and
 * VGND carry no device: the cell draws all its energy from PC; they pass the rows' rails through.
 * Devices: D G S B.
@@ -18,4 +18,6 @@ XNA Y A x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNB x B NS VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XD2A NS NS PC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XD2B NS NS PC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XD2C NS NS PC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XD2D NS NS PC VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ENDS
