@@ -234,15 +234,20 @@ std::string make_deck(const BenchSpec& s, const std::string& workdir) {
   // expressions in .meas lines, and a two-input gate with a discharge input needs more.
   for (size_t i = 0; i < sources.size(); ++i)
     d << "bpw" << i << " pw" << i << " 0 V=-v(" << node(sources[i].pin) << ")*i(" << sources[i].name << ")\n";
+  if (s.pc_current) d << "bipc ipc 0 V=abs(i(vpc))\n";  // a node of its own, as the powers above
   d << "\n.tran " << num(tmax) << " " << num(n * T + T / 100) << " 0 " << num(tmax) << "\n";
   d << ".save";
   for (size_t i = 0; i < sources.size(); ++i) d << " v(pw" << i << ") v(" << node(sources[i].pin) << ")";
   for (const auto& r : rails) d << " v(" << node(r) << ")";
+  if (s.pc_current) d << " v(ipc)";
   d << "\n";
   for (size_t k = 0; k < n; ++k) {
     for (size_t i = 0; i < sources.size(); ++i)
       d << ".meas tran " << e_name(i, k) << " integ v(pw" << i << ") from=" << num(k * T) << " to=" << num((k + 1) * T)
         << "\n";
+    if (s.pc_current)
+      for (const char* m : {"max", "avg"})
+        d << ".meas tran i" << m << "_" << k << " " << m << " v(ipc) from=" << num(k * T) << " to=" << num((k + 1) * T) << "\n";
     for (size_t r = 0; r < rails.size(); ++r)
       d << ".meas tran " << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + sample_time(s, T)) << "\n";
     if (!s.timing) continue;
@@ -348,6 +353,10 @@ BenchResult run_bench(const BenchSpec& s, const std::string& workdir) {
     std::map<std::string, double> hold;
     for (size_t j = 0; j < rails.size(); ++j) hold[rails[j]] = get(h_name(j, k), k, "hold voltage of " + rails[j]);
     r.hold_v.push_back(hold);
+    if (s.pc_current) {
+      r.pc_peak_ua.push_back(1e6 * get("imax_" + std::to_string(k), k, "peak power-clock current"));
+      r.pc_mean_ua.push_back(1e6 * get("iavg_" + std::to_string(k), k, "mean power-clock current"));
+    }
     std::map<std::string, RailTiming> timing;
     for (size_t j = 0; j < rails.size(); ++j) {
       if (s.clock == ClockShape::Sine) continue;  // after the loop: its edges lie in different cycles

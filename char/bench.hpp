@@ -42,6 +42,9 @@ struct BenchSpec {
   // Measure the rails' crossings for timing (Liberty). Off: energy and hold values only - at
   // 100 MHz the last cycle's recovery outlasts the run, and a summary of energies needs none.
   bool timing = true;
+  // Measure the power-clock's current per cycle (peak and mean of its magnitude), as the ADCL
+  // paper's Table I reports it per input pattern. Off: the deck is as before.
+  bool pc_current = false;
 };
 
 // The deck text (also written by run_bench to <workdir>/<subckt>.cir). Checks the spec
@@ -60,6 +63,7 @@ struct BenchResult {
   std::vector<double> energy_fj;                      // one per cycle of s.sequence, cycle 0 included
   std::vector<std::map<std::string, double>> hold_v;  // per cycle: output rail pin -> volts mid-hold
   std::vector<std::map<std::string, RailTiming>> timing;  // per cycle: rails that were high in hold
+  std::vector<double> pc_peak_ua, pc_mean_ua;          // per cycle, with pc_current: |I(PC)| peak and mean, uA
   double seconds = 0;                                 // ngspice wall time
 };
 

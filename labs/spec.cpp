@@ -68,6 +68,19 @@ LabSpec read_spec(const std::string& dir) {
       need(2);
       s.paper_gate = t[1];
       s.paper_style = t[2];
+    } else if (k == "table_mhz") {
+      if (t.size() < 2) fail("table_mhz takes one or more frequencies in MHz");
+      s.table_mhz.clear();
+      for (size_t i = 1; i < t.size(); ++i) {
+        s.table_mhz.push_back(std::stod(t[i]));
+        if (!(s.table_mhz.back() > 0)) fail("table_mhz: frequencies must be positive");
+      }
+    } else if (k == "paper_currents") {
+      need(2);
+      s.paper_currents = fs::absolute(fs::path(dir) / t[1]).lexically_normal().string();
+      s.paper_currents_hz = std::stod(t[2]) * 1e6;
+      if (!fs::exists(s.paper_currents)) fail("paper table " + s.paper_currents + " not found");
+      if (!(s.paper_currents_hz > 0)) fail("paper_currents needs a positive frequency in MHz");
     } else if (k == "evaluates_in") {
       need(1);
       if (t[1] != "evaluate") fail("only gates evaluating in the evaluate phase are supported");

@@ -29,6 +29,11 @@ struct LabSpec {
   double sample_lo = 0.3, sample_hi = 0.7;
   std::vector<std::string> extra_inputs;  // driven inputs outside the dual-rail pairs (e.g. a discharge)
   std::string paper_gate, paper_style;    // the row of the paper's Table I it compares with
+  // A paper table of the supply current per input pattern (lab 6: tests/cases/paper_adcl_table1.tsv)
+  // and the frequency it was measured at; the labs table sets the gate's own currents beside it.
+  std::string paper_currents;  // absolute path, or empty
+  double paper_currents_hz = 0;
+  std::vector<double> table_mhz = {1, 10, 100};  // the labs table's frequencies ("table_mhz")
   std::vector<PinSpec> pins;
   // One row per input combination: input true-rail name -> value, output rail -> value.
   std::vector<std::map<std::string, int>> truth;

@@ -1,7 +1,9 @@
 // The labs' summary table: every lab's reference gate after extraction, at 1, 10 and 100 MHz
-// and at tt and ss (10 fF per rail, 1.8 V), beside the paper's Table I row for the same gate
+// (or the frequencies its spec names) and at tt and ss (10 fF per rail, 1.8 V), beside the paper's Table I row for the same gate
 // and style. A run whose hold-phase outputs break the spec's truth table is written FAIL with
-// the cycle and rail that broke it, never left out.
+// the cycle and rail that broke it, never left out. A spec with a paper table of supply
+// currents (lab 6, the ADCL paper's Table I) also gets its gate's power-clock current per input
+// pattern at that table's frequency, tt, beside the paper's columns.
 //   labs_table --cells build/cells --work DIR --out build/labs.md
 #include <algorithm>
 #include <cmath>
@@ -27,7 +29,6 @@ namespace {
 
 const std::string kRepo = WCL_SOURCE_DIR;
 constexpr double kVdd = 1.8;
-const double kFreqs[] = {1e6, 10e6, 100e6};
 const char* const kCorners[] = {"tt", "ss"};
 
 struct Run {
@@ -41,6 +42,8 @@ struct Gate {
   int sites = 0;
   std::string netlist, error;
   std::vector<Run> runs;
+  Run currents_run;  // at spec.paper_currents_hz, tt, when the spec names a current table
+  std::map<std::string, std::pair<double, double>> currents;  // pattern "AB" -> (peak, mean |I(PC)|) uA
 };
 
 std::string f(double v, const char* fmt = "%.4g") {
@@ -49,18 +52,34 @@ std::string f(double v, const char* fmt = "%.4g") {
   return b;
 }
 
-Run bench(const Gate& g, double freq, const std::string& corner, const std::string& work) {
+// currents: also the power-clock's current per input pattern (the cycle's inputs), the
+// largest peak and the mean of the cycles' means over every cycle after the first.
+Run bench(const Gate& g, double freq, const std::string& corner, const std::string& work,
+          std::map<std::string, std::pair<double, double>>* currents = nullptr) {
   Run r{freq, corner, "", {}};
   charz::BenchSpec b = labs::lab_bench(g.spec, g.netlist, g.spec.cell, kVdd);
   b.freq_hz = freq;
   b.corner = corner;
   b.timing = false;  // energies and hold values are all the table shows
+  b.pc_current = currents != nullptr;
   try {
     const charz::BenchResult res = charz::run_bench(b, work);
+    if (currents) {
+      std::map<std::string, int> n;
+      for (size_t k = 1; k < b.sequence.size(); ++k) {
+        std::string pattern;
+        for (int v : b.sequence[k]) pattern += char('0' + v);
+        auto& [peak, mean] = (*currents)[pattern];
+        peak = std::max(peak, res.pc_peak_ua[k]);
+        mean += res.pc_mean_ua[k];
+        ++n[pattern];
+      }
+      for (auto& [pattern, c] : *currents) c.second /= n[pattern];
+    }
     for (size_t k = 0; k < b.sequence.size() && r.fail.empty(); ++k)
       for (const auto& [rail, want] : labs::expected_outputs(g.spec, b.sequence[k])) {
         const double v = res.hold_v[k].at(rail);
-        if (want ? v < 0.7 * kVdd : v > 0.3 * kVdd) {
+        if (want ? v < g.spec.sample_hi * kVdd : v > g.spec.sample_lo * kVdd) {
           r.fail = "cycle " + std::to_string(k) + ": " + rail + " at " + f(v, "%.2f") + " V, wanted " +
                    (want ? "high" : "low");
           break;
@@ -91,8 +110,9 @@ std::map<std::string, std::vector<std::string>> paper_rows() {
 
 const cli::Usage kUsage{
     "labs_table", "usage: labs_table --cells build/cells --work DIR --out FILE.md",
-    "Runs every lab reference after extraction at 1, 10 and 100 MHz, tt and ss, and writes the\n"
-    "table beside the paper's Table I to FILE.md (a run that breaks the truth table is a FAIL row).\n"
+    "Runs every lab reference after extraction at 1, 10 and 100 MHz (or its spec's table_mhz), tt and ss,\n"
+    "and writes the table beside the paper's Table I to FILE.md (a run that breaks the truth table is a\n"
+    "FAIL row); a spec naming paper_currents also gets its power-clock current per input pattern.\n"
     "options:\n"
     "  --cells DIR   gen_cells output (required)\n"
     "  --work DIR    extraction and ngspice run folders (required)\n"
@@ -141,11 +161,19 @@ int main(int argc, char** argv) {
     std::vector<std::pair<Gate*, std::future<Run>>> runs;
     for (Gate& g : gates)
       if (g.error.empty())
-        for (double fr : kFreqs)
+        for (double mhz : g.spec.table_mhz)
           for (const char* k : kCorners)
-            runs.emplace_back(&g, std::async(std::launch::async, [&g, fr, k, work] {
+            runs.emplace_back(&g, std::async(std::launch::async, [&g, fr = mhz * 1e6, k, work] {
                                 return bench(g, fr, k, work + "/" + g.spec.cell + "/" + k + "_" + f(fr / 1e6, "%g") + "MHz");
                               }));
+    std::vector<std::pair<Gate*, std::future<Run>>> current_runs;
+    for (Gate& g : gates)
+      if (g.error.empty() && !g.spec.paper_currents.empty())
+        current_runs.emplace_back(&g, std::async(std::launch::async, [&g, work] {
+                                    return bench(g, g.spec.paper_currents_hz, "tt",
+                                                 work + "/" + g.spec.cell + "/tt_currents", &g.currents);
+                                  }));
+    for (auto& [g, r] : current_runs) g->currents_run = r.get();
     for (auto& [g, r] : runs) {
       g->runs.push_back(r.get());
       std::cout << "labs_table: " << g->spec.cell << " " << g->runs.back().corner << " " << f(g->runs.back().freq / 1e6, "%g")
@@ -184,6 +212,60 @@ int main(int argc, char** argv) {
             << p->second[8] << " |\n";
         else
           o << " | | | | |\n";
+      }
+    }
+    for (const Gate& g : gates) {
+      if (!g.error.empty() || g.spec.paper_currents.empty()) continue;
+      const Run& r = g.currents_run;
+      const std::string mhz = f(g.spec.paper_currents_hz / 1e6, "%g");
+      o << "\n## Lab " << g.spec.lab << ", " << g.spec.title << ", beside the supply currents of "
+        << fs::path(g.spec.paper_currents).filename().string() << "\n\n"
+        << "Ours: the lab bench after extraction at " << mhz << " MHz (the paper's rate), tt, 27 C, 1.8 V, 10 fF, "
+        << "every input transition; per input pattern (the cycle's inputs) the largest peak of |I(PC)| over its "
+        << "cycles and the mean over its cycles of |I(PC)| averaged over the cycle; the Avg. row is the mean of "
+        << "the patterns. Paper: peak supply current per input pattern, 0.18 um, its own devices and load.\n\n";
+      if (!r.fail.empty()) {
+        o << "FAIL: " << r.fail << "\n";
+        continue;
+      }
+      o << "Energy per cycle at " << mhz << " MHz: Emax " << f(r.stats.emax) << " fJ, Emin " << f(r.stats.emin)
+        << " fJ, Eav " << f(r.stats.eav) << " fJ, %NED " << f(r.stats.ned_pct, "%.3g") << ", %NSD "
+        << f(r.stats.nsd_pct, "%.3g") << ".\n\n";
+      std::vector<std::vector<std::string>> paper;
+      std::istringstream in(read_file(g.spec.paper_currents));
+      std::string head;
+      for (std::string line; std::getline(in, line);) {
+        if (line.rfind("# pattern", 0) == 0) head = line.substr(2);
+        if (line.empty() || line[0] == '#') continue;
+        std::vector<std::string> t;
+        std::istringstream ts(line);
+        for (std::string w; std::getline(ts, w, '\t');) t.push_back(w);
+        paper.push_back(t);
+      }
+      std::vector<std::string> cols;
+      {
+        std::istringstream ts(head);
+        for (std::string w; std::getline(ts, w, '\t');) cols.push_back(w);
+      }
+      o << "| pattern | ours peak (uA) | ours mean (uA) |";
+      for (size_t i = 1; i < cols.size(); ++i) o << " paper " << cols[i].substr(0, cols[i].rfind("_uA")) << " (uA) |";
+      o << "\n|---|---|---|";
+      for (size_t i = 1; i < cols.size(); ++i) o << "---|";
+      o << "\n";
+      double peak_sum = 0, mean_sum = 0;
+      for (const auto& row : paper) {
+        const bool avg = row[0] == "Avg.";
+        const auto it = g.currents.find(row[0]);
+        double peak = 0, mean = 0;
+        if (avg) {
+          peak = peak_sum / g.currents.size(), mean = mean_sum / g.currents.size();
+        } else if (it != g.currents.end()) {
+          peak = it->second.first, mean = it->second.second;
+          peak_sum += peak, mean_sum += mean;
+        }
+        o << "| " << row[0] << " | " << f(peak) << " | " << f(mean) << " |";
+        for (size_t i = 1; i < row.size(); ++i) o << " " << row[i] << " |";
+        o << "\n";
       }
     }
     write_file_atomic(out, o.str());

@@ -95,6 +95,33 @@ TEST(Bench, WaveformsFollowTheFourPhases) {
   EXPECT_NE(d.find("cload0 n_out 0 1e-14"), std::string::npos);
 }
 
+// Lab 6: single-rail pins and one sinusoidal clock; the inputs are rectangular and switch at
+// each cycle's start, the output is sampled at 7T/8, and no complement source is written.
+TEST(Bench, SineClockDrivesSingleRailPins) {
+  BenchSpec s;
+  s.netlist = (wcl::test::kRepo / "tests/cases/lab6_adcl_nand2/wcl__adcl_nand2_1.cdl").string();
+  s.subckt = "wcl__adcl_nand2_1";
+  s.inputs = {{"A", ""}, {"B", ""}};
+  s.outputs = {{"Y", ""}};
+  s.pc = "PC";
+  s.dc = {{"VPWR", 1.8}, {"VPB", 1.8}, {"VGND", 0}, {"VNB", 0}};
+  s.sequence = {{0, 0}, {1, 1}};
+  single_rail_drive(s);
+  EXPECT_EQ(s.clock, ClockShape::Sine);
+  const std::string d = make_deck(s, "/tmp/unused");
+  EXPECT_NE(d.find("vpc n_pc 0 SIN(0.9 0.9 10000000 0 0 180)\n"), std::string::npos) << d;
+  EXPECT_NE(d.find("vin0t n_a 0 PWL(\n+ 0 0\n+ 5e-10 0\n+ 1e-07 0\n+ 1.005e-07 1.8)\n"), std::string::npos) << d;
+  EXPECT_EQ(d.find("vin0f"), std::string::npos) << d;
+  EXPECT_NE(d.find(".meas tran h_0_1 find v(n_y) at=1.875e-07"), std::string::npos) << d;
+  EXPECT_NE(d.find("cload0 n_y 0 1e-14"), std::string::npos);
+  EXPECT_EQ(d.find("cload1"), std::string::npos);
+  // The trapezoidal bench of a dual-rail cell is untouched by the rule.
+  BenchSpec b = buf_spec();
+  single_rail_drive(b);
+  EXPECT_EQ(b.clock, ClockShape::Trapezoid);
+  EXPECT_EQ(b.rail_hi, 0.9);
+}
+
 TEST(Bench, LogParserFindsValuesAndProblems) {
   const auto log = read_ngspice_log("e_0_1               =   4.84728e-15 from=  1e-07 to=  2e-07\n"
                                     "Error: measure  e_0_2  (INTEG) : out of interval\n");

@@ -75,6 +75,25 @@ TEST(LabSpec, Lab1SpecReadsAndAnswersTheTruthTable) {
   EXPECT_THROW(labs::find_spec_dir(test::kRepo.string(), 99), Error);
 }
 
+TEST(LabSpec, Lab6SpecIsSingleRailOnASine) {
+  const labs::LabSpec s = labs::read_spec(labs::find_spec_dir(test::kRepo.string(), 6));
+  EXPECT_EQ(s.cell, "wcl__adcl_nand2_1");
+  ASSERT_EQ(s.inputs.size(), 2u);
+  EXPECT_EQ(s.inputs[0].f, "");
+  EXPECT_EQ(s.clock, charz::ClockShape::Sine);
+  EXPECT_DOUBLE_EQ(s.sample_lo, 0.4);
+  EXPECT_DOUBLE_EQ(s.sample_hi, 0.6);
+  EXPECT_EQ(s.table_mhz, (std::vector<double>{10, 13.56}));
+  EXPECT_DOUBLE_EQ(s.paper_currents_hz, 13.56e6);
+  const auto y = labs::expected_outputs(s, {1, 1});
+  EXPECT_EQ(y.size(), 1u);
+  EXPECT_EQ(y.at("Y"), 0);
+  EXPECT_EQ(labs::expected_outputs(s, {0, 1}).at("Y"), 1);
+  const charz::BenchSpec b = labs::lab_bench(s, s.schematic, s.cell, 1.8);
+  EXPECT_EQ(b.clock, charz::ClockShape::Sine);
+  EXPECT_EQ(b.inputs[1].t, "B");
+}
+
 TEST(LabSpec, BadSpecsAreErrors) {
   const auto dir = test::scratch("spec_bad");
   write(dir, "spec.txt", "cell x\nfrobnicate 3\n");
@@ -83,6 +102,13 @@ TEST(LabSpec, BadSpecsAreErrors) {
   write(dir, "spec.txt",
         "cell x\nschematic x.cdl\npower_clock PC\ninput A A_B\noutput Y Y_B\npin A input signal\ntruth A=0 Y=0 Y_B=1\n");
   EXPECT_NE(test::error_message([&] { labs::read_spec(dir.string()); }).find("needs 2 rows"), std::string::npos);
+  write(dir, "spec.txt", "cell x\nsample_levels 0.7 0.3\n");
+  EXPECT_NE(test::error_message([&] { labs::read_spec(dir.string()); }).find("spec.txt:2: sample_levels"), std::string::npos);
+  write(dir, "spec.txt", "cell x\npower_clock_shape square\n");
+  EXPECT_NE(test::error_message([&] { labs::read_spec(dir.string()); }).find("power_clock_shape is sine or trapezoid"),
+            std::string::npos);
+  write(dir, "spec.txt", "cell x\ninput A B C\n");
+  EXPECT_NE(test::error_message([&] { labs::read_spec(dir.string()); }).find("spec.txt:2: 'input' takes"), std::string::npos);
 }
 
 TEST(TemplateCheck, PassesTheReferenceAndNamesWhatIsWrong) {

@@ -55,10 +55,13 @@ bound, functional sampling). Only a passing candidate gets an area score: its wi
 divided by the reference's, so 1.00 is the reference and lower wins. A failing one shows "no
 score". `grade` exits 0 on PASS, 1 when a check failed, 2 on bad usage (`grade --help`). Labs with more than one gate take `GATE=` (`make grade LAB=4 GATE=wcs_xor`). Each lab's
 derivation is in its spec folder: `tests/cases/lab1_wcs_buf/`, `lab2_eespfal_and/`,
-`lab3_spgal_and/`, `lab4_wcs_and/` (the page for all three lab-4 gates).
+`lab3_spgal_and/`, `lab4_wcs_and/` (the page for all three lab-4 gates), `lab6_adcl_nand2/` (the
+single-rail ADCL NAND2 on one sinusoidal power-clock).
 
 `make` grades every reference and writes `build/labs.md`: each reference gate after extraction
-at 1, 10 and 100 MHz, tt and ss, set beside the paper's Table I row for the same gate.
+at 1, 10 and 100 MHz (lab 6: 10 and 13.56 MHz), tt and ss, set beside the paper's Table I row for
+the same gate; lab 6 also with its power-clock current per input pattern beside the ADCL paper's
+Table I (`tests/cases/paper_adcl_table1.tsv`).
 
 ## Views of every cell
 
@@ -125,6 +128,7 @@ requires byte-identical netlists.
 | wcl__wcs_and2_1 | 26 | WCS-QuAL AND/NAND, balanced dual-rail wiring (lab 4 reference) |
 | wcl__wcs_or2_1 | 26 | WCS-QuAL OR/NOR, same plan as the AND (lab 4 reference) |
 | wcl__wcs_xor2_1 | 26 | WCS-QuAL XOR/XNOR, same plan as the AND (lab 4 reference) |
+| wcl__adcl_nand2_1 | 9 | ADCL NAND2, single-rail: Y = !(A & B) on one sinusoidal power-clock PC (lab 6 reference) |
 
 Tap and fill cells have no devices; LVS proves them in a bench
 (`tests/cases/lvs_bench/`): the tap alone must bias an inverter, a fill must carry the
