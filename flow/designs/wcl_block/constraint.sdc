@@ -15,3 +15,9 @@ set_output_delay 15.0 -clock pc0 [get_ports {out out_b}]
 set_input_delay 5.0 -clock pc0 [get_ports {x dis_n*}]
 set_output_delay 5.0 -clock pc0 [get_ports {y y_n one zero}]
 set_load 0.005 [all_outputs]
+# The ADCL NAND2's sinusoidal power-clock at 10 MHz: its cycle starts at vdd/2 falling (the
+# clock's fall at 0), rises through vdd/2 at 50 ns; c and d switch at the cycle's start, as CMOS
+# pulses, and nand_y is read a cycle later.
+create_clock -name pcs -period $period -waveform [list [expr {$period / 2.0}] $period] [get_ports pc_sine]
+set_input_delay 0.0 -clock pcs -clock_fall [get_ports {c d}]
+set_output_delay 5.0 -clock pcs -clock_fall [get_ports nand_y]

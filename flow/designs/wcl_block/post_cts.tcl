@@ -2,7 +2,7 @@
 set block [ord::get_db_block]
 set found 0
 foreach net [$block getNets] {
-  if {![regexp {^pc\[[0-3]\]$} [$net getName]]} continue
+  if {![regexp {^(pc\[[0-3]\]|pc_sine)$} [$net getName]]} continue
   incr found
   if {![$net isDoNotTouch]} { error "post_cts: [$net getName] lost dont_touch" }
   foreach it [$net getITerms] {
@@ -12,4 +12,4 @@ foreach net [$block getNets] {
   }
   puts "post_cts: [$net getName] port -> [llength [$net getITerms]] PC pins, no buffer"
 }
-if {$found != 4} { error "post_cts: found $found power-clock nets, expected 4" }
+if {$found != 5} { error "post_cts: found $found power-clock nets, expected 5" }
