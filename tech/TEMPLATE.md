@@ -41,6 +41,17 @@ Dual-rail gates use the same frame with a plan of their own between the rails:
 | balance, lab 4 | the mirror plan plus five li1 trims per gate (`wcs2.hpp`, `Trim`): the g-pair's lower row and the B-pair's upper row continued outward, the internal nodes' joins shortened, OUT's row continued past its latch column; fitted on extracted netlists, checked by simulation at tt and ss | the internal nodes (0.70 fJ/fF) and the rails' couplings to the high inputs (3.76 fJ/fF) must be even over the four input states (lab 4 README, "Balance trims") |
 | nwell extension (lab 1) | nwell down to y = 1.15 um for x = 0.64 .. w - 0.64 um | both rail rows over the 1.8 V well alike; 0.495 um from the n strip (diff/tap.9 0.34); two abutting extensions 1.28 um apart (nwell.2a 1.27) |
 
+## Single-rail cells (ADCL, `cells/wcl__adcl_nand2_1/plan.hpp`)
+
+The lab-6 NAND2 uses the adiabatic strips, rows and contact pitch above, without the mirror:
+
+| item | value | why |
+|---|---|---|
+| plan | p: PC, D1, PS, A, Y, B, PS, D1, PC; n: Y, A, x, B, NS, then four D2 fingers between NS and PC contacts | a static NAND2 (A and B shared by nfet and pfet) with its supply and return diodes on the power-clock |
+| diodes | diode-connected minimum fets in parallel: two pfets (D1), four nfets (D2) | the output's levels at ss (lab 6 README, "Diodes") |
+| power-clock | li1 strip on track 7 from the p sources; met1 columns from the n PC contacts | as the dual-rail cells |
+| pins | A, B on row b at x 0.72 / 1.68 um; Y on its n drain at x 0.72 um | a via there clears Y's and PC's met1 columns |
+
 ## Body tie of the latch pfets (measured, issue 12)
 
 The latch pfets' sources are on the power-clock. Their body could be the row's nwell (VPB,
