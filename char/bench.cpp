@@ -45,7 +45,10 @@ std::vector<Source> energy_sources(const BenchSpec& s) {
 
 std::vector<std::string> output_rails(const BenchSpec& s) {
   std::vector<std::string> v;
-  for (const DualRail& o : s.outputs) v.insert(v.end(), {o.t, o.f});
+  for (const DualRail& o : s.outputs) {
+    v.push_back(o.t);
+    if (!o.f.empty()) v.push_back(o.f);
+  }
   return v;
 }
 
@@ -91,8 +94,14 @@ void check_binding(const BenchSpec& s, const std::vector<std::string>& ports) {
       throw Error(cell + ": " + role + " pin " + pin + " is not a port of .subckt " + s.subckt);
     if (!driven.insert(lower(pin)).second) throw Error(cell + ": pin " + pin + " is named twice in the spec");
   };
-  for (const DualRail& i : s.inputs) use(i.t, "input"), use(i.f, "input");
-  for (const DualRail& o : s.outputs) use(o.t, "output"), use(o.f, "output");
+  for (const DualRail& i : s.inputs) {
+    use(i.t, "input");
+    if (!i.f.empty()) use(i.f, "input");
+  }
+  for (const DualRail& o : s.outputs) {
+    use(o.t, "output");
+    if (!o.f.empty()) use(o.f, "output");
+  }
   use(s.pc, "power-clock");
   for (const std::string& d : s.discharge) use(d, "discharge");
   for (const auto& [pin, v] : s.dc) use(pin, "dc");
@@ -124,6 +133,13 @@ std::string pwl_vector(const Pwl& p) {
   for (const auto& [t, v] : p) o << " " << num(t) << " " << num(v);
   o << " ]";
   return o.str();
+}
+
+// SIN parameters as deck text, in the order ngspice takes them.
+std::string sine_text(const std::vector<double>& p) {
+  std::string t;
+  for (double x : p) t += (t.empty() ? "" : " ") + num(x);
+  return t;
 }
 
 // A discharge input: high through the idle phase, with T/16 ramps inside it.
@@ -169,25 +185,53 @@ Pwl rail_pwl(const BenchSpec& s, double T, size_t input, int when) {
   return o;
 }
 
+// A rectangular (CMOS-compatible) input for the sinusoidal clock: it takes cycle k's value
+// with an edge of T/200 from the cycle's start, plus the input shift.
+Pwl rect_pwl(const BenchSpec& s, double T, size_t input, int when) {
+  Pwl o;
+  const double edge = T / 200;
+  for (size_t k = 0; k < s.sequence.size(); ++k) {
+    const double t0 = k * T + s.input_shift_s, hi = s.sequence[k][input] == when ? s.vdd : 0;
+    if (k == 0) o.emplace_back(std::min(0.0, t0), hi);
+    if (k > 0) o.emplace_back(t0, s.sequence[k - 1][input] == when ? s.vdd : 0);
+    o.emplace_back(t0 + edge, hi);
+  }
+  return o;
+}
+
+// The sine power-clock's SIN parameters: phase 180 degrees, so vdd/2 falling at t = 0, trough
+// at T/4, peak at 3T/4.
+std::vector<double> pc_sine(const BenchSpec& s) { return {s.vdd / 2, s.vdd / 2, s.freq_hz, 0, 0, 180}; }
+
+// When the outputs are sampled in each cycle: mid-hold, or after the sine's peak.
+double sample_time(const BenchSpec& s, double T) { return s.clock == ClockShape::Sine ? 7 * T / 8 : 5 * T / 8; }
+
+Pwl input_pwl(const BenchSpec& s, double T, size_t input, int when) {
+  return s.clock == ClockShape::Sine ? rect_pwl(s, T, input, when) : rail_pwl(s, T, input, when);
+}
+
 // Every driven source of the deck with its waveform: name, node, DC volts or PWL points.
 struct Drive {
   std::string name, node;
   bool dc = false;
   double volts = 0;
   Pwl pwl;
+  std::vector<double> sine;  // SIN parameters instead of the PWL, when not empty
 };
 std::vector<Drive> drives(const BenchSpec& s) {
   const double T = 1 / s.freq_hz;
-  std::vector<Drive> v{{"vpc", node(s.pc), false, 0, pc_pwl(s, T)}};
+  std::vector<Drive> v{s.clock == ClockShape::Sine ? Drive{"vpc", node(s.pc), false, 0, {}, pc_sine(s)}
+                                                    : Drive{"vpc", node(s.pc), false, 0, pc_pwl(s, T), {}}};
   const auto sources = energy_sources(s);
   for (size_t i = 1; i < sources.size(); ++i)
     if (s.dc.count(sources[i].pin))
-      v.push_back({sources[i].name, node(sources[i].pin), true, s.dc.at(sources[i].pin), {}});
+      v.push_back({sources[i].name, node(sources[i].pin), true, s.dc.at(sources[i].pin), {}, {}});
     else
-      v.push_back({sources[i].name, node(sources[i].pin), false, 0, discharge_pwl(s, T)});
+      v.push_back({sources[i].name, node(sources[i].pin), false, 0, discharge_pwl(s, T), {}});
   for (size_t i = 0; i < s.inputs.size(); ++i) {
-    v.push_back({"vin" + std::to_string(i) + "t", node(s.inputs[i].t), false, 0, rail_pwl(s, T, i, 1)});
-    v.push_back({"vin" + std::to_string(i) + "f", node(s.inputs[i].f), false, 0, rail_pwl(s, T, i, 0)});
+    v.push_back({"vin" + std::to_string(i) + "t", node(s.inputs[i].t), false, 0, input_pwl(s, T, i, 1), {}});
+    if (!s.inputs[i].f.empty())
+      v.push_back({"vin" + std::to_string(i) + "f", node(s.inputs[i].f), false, 0, input_pwl(s, T, i, 0), {}});
   }
   return v;
 }
@@ -204,17 +248,26 @@ std::string measure_lines(const BenchSpec& s, const std::string& keyword, const 
     for (size_t i = 0; i < sources.size(); ++i)
       d << keyword << prefix << e_name(i, k) << " integ v(pw" << i << ") from=" << num(k * T)
         << " to=" << num((k + 1) * T) << "\n";
+    if (s.pc_current)
+      for (const char* m : {"max", "avg"})
+        d << keyword << prefix << "i" << m << "_" << k << " " << m << " v(ipc) from=" << num(k * T)
+          << " to=" << num((k + 1) * T) << "\n";
+    const double at = sample_time(s, T);
     for (size_t r = 0; r < rails.size(); ++r)
-      d << keyword << prefix << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + 5 * T / 8)
-        << "\n";
+      d << keyword << prefix << h_name(r, k) << " find v(" << node(rails[r]) << ") at=" << num(k * T + at) << "\n";
+    // The rails' range over the quarter around the sample: the hold phase of the trapezoid.
     for (size_t r = 0; r < rails.size(); ++r)
       for (const char* which : {"hi", "lo"})
         d << keyword << prefix << x_name(which, r, k) << " " << (which[0] == 'h' ? "max" : "min") << " v("
-          << node(rails[r]) << ") from=" << num(k * T + T / 2) << " to=" << num(k * T + 3 * T / 4) << "\n";
+          << node(rails[r]) << ") from=" << num(k * T + at - T / 8) << " to=" << num(k * T + at + T / 8) << "\n";
     if (!s.timing) continue;
     // Crossings for the timing of whichever rail evaluates high; the others fail harmlessly.
+    // A sine's rails rise from its trough (T/4) and fall from the cycle's start, where the
+    // clock crosses vdd/2 falling; they are timed up to the top of the sampling band.
     const std::string pc = "v(" + node(s.pc) + ")";
-    const double up = k * T, down = k * T + T / 2;
+    const bool sine = s.clock == ClockShape::Sine;
+    const double up = k * T + (sine ? T / 4 : 0), down = sine ? std::max(0.0, k * T - T / 8) : k * T + T / 2;
+    const double hi = sine ? s.rail_hi : 0.8;
     d << keyword << prefix << t_name("pcr", 0, k) << " when " << pc << "=" << num(s.vdd / 2) << " rise=1 td=" << num(up)
       << "\n";
     d << keyword << prefix << t_name("pcf", 0, k) << " when " << pc << "=" << num(s.vdd / 2) << " fall=1 td=" << num(down)
@@ -222,8 +275,8 @@ std::string measure_lines(const BenchSpec& s, const std::string& keyword, const 
     for (size_t r = 0; r < rails.size(); ++r) {
       const std::string v = "v(" + node(rails[r]) + ")";
       const struct { const char* name; double frac; const char* dir; double td; } cross[] = {
-          {"r50", 0.5, "rise", up}, {"r80", 0.8, "rise", up},
-          {"f50", 0.5, "fall", down}, {"f80", 0.8, "fall", down}};
+          {"r50", 0.5, "rise", up}, {"r80", hi, "rise", up},
+          {"f50", 0.5, "fall", down}, {"f80", hi, "fall", down}};
       for (const auto& x : cross)
         d << keyword << prefix << t_name(x.name, r, k) << " when " << v << "=" << num(x.frac * s.vdd) << " " << x.dir
           << "=1 td=" << num(x.td) << "\n";
@@ -247,7 +300,9 @@ std::string circuit(const BenchSpec& s, const std::vector<std::string>& ports, c
   d << ".option reltol=1e-5 abstol=1e-14 vntol=1e-7\n" << (klu ? ".options klu\n" : "") << "\n";
 
   for (const Drive& v : drives(s))
-    d << v.name << " " << v.node << " 0 " << (v.dc ? "DC " + num(v.volts) : "PWL(" + pwl_text(v.pwl) + ")") << "\n";
+    d << v.name << " " << v.node << " 0 "
+      << (v.dc ? "DC " + num(v.volts) : !v.sine.empty() ? "SIN(" + sine_text(v.sine) + ")" : "PWL(" + pwl_text(v.pwl) + ")")
+      << "\n";
   d << "\nxdut";
   for (const auto& p : ports) d << " " << node(p);
   d << " " << s.subckt << "\n";
@@ -262,6 +317,7 @@ std::string circuit(const BenchSpec& s, const std::vector<std::string>& ports, c
   const auto sources = energy_sources(s);
   for (size_t i = 0; i < sources.size(); ++i)
     d << "bpw" << i << " pw" << i << " 0 V=-v(" << node(sources[i].pin) << ")*i(" << sources[i].name << ")\n";
+  if (s.pc_current) d << "bipc ipc 0 V=abs(i(vpc))\n";  // a node of its own, as the powers above
   return d.str();
 }
 
@@ -271,6 +327,7 @@ std::string save_line(const BenchSpec& s) {
   for (size_t i = 0; i < energy_sources(s).size(); ++i)
     d << " v(pw" << i << ") v(" << node(energy_sources(s)[i].pin) << ")";
   for (const auto& r : output_rails(s)) d << " v(" << node(r) << ")";
+  if (s.pc_current) d << " v(ipc)";
   d << "\n";
   return d.str();
 }
@@ -314,6 +371,31 @@ std::string first_problem(const NgspiceLog& log, const fs::path& path) {
   return "ngspice says \"" + log.problems.front() + "\" (log " + path.string() + ")";
 }
 
+// A sinusoidal clock's rail changes only with its value: it rises in a cycle after one where it
+// was low, and falls at the start of the next cycle where it is low again. Each rise after
+// cycle 0 is paired with that fall into one RailTiming, kept in the rising cycle; a rise that
+// never falls again is not timed. Both edges are timed between 50 % and rail_hi (the top of
+// the band every settled rail passes) and scaled to a 20-80 % equivalent of the same slope.
+template <class Get>
+void sine_timing(const BenchSpec& s, const std::vector<std::string>& rails, Get get, BenchResult* r) {
+  const double scale = 0.6 / (s.rail_hi - 0.5);
+  const size_t n = r->hold_v.size();
+  auto high = [&](size_t k, const std::string& rail) { return r->hold_v[k].at(rail) > s.vdd / 2; };
+  for (size_t j = 0; j < rails.size(); ++j)
+    for (size_t k = 1; k < n; ++k) {
+      if (!high(k, rails[j]) || high(k - 1, rails[j])) continue;
+      size_t f = k + 1;
+      while (f < n && high(f, rails[j])) ++f;
+      if (f == n) continue;
+      auto t = [&](const char* what, size_t c) {
+        return get(t_name(what, j, c), c, std::string(what) + " crossing of " + rails[j]);
+      };
+      const double pcr = get(t_name("pcr", 0, k), k, "power-clock rise"), pcf = get(t_name("pcf", 0, f), f, "power-clock fall");
+      r->timing[k][rails[j]] = {t("r50", k) - pcr, t("f50", f) - pcf, scale * (t("r80", k) - t("r50", k)),
+                                scale * (t("f50", f) - t("f80", f))};
+    }
+}
+
 // The results of one run from the log, its measurements named with `prefix`.
 BenchResult collect(const BenchSpec& s, const NgspiceLog& log, const fs::path& log_path, const std::string& prefix,
                     const std::string& cell, double seconds) {
@@ -341,8 +423,13 @@ BenchResult collect(const BenchSpec& s, const NgspiceLog& log, const fs::path& l
       span[rails[j]] = {get(x_name("lo", j, k), k, "lowest hold voltage of " + rails[j]),
                         get(x_name("hi", j, k), k, "highest hold voltage of " + rails[j])};
     r.hold_span_v.push_back(span);
+    if (s.pc_current) {
+      r.pc_peak_ua.push_back(1e6 * get("imax_" + std::to_string(k), k, "peak power-clock current"));
+      r.pc_mean_ua.push_back(1e6 * get("iavg_" + std::to_string(k), k, "mean power-clock current"));
+    }
     std::map<std::string, RailTiming> timing;
     for (size_t j = 0; j < rails.size(); ++j) {
+      if (s.clock == ClockShape::Sine) continue;  // after the loop: its edges lie in different cycles
       if (!s.timing || hold[rails[j]] < s.vdd / 2) continue;
       auto t = [&](const char* what) { return get(t_name(what, j, k), k, std::string(what) + " crossing of " + rails[j]); };
       const double pcr = get(t_name("pcr", 0, k), k, "power-clock rise"), pcf = get(t_name("pcf", 0, k), k, "power-clock fall");
@@ -353,6 +440,7 @@ BenchResult collect(const BenchSpec& s, const NgspiceLog& log, const fs::path& l
     }
     r.timing.push_back(timing);
   }
+  if (s.clock == ClockShape::Sine && s.timing) sine_timing(s, rails, get, &r);
   return r;
 }
 
@@ -433,7 +521,11 @@ std::vector<PointRun> run_bench_points(const BenchSpec& base, const std::vector<
     const BenchSpec& s = specs[i];
     d << "* point " << i << ": " << num(s.vdd) << " V, " << num(s.freq_hz) << " Hz, " << num(s.temp_c) << " C\n";
     for (const Drive& v : drives(s))
-      d << "alter " << (v.dc ? v.name + " dc = " + num(v.volts) : "@" + v.name + "[pwl] = " + pwl_vector(v.pwl)) << "\n";
+      d << "alter "
+        << (v.dc ? v.name + " dc = " + num(v.volts)
+                 : !v.sine.empty() ? "@" + v.name + "[sin] = [ " + sine_text(v.sine) + " ]"
+                                   : "@" + v.name + "[pwl] = " + pwl_vector(v.pwl))
+        << "\n";
     d << "option temp=" << num(s.temp_c) << "\n";
     d << "tran " << tran_args(s) << "\n";
     d << measure_lines(s, "meas tran ", "p" + std::to_string(i) + "_");
@@ -476,6 +568,13 @@ std::vector<PointRun> run_bench_points(const BenchSpec& base, const std::vector<
     out.push_back(pr);
   }
   return out;
+}
+
+void single_rail_drive(BenchSpec& s) {
+  for (const DualRail& o : s.outputs)
+    if (!o.f.empty()) return;
+  s.clock = ClockShape::Sine;
+  s.rail_lo = 0.4, s.rail_hi = 0.6;
 }
 
 }  // namespace wcl::charz

@@ -7,14 +7,27 @@
 namespace wcl::charz {
 
 struct DualRail {
-  std::string t, f;  // true-rail pin, complement-rail pin
+  std::string t, f;  // true-rail pin, complement-rail pin; f empty: a single-rail pin (ADCL)
 };
+
+// The power-clock's shape. Trapezoid: the four-phase clock of the dual-rail labs (idle,
+// evaluate, hold, recover, a quarter each) with inputs shaped like the stage a quarter
+// earlier; outputs sampled at 5T/8 (mid-hold). Sine: one sinusoidal clock, as the ADCL paper
+// drives its gates (shared/references/001_014efb493b043e12.txt, section III), with
+// CMOS-compatible rectangular inputs. Each cycle starts with the clock at vdd/2 falling, where
+// the inputs switch: a falling output follows the clock down to its trough (T/4), a rising one
+// follows it up to its peak (3T/4); outputs are sampled at 7T/8, after the peak.
+enum class ClockShape { Trapezoid, Sine };
 
 struct BenchSpec {
   std::string netlist;  // SPICE file holding the cell's .subckt (extracted or hand-written)
   std::string subckt;   // its name
   std::vector<DualRail> inputs, outputs;
   std::string pc;                       // the power-clock pin
+  ClockShape clock = ClockShape::Trapezoid;
+  // Characterization's bands (char/adiabatic_char.hpp): a rail is settled low below rail_lo x vdd
+  // and high above rail_hi x vdd. ADCL swings only Vp - 2 Vd: its cells use lab 6's 40/60 %.
+  double rail_lo = 0.1, rail_hi = 0.9;
   // Discharge inputs (EE-SPFAL, SPGAL): high during the idle phase only, ramps of T/16; their
   // energy counts with the clock's and the supplies'.
   std::vector<std::string> discharge;
@@ -29,6 +42,9 @@ struct BenchSpec {
   // Measure the rails' crossings for timing (Liberty). Off: energy and hold values only - at
   // 100 MHz the last cycle's recovery outlasts the run, and a summary of energies needs none.
   bool timing = true;
+  // Measure the power-clock's current per cycle (peak and mean of its magnitude), as the ADCL
+  // paper's Table I reports it per input pattern. Off: the deck is as before.
+  bool pc_current = false;
 };
 
 // The deck text (also written by run_bench to <workdir>/<subckt>.cir). Checks the spec
@@ -50,8 +66,13 @@ struct BenchResult {
   // low rail shows here what its mid-hold sample may miss)
   std::vector<std::map<std::string, std::pair<double, double>>> hold_span_v;
   std::vector<std::map<std::string, RailTiming>> timing;  // per cycle: rails that were high in hold
+  std::vector<double> pc_peak_ua, pc_mean_ua;          // per cycle, with pc_current: |I(PC)| peak and mean, uA
   double seconds = 0;                                 // ngspice wall time
 };
+
+// The library's single-rail family (ADCL) runs on one sinusoidal power-clock, with the bands
+// of lab 6's spec: sets clock, rail_lo and rail_hi when every output is single-rail.
+void single_rail_drive(BenchSpec& s);
 
 // One ngspice session in workdir (created if needed) covering the whole sequence.
 BenchResult run_bench(const BenchSpec& s, const std::string& workdir);

@@ -57,7 +57,7 @@ std::string functional_failure(const LabSpec& spec, const charz::BenchSpec& b, c
   for (size_t k = 0; k < b.sequence.size(); ++k)
     for (const auto& [rail, want] : expected_outputs(spec, b.sequence[k])) {
       const double v = r.hold_v.at(k).at(rail);
-      if (want ? v < 0.7 * b.vdd : v > 0.3 * b.vdd)
+      if (want ? v < spec.sample_hi * b.vdd : v > spec.sample_lo * b.vdd)
         return "cycle " + std::to_string(k) + ": " + rail + " at " + fmt(v, "%.2f") + " V, wanted " +
                (want ? "high" : "low");
     }

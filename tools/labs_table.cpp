@@ -1,7 +1,9 @@
 // The labs' summary table: every lab's reference gate after extraction, at 1, 10 and 100 MHz
-// and at tt and ss (10 fF per rail, 1.8 V), beside the paper's Table I row for the same gate
+// (or the frequencies its spec names) and at tt and ss (10 fF per rail, 1.8 V), beside the paper's Table I row for the same gate
 // and style. A run whose hold-phase outputs break the spec's truth table is written FAIL with
-// the cycle and rail that broke it, never left out.
+// the cycle and rail that broke it, never left out. A spec with a paper table of supply
+// currents (lab 6, the ADCL paper's Table I) also gets its gate's power-clock current per input
+// pattern at that table's frequency, tt, beside the paper's columns.
 //   labs_table --cells build/cells --work DIR --out build/labs.md
 #include <algorithm>
 #include <cmath>
@@ -30,7 +32,6 @@ namespace {
 
 const std::string kRepo = WCL_SOURCE_DIR;
 constexpr double kVdd = 1.8;
-const double kFreqs[] = {1e6, 10e6, 100e6};
 const char* const kCorners[] = {"tt", "ss"};
 
 struct Run {
@@ -46,12 +47,54 @@ struct Gate {
   int sites = 0;
   std::string netlist, error;
   std::vector<Run> runs;
+  Run currents_run;  // at spec.paper_currents_hz, tt, when the spec names a current table
+  std::map<std::string, std::pair<double, double>> currents;  // pattern "AB" -> (peak, mean |I(PC)|) uA
 };
 
 std::string f(double v, const char* fmt = "%.4g") {
   char b[32];
   std::snprintf(b, sizeof b, fmt, v);
   return b;
+}
+
+// One run with the power-clock's current per input pattern (the cycle's inputs): the largest
+// peak and the mean of the cycles' means over every cycle after the first.
+Run bench(const Gate& g, double freq, const std::string& corner, const std::string& work,
+          std::map<std::string, std::pair<double, double>>* currents) {
+  Run r{freq, corner, "", {}};
+  charz::BenchSpec b = labs::lab_bench(g.spec, g.netlist, g.spec.cell, kVdd);
+  b.freq_hz = freq;
+  b.corner = corner;
+  b.timing = false;  // energies and hold values are all the table shows
+  b.pc_current = true;
+  try {
+    const charz::BenchResult res = charz::run_bench(b, work);
+    {
+      std::map<std::string, int> n;
+      for (size_t k = 1; k < b.sequence.size(); ++k) {
+        std::string pattern;
+        for (int v : b.sequence[k]) pattern += char('0' + v);
+        auto& [peak, mean] = (*currents)[pattern];
+        peak = std::max(peak, res.pc_peak_ua[k]);
+        mean += res.pc_mean_ua[k];
+        ++n[pattern];
+      }
+      for (auto& [pattern, c] : *currents) c.second /= n[pattern];
+    }
+    for (size_t k = 0; k < b.sequence.size() && r.fail.empty(); ++k)
+      for (const auto& [rail, want] : labs::expected_outputs(g.spec, b.sequence[k])) {
+        const double v = res.hold_v[k].at(rail);
+        if (want ? v < g.spec.sample_hi * kVdd : v > g.spec.sample_lo * kVdd) {
+          r.fail = "cycle " + std::to_string(k) + ": " + rail + " at " + f(v, "%.2f") + " V, wanted " +
+                   (want ? "high" : "low");
+          break;
+        }
+      }
+    r.stats = charz::energy_stats(std::vector<double>(res.energy_fj.begin() + 1, res.energy_fj.end()));
+  } catch (const Error& e) {
+    r.fail = std::string("bench failed: ") + e.what();
+  }
+  return r;
 }
 
 // Table I rows: "gate style MHz" -> the line's fields.
@@ -72,8 +115,9 @@ std::map<std::string, std::vector<std::string>> paper_rows() {
 
 const cli::Usage kUsage{
     "labs_table", "usage: labs_table --cells build/cells --work DIR --out FILE.md",
-    "Runs every lab reference after extraction at 1, 10 and 100 MHz, tt and ss, and writes the\n"
-    "table beside the paper's Table I to FILE.md (a run that breaks the truth table is a FAIL row).\n"
+    "Runs every lab reference after extraction at 1, 10 and 100 MHz (or its spec's table_mhz), tt and ss,\n"
+    "and writes the table beside the paper's Table I to FILE.md (a run that breaks the truth table is a\n"
+    "FAIL row); a spec naming paper_currents also gets its power-clock current per input pattern.\n"
     "options:\n"
     "  --cells DIR   gen_cells output (required)\n"
     "  --work DIR    extraction and ngspice run folders (required)\n"
@@ -130,12 +174,20 @@ int main(int argc, char** argv) {
         benched.push_back({g.spec, g.netlist, ""});
         for (const char* k : kCorners) {
           labs::Session s{&benched.back(), k, k, {}, work + "/" + g.spec.cell + "/" + k};
-          for (double fr : kFreqs) s.points.push_back({kVdd, fr, 27});
+          for (double mhz : g.spec.table_mhz) s.points.push_back({kVdd, mhz * 1e6, 27});
           sessions.push_back(s);
           owner.push_back(&g);
         }
       }
+    std::vector<std::pair<Gate*, std::future<Run>>> current_runs;
+    for (Gate& g : gates)
+      if (g.error.empty() && !g.spec.paper_currents.empty())
+        current_runs.emplace_back(&g, std::async(std::launch::async, [&g, work] {
+                                    return bench(g, g.spec.paper_currents_hz, "tt",
+                                                 work + "/" + g.spec.cell + "/tt_currents", &g.currents);
+                                  }));
     const auto rows = labs::run_sessions(sessions, int(std::max(1u, std::thread::hardware_concurrency())), "labs_table");
+    for (auto& [g, r] : current_runs) g->currents_run = r.get();
     for (size_t s = 0, i = 0; s < sessions.size(); ++s)
       for (size_t p = 0; p < sessions[s].points.size(); ++p, ++i) {
         const labs::Row& r = rows.at(i);
@@ -180,6 +232,60 @@ int main(int argc, char** argv) {
         else
           o << " | | | | | ";
         o << (r.fail.empty() ? f(r.low_min, "%.3f") + " .. " + f(r.low_max, "%.3f") : "") << " |\n";
+      }
+    }
+    for (const Gate& g : gates) {
+      if (!g.error.empty() || g.spec.paper_currents.empty()) continue;
+      const Run& r = g.currents_run;
+      const std::string mhz = f(g.spec.paper_currents_hz / 1e6, "%g");
+      o << "\n## Lab " << g.spec.lab << ", " << g.spec.title << ", beside the supply currents of "
+        << fs::path(g.spec.paper_currents).filename().string() << "\n\n"
+        << "Ours: the lab bench after extraction at " << mhz << " MHz (the paper's rate), tt, 27 C, 1.8 V, 10 fF, "
+        << "every input transition; per input pattern (the cycle's inputs) the largest peak of |I(PC)| over its "
+        << "cycles and the mean over its cycles of |I(PC)| averaged over the cycle; the Avg. row is the mean of "
+        << "the patterns. Paper: peak supply current per input pattern, 0.18 um, its own devices and load.\n\n";
+      if (!r.fail.empty()) {
+        o << "FAIL: " << r.fail << "\n";
+        continue;
+      }
+      o << "Energy per cycle at " << mhz << " MHz: Emax " << f(r.stats.emax) << " fJ, Emin " << f(r.stats.emin)
+        << " fJ, Eav " << f(r.stats.eav) << " fJ, %NED " << f(r.stats.ned_pct, "%.3g") << ", %NSD "
+        << f(r.stats.nsd_pct, "%.3g") << ".\n\n";
+      std::vector<std::vector<std::string>> paper;
+      std::istringstream in(read_file(g.spec.paper_currents));
+      std::string head;
+      for (std::string line; std::getline(in, line);) {
+        if (line.rfind("# pattern", 0) == 0) head = line.substr(2);
+        if (line.empty() || line[0] == '#') continue;
+        std::vector<std::string> t;
+        std::istringstream ts(line);
+        for (std::string w; std::getline(ts, w, '\t');) t.push_back(w);
+        paper.push_back(t);
+      }
+      std::vector<std::string> cols;
+      {
+        std::istringstream ts(head);
+        for (std::string w; std::getline(ts, w, '\t');) cols.push_back(w);
+      }
+      o << "| pattern | ours peak (uA) | ours mean (uA) |";
+      for (size_t i = 1; i < cols.size(); ++i) o << " paper " << cols[i].substr(0, cols[i].rfind("_uA")) << " (uA) |";
+      o << "\n|---|---|---|";
+      for (size_t i = 1; i < cols.size(); ++i) o << "---|";
+      o << "\n";
+      double peak_sum = 0, mean_sum = 0;
+      for (const auto& row : paper) {
+        const bool avg = row[0] == "Avg.";
+        const auto it = g.currents.find(row[0]);
+        double peak = 0, mean = 0;
+        if (avg) {
+          peak = peak_sum / g.currents.size(), mean = mean_sum / g.currents.size();
+        } else if (it != g.currents.end()) {
+          peak = it->second.first, mean = it->second.second;
+          peak_sum += peak, mean_sum += mean;
+        }
+        o << "| " << row[0] << " | " << f(peak) << " | " << f(mean) << " |";
+        for (size_t i = 1; i < row.size(); ++i) o << " " << row[i] << " |";
+        o << "\n";
       }
     }
     write_file_atomic(out, o.str());

@@ -4,6 +4,7 @@
 #include "lab23_mutants.hpp"
 #include "lab4_mutants.hpp"
 #include "lab5_mutants.hpp"
+#include "lab6_mutants.hpp"
 #include "lab_neutral_mutants.hpp"
 
 namespace wcl::damage {
@@ -36,6 +37,8 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_swapped", swap_input_rails},
       {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_loaded", load_outb_latch_buf},
       {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_no_n5", remove_n5_latch_buf},
+      {"lab6_adcl_nand2", "dmg_lab6_swapped", swap_a_y_adcl},
+      {"lab6_adcl_nand2", "dmg_lab6_no_nb", remove_nb_adcl},
       // Neutral copies (lab_neutral_mutants.hpp): each lab must still pass them (neutrals.txt).
       {"lab1_wcs_buf", "neu_lab1_fill", neutral_fill_right},
       {"lab1_wcs_buf", "neu_lab1_move_pin", neutral_move_input_pin},
@@ -64,6 +67,9 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab5_2n2n2p_buf", "neu_lab5_2n2n2p_fill", neutral_fill_right},
       {"lab5_2n2n2p_buf", "neu_lab5_2n2n2p_stretch", neutral_stretch_ab_right},
       {"lab5_2n2n2p_buf", "neu_lab5_2n2n2p_combined", neutral_combined_fill_ab_right},
+      {"lab6_adcl_nand2", "neu_lab6_fill", neutral_fill_right},
+      {"lab6_adcl_nand2", "neu_lab6_stretch", neutral_stretch_b_right},
+      {"lab6_adcl_nand2", "neu_lab6_combined", neutral_combined_b_right},
   };
   return all;
 }
