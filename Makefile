@@ -50,7 +50,7 @@ grade: bin
 
 # Every spec in tests/cases/lab<N>_<gate>/ graded on its reference cell.
 grade-references: bin
-	@set -o pipefail; for d in tests/cases/lab[0-9]*_*/; do s=$$(basename $$d); lab=$${s%%_*}; lab=$${lab#lab}; gate=$${s#*_}; \
+	@set -o pipefail; for d in tests/cases/lab[0-9]*_*/; do [ -f $$d/spec.txt ] || continue; s=$$(basename $$d); lab=$${s%%_*}; lab=$${lab#lab}; gate=$${s#*_}; \
 	  echo "== lab $$lab, $$gate =="; \
 	  $(BUILD)/bin/grade --lab $$lab --gate $$gate --candidate reference | tail -n 3 || exit 1; done
 

@@ -110,7 +110,8 @@ int main(int argc, char** argv) {
     std::vector<Gate> gates;
     std::vector<std::string> dirs;
     for (const auto& e : fs::directory_iterator(kRepo + "/tests/cases"))
-      if (e.is_directory() && e.path().filename().string().rfind("lab", 0) == 0) dirs.push_back(e.path().string());
+      if (e.is_directory() && e.path().filename().string().rfind("lab", 0) == 0 && fs::exists(e.path() / "spec.txt"))
+        dirs.push_back(e.path().string());  // layout labs; the netlist lab 7 has no cell to tabulate
     std::sort(dirs.begin(), dirs.end());
     for (const std::string& d : dirs) {
       Gate g;

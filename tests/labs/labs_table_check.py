@@ -10,7 +10,8 @@ import os
 import sys
 
 table, cases = sys.argv[1], sys.argv[2]
-spec_dirs = sorted(glob.glob(os.path.join(cases, "lab[0-9]*_*")))
+# Layout labs only (a cell's spec.txt); the netlist lab 7 (lab.txt) has no row in the table.
+spec_dirs = sorted(os.path.dirname(p) for p in glob.glob(os.path.join(cases, "lab[0-9]*_*", "spec.txt")))
 if not spec_dirs:
     sys.exit(f"labs_table_check: no lab specs under {cases}")
 rows = [l.strip().strip("|").split("|") for l in open(table) if l.startswith("| ") and not l.startswith("| lab ")]
