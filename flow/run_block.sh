@@ -1,15 +1,22 @@
 #!/usr/bin/env bash
-# wcl_block end to end: our cells -> ORFS platform -> synthesis, place, route -> 6_final.gds with
-# our GDS merged in -> Magic DRC (full), the kit's KLayout deck, netgen LVS of Magic's extraction
-# against the final Verilog, OpenSTA, a PNG.   run_block.sh [BUILD]   (BUILD: e.g. build)
-# Everything is written under BUILD/flow; $FLOW_HOME and $PDK_ROOT are only read.
+# A design of flow/designs/ end to end: our cells -> ORFS platform -> synthesis, place, route ->
+# 6_final.gds with our GDS merged in -> Magic DRC (full), the kit's KLayout deck, netgen LVS of
+# Magic's extraction against the final Verilog, OpenSTA, a PNG.
+#   run_block.sh [BUILD [DESIGN OUT]]   (BUILD: e.g. build; DESIGN: wcl_block (default) or
+#                                        wcl_gf16; OUT: default BUILD/flow)
+# The design folder's prepare.sh writes its Verilog (and, optionally, expect_cells.txt: cells
+# that must all be in the routed block) under OUT/design. Everything is written under OUT;
+# $FLOW_HOME and $PDK_ROOT are only read.
 set -uo pipefail
 src=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
 build=$(realpath -m "${1:-$src/build}")
-out=$build/flow
+design=${2:-wcl_block}
+out=$(realpath -m "${3:-$build/flow}")
+ddir=$src/flow/designs/$design
+[ -f "$ddir/config.mk" ] && [ -f "$ddir/prepare.sh" ] || { echo "block: no design $design (flow/designs/$design/config.mk, prepare.sh)" >&2; exit 2; }
 work=$out/work
 chk=$out/checks
-top=wcl_block
+top=$(awk '$1 == "export" && $2 == "DESIGN_NAME" {print $4}' "$ddir/config.mk")
 : "${FLOW_HOME:?FLOW_HOME is not set}" "${PDK_ROOT:?PDK_ROOT is not set}"
 for t in openroad yosys sta magic netgen klayout tclsh; do
   command -v $t >/dev/null || { echo "block: $t not on PATH" >&2; exit 2; }
@@ -26,13 +33,12 @@ rm -f "$out/summary.txt"  # only this run's verdicts are printed by CI
 "$build/bin/gen_cells" "$out/cells" > "$out/gen_cells.log" 2>&1 || { cat "$out/gen_cells.log"; fail "gen_cells"; }
 bash "$src/flow/platform/make_platform.sh" "$src" "$out/cells" "$out/platform" | tee "$out/platform.log" \
   || fail "platform"
-mkdir -p "$out/design"
-tclsh "$src/flow/designs/wcl_block/gen_chain.tcl" "$out/platform/cells.txt" "$out/platform/lef/wcl.lef" \
-  "$out/design/wcl_pc_chain.v" || fail "gen_chain"
+rm -rf "$out/design"; mkdir -p "$out/design"
+bash "$ddir/prepare.sh" "$src" "$out" || fail "$design/prepare.sh"
 
 # 2. OpenROAD-flow-scripts, from scratch, to 6_final.gds (the merge is part of `finish`).
 rm -rf "$work"
-orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$src/flow/designs/wcl_block/config.mk" WORK_HOME="$work"
+orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$ddir/config.mk" WORK_HOME="$work"
       WCL_SRC="$src" WCL_OUT="$out" NUM_CORES="${NUM_CORES:-2}")
 t0=$(now)
 "${orfs[@]}" finish > "$out/orfs.log" 2>&1
@@ -51,13 +57,14 @@ if [ $rc -ne 0 ] || [ ! -s "$res/6_final.gds" ]; then
 fi
 gds=$res/6_final.gds
 
-# 3. Every catalog cell is in the routed block (taps and fills from the flow, the rest from the Verilog).
+# 3. The cells the design expects are all in the routed block (taps and fills from the flow, the
+#    rest from the Verilog); the core is the rows' extent in the final DEF.
 awk '/^COMPONENTS/{on=1;next} /^END COMPONENTS/{on=0} on && $1=="-"{print $3}' "$res/6_final.def" \
   | sort | uniq -c > "$chk/cell_usage.txt"
-missing=$(while read -r c; do grep -qw "$c" "$chk/cell_usage.txt" || echo "$c"; done < "$out/platform/cells.txt" | tr "\n" " ")
+missing=$( [ -f "$out/design/expect_cells.txt" ] && while read -r c; do grep -qw "$c" "$chk/cell_usage.txt" || echo "$c"; done \
+  < "$out/design/expect_cells.txt" | tr "\n" " ")
 cells=$(awk '{n+=$1} END{print n}' "$chk/cell_usage.txt")
-core=$(awk '/^export CORE_AREA/{printf "%.2f x %.2f um = %.1f um2", $6-$4, $7-$5, ($6-$4)*($7-$5)}' \
-  "$src/flow/designs/wcl_block/config.mk")
+core=$(bash "$src/flow/checks/core_area.sh" "$res/6_final.def" "$out/platform/lef/wcl.lef")
 grep -q "post_cts: pc\[3\]" "$logs/4_1_cts.log" || fail "power-clock check after CTS missing"
 
 # 4. Magic DRC, full style, on the flattened merged GDS.
@@ -98,11 +105,11 @@ klayout -zz -r "$src/checks/render_png.py" -rd gds="$gds" -rd png="$out/$top.png
   > "$chk/png.log" 2>&1 || echo "block: picture failed (see $chk/png.log)" >&2
 
 {
-echo "== wcl_block =="
+echo "== $top =="
 echo "final GDS     : $gds"
 echo "flow run time : ${t_flow} s (ORFS synth .. finish; per stage: $logs)"
 echo "cells         : $cells instances ($(awk '{printf "%s%s x%s", s, $2, $1; s=", "}' "$chk/cell_usage.txt"))"
-echo "core area     : $core (die $(awk '/^export DIE_AREA/{print $6" x "$7" um"}' "$src/flow/designs/wcl_block/config.mk"))"
+echo "core area     : $core"
 echo "Magic DRC     : $mdrc errors (drc(full), ${t_mdrc} s)"
 echo "KLayout DRC   : $kdrc errors (kit deck feol/beol/offgrid/floating_met, ${t_kdrc} s)"
 echo "LVS           : $lvs (netgen, Magic extraction vs 6_final.v + cells' CDL, ${t_lvs} s)"

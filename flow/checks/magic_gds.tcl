@@ -1,7 +1,7 @@
 # Magic on the flow's merged GDS: full DRC of the flattened block, or LVS extraction.
-#   env: WCL_GDS (6_final.gds), WCL_TOP (top cell), WCL_MODE = drc | extract, WCL_OUT (folder)
+#   env: WCL_GDS (6_final.gds), WCL_TOP (top cell), WCL_MODE = drc | extract | pex, WCL_OUT (folder)
 # drc prints "MAGIC_BBOX ...", "MAGIC_DRC <top> <count>", "WHY ..."; extract writes
-# <top>_lvs.spice in WCL_OUT and prints "EXTRACT_DONE".
+# <top>_lvs.spice in WCL_OUT, pex <top>_pex.spice (with parasitic C); both print "EXTRACT_DONE".
 set top $::env(WCL_TOP)
 set mode $::env(WCL_MODE)
 cd $::env(WCL_OUT)
@@ -28,6 +28,14 @@ if {$mode eq "drc"} {
   foreach {msg boxes} [drc listall why] {
     puts "WHY $msg ([llength $boxes]) first at [lindex $boxes 0] (5 nm units)"
   }
+} elseif {$mode eq "pex"} {
+  # Devices and every parasitic capacitance (cthresh 0), for simulation; no resistance.
+  extract path [pwd]
+  extract all
+  ext2spice lvs
+  ext2spice cthresh 0
+  ext2spice -o ${top}_pex.spice
+  puts "EXTRACT_DONE $top pex"
 } else {
   extract path [pwd]
   extract all
