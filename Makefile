@@ -4,7 +4,7 @@ BUILD ?= build
 JOBS  ?= $(shell nproc)
 export DRC_THREADS ?= 1
 
-.PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block release mag clean
+.PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block capstone release mag clean
 
 # Main job: build every cell and view, run every sign-off check, print the table, grade the
 # lab references, place and route the block.
@@ -46,7 +46,9 @@ LAB ?= 1
 GATE ?=
 CANDIDATE ?= reference
 grade: bin
-	@$(BUILD)/bin/grade --lab $(LAB) $(if $(GATE),--gate $(GATE)) --candidate $(CANDIDATE)
+	@if ls tests/cases/lab$(LAB)_*/lab.txt > /dev/null 2>&1; then \
+	  bash tools/grade_netlist.sh --lab $(LAB) --candidate $(CANDIDATE) --build $(BUILD); \
+	else $(BUILD)/bin/grade --lab $(LAB) $(if $(GATE),--gate $(GATE)) --candidate $(CANDIDATE); fi
 
 # Every spec in tests/cases/lab<N>_<gate>/ graded on its reference cell.
 grade-references: bin
@@ -71,6 +73,11 @@ test: bin
 # KLayout DRC, netgen LVS and OpenSTA on the merged 6_final.gds. Writes under $(BUILD)/flow.
 block: bin
 	@bash flow/run_block.sh $(BUILD)
+
+# The capstone (lab 7's reference): the GF(2^4) multiplier generated, checked, placed and routed,
+# signed off (DRC both decks, LVS) and simulated after extraction. Writes under $(BUILD)/capstone.
+capstone: bin
+	@bash flow/run_capstone.sh $(BUILD)
 
 # Every lab reference's .mag in build/mag/, to start a candidate from (edited copies are kept).
 mag: cells

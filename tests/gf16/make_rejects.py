@@ -3,6 +3,8 @@
   xnor.v           one XOR turned into an XNOR (its OUT and OUT_B exchanged)      -> function
   missing_buf.v    one pad BUF removed, its reader wired to the BUF's own input   -> phase
   pc_from_logic.v  one gate's PC pin on a logic cell's output, not a pc[k] input  -> power-clocks
+  mixed_rails.v    one gate's A_B taken from another gate than its A               -> dual rail
+  foreign_cell.v   one pad BUF replaced by the static CMOS wcl__buf_1              -> library cells
   make_rejects.py REFERENCE.v OUTDIR"""
 import re
 import sys
@@ -46,3 +48,15 @@ _, src = first(r"\.PC\(pc\[2\]\).*\.OUT\((\w+)\)")
 x = lines[:]
 x[i] = x[i].replace(".PC(pc[3])", f".PC({src.group(1)})", 1)
 write("pc_from_logic.v", x)
+
+# Mixed rails: the first XOR of stage 3 takes A_B from its B source's false rail.
+i, m = first(r"wcl__wcs_xor2_1 \S+ \(\.PC\(pc\[3\]\), \.A\((\w+)\), \.A_B\((\w+)\), \.B\((\w+)\), \.B_B\((\w+)\)")
+x = lines[:]
+x[i] = x[i].replace(f".A_B({m.group(2)})", f".A_B({m.group(4)})", 1)
+write("mixed_rails.v", x)
+
+# Foreign cell: the first pad BUF of stage 1 as the library's static buffer (one rail, no PC).
+i, m = first(r"wcl__wcs_buf_1 (\S+) \(\.PC\(pc\[1\]\), \.A\((\w+)\), \.A_B\((\w+)\), \.OUT\((\w+)\), \.OUT_B\((\w+)\)\);")
+x = lines[:]
+x[i] = f"  wcl__buf_1 {m.group(1)} (.A({m.group(2)}), .Y({m.group(4)}));\n"
+write("foreign_cell.v", x)

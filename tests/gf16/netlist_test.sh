@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The reference multiplier netlist (gen_gf16.py) passes the lab-7 static and function checks,
-# with the depth, latency and gate counts the lab page states; in the same run each of the three
-# rejects (make_rejects.py) fails, at the check named for it and at no earlier one.
+# with the depth, latency and gate counts the lab page states; in the same run each reject of
+# the lab's rejects.txt (made by make_rejects.py) fails, at the check named for it and no earlier.
 #   netlist_test.sh SRC WORK
 set -uo pipefail
 src=$1; work=$2
@@ -18,14 +18,14 @@ if [ $rc = 0 ] && echo "$out" | grep -qx "$want" && echo "$out" | grep -q "CHECK
 else
   echo "FAIL reference (exit $rc; wanted: $want)"; status=1
 fi
-for r in "xnor function" "missing_buf phase" "pc_from_logic power_clocks"; do
-  set -- $r
+grep -v "^#" "$spec/rejects.txt" | tr -d '|' | while read -r copy check; do
+  set -- "$copy" "$check"
   out=$(bash "$src/flow/checks/check_netlist.sh" "$src" "$spec" "$work/rejects/$1.v" "$work/$1"); rc=$?
   first_fail=$(echo "$out" | awk '$1 == "CHECK" && $3 == "fail:" {print $2; exit}')
   if [ $rc = 1 ] && [ "$first_fail" = "$2" ]; then
     echo "CAUGHT $1: $(echo "$out" | grep "fail:")"
   else
-    echo "MISSED $1: exit $rc, first failing check '${first_fail}' (wanted $2)"; echo "$out"; status=1
+    echo "MISSED $1: exit $rc, first failing check '${first_fail}' (wanted $2)"; echo "$out"; exit 1
   fi
-done
+done || status=1
 exit $status

@@ -57,6 +57,13 @@ score". `grade` exits 0 on PASS, 1 when a check failed, 2 on bad usage (`grade -
 derivation is in its spec folder: `tests/cases/lab1_wcs_buf/`, `lab2_eespfal_and/`,
 `lab3_spgal_and/`, `lab4_wcs_and/` (the page for all three lab-4 gates).
 
+Lab 7, the capstone, is a netlist lab: a candidate is a structural Verilog netlist of the lab
+cells forming a GF(2^4) multiplier, `make grade LAB=7 CANDIDATE=netlist.v`
+(`tools/grade_netlist.sh`; the page is `tests/cases/lab7_gf16/README.md`). Its checks run in
+order - library cells, power-clocks, dual rail, phase, balance, function in Icarus, then place
+and route, both DRC decks, LVS and the extracted simulation - and the score is the routed core
+area over the reference's.
+
 `make` grades every reference and writes `build/labs.md`: each reference gate after extraction
 at 1, 10 and 100 MHz, tt and ss, set beside the paper's Table I row for the same gate.
 
@@ -106,6 +113,7 @@ requires byte-identical netlists.
 ## Other targets
 
 - `make pictures` – PNG of every cell and check layout in `build/pictures/`, each with a title (name and sites), pin names, a scale bar in um and a legend of the kit's layers.
+- `make capstone` – lab 7's reference, the GF(2^4) multiplier of WCS-QuAL cells, generated, checked, placed and routed, signed off (DRC both decks, LVS) and simulated after extraction, into `build/capstone/` with a summary (`tests/cases/lab7_gf16/README.md`, `flow/README.md`).
 - `make mag` – every lab reference's `.mag` in `build/mag/`.
 - `make damage` – the damage tests alone, printing what each caught.
 - `make drc-magic`, `make drc-klayout`, `make lvs`, `make kit-xor` – one check family.

@@ -5,7 +5,11 @@ make block                 # = bash flow/run_block.sh build   (BUILD=build-flow 
 ctest -L flow              # test flow.block, the same script
 ```
 
-`run_block.sh BUILD` writes everything under `BUILD/flow/` and only reads `$FLOW_HOME` and `$PDK_ROOT`:
+`run_block.sh BUILD [DESIGN OUT]` routes `designs/DESIGN` (default `wcl_block`, into
+`BUILD/flow/`; `wcl_gf16`, the capstone multiplier, below) and only reads `$FLOW_HOME` and
+`$PDK_ROOT`. Each design folder holds its ORFS `config.mk`, its SDC and `prepare.sh`, which
+writes the design's Verilog (and, for wcl_block, `expect_cells.txt`: cells that must all be in
+the routed block):
 
 | step | what | where |
 |---|---|---|
@@ -42,3 +46,24 @@ What it took (for the next cell that will not route):
   its clock strip in li1 instead.
 - LEF pins and OBS carry the cells' mcon cuts, or the router drops its own mcon a few nm off
   ours (mcon.1 in the merged GDS).
+
+## wcl_gf16: the capstone multiplier (`make capstone`, lab 7)
+
+`designs/wcl_gf16/`: `gf16_mul.v` (the function over x^4 + x + 1), `gen_gf16.py` (the reference
+four-phase dual-rail pipeline from the polynomial: 16 AND, 16 XOR, 5 pad BUF, depth 4, latency
+1 cycle), `config.mk` (core at 40 % utilization, square; the power-clock scripts of wcl_block),
+`constraint.sdc`, `prepare.sh` (the reference, or the lab-7 candidate named by `WCL_NETLIST`).
+`make capstone` = `run_capstone.sh BUILD`: `tools/grade_netlist.sh` on the reference, so it
+passes exactly the checks a learner's netlist must pass, into `BUILD/capstone/`:
+
+| step | what | where |
+|---|---|---|
+| static | `checks/pipeline_check.py` (library cells, power-clocks, dual rail, phase, balance; reads the netlist with `checks/netlist.py`, the spec with `checks/lab_spec.py`) | `static.txt` |
+| function | `checks/check_netlist.sh`: `tests/cases/lab7_gf16/function_tb.v`, all 256 pairs in Icarus on the cells' models | `static/` |
+| flow | `run_block.sh BUILD wcl_gf16 BUILD/capstone`: ORFS, Magic and KLayout DRC, LVS, STA, PNG | `summary.txt`, `wcl_gf16.gds`, `wcl_gf16.png` |
+| extracted sim | Magic extraction with parasitic C (`checks/magic_gds.tcl`, mode pex; no R), `checks/extracted_sim.py`: ngspice at 10 MHz, tt, 14 pairs, results read mid-hold, compared with the model run in Icarus | `sim/` |
+
+Measured on this 8-core machine shared with other runs (December 2026): the flow 84-119 s,
+Magic DRC 2 s, KLayout 5 s, LVS 17 s, extraction 16 s, ngspice 50 s (one thread, 0.5 ns steps;
+0.1 ns steps give the same hold values within 0.05 mV in 205 s); 0 DRC errors in both decks, LVS
+match, 0 of 14 mismatches after extraction.
