@@ -82,7 +82,7 @@ say "static checks and function (Icarus) ..."
 bash "$src/flow/checks/check_netlist.sh" "$src" "$spec" "$out/candidate.v" "$out/static" > "$out/static.txt" 2>&1
 rc=$?
 grep "^CHECK" "$out/static.txt" >> "$checks"
-grep "^CHECK" "$out/static.txt" | awk '{print "grade_netlist: " $2 " " $3}' | tr -d ':' >&2
+sed -n 's/^CHECK \([a-z_]*\) \([a-z]*\):.*/grade_netlist: \1 \2/p' "$out/static.txt" >&2
 if [ $rc != 0 ]; then
   [ $rc = 1 ] || verdict read_netlist fail "$(tail -3 "$out/static.txt" | tr '\n' ' ')"
   finish FAIL
@@ -110,16 +110,16 @@ done
 if grep -q "^LVS *: match" "$summ"; then verdict lvs pass "Magic extraction matches the final netlist with each cell's CDL (netgen)"
 else verdict lvs fail "$(sed -n 's/^LVS *: //p' "$summ") ($out/checks/lvs.report)"; finish FAIL; fi
 
-# 4. The routed block, extracted (devices and parasitic C), simulated at 10 MHz, tt.
-say "extraction (C) and ngspice ..."
+# 4. The routed block, extracted with R and C, simulated at 10 MHz, tt.
+say "extraction (R+C) and ngspice ..."
 mkdir -p "$out/sim"
 bash "$src/checks/magic_sealed.sh" -g "$gds" "$src/flow/checks/magic_gds.tcl" "$out/sim" "$out/sim/extract.log" \
-  WCL_TOP="$top" WCL_MODE=pex WCL_OUT=. || true
-if ! grep -q "EXTRACT_DONE $top pex" "$out/sim/extract.log"; then
+  WCL_TOP="$top" WCL_MODE=rcx WCL_OUT=. || true
+if ! grep -q "EXTRACT_DONE $top rcx" "$out/sim/extract.log"; then
   verdict extracted_sim fail "Magic extraction failed ($out/sim/extract.log)"; finish FAIL
 fi
 res=$(cd "$src/flow/checks" && python3 extracted_sim.py --spec "$spec/lab.txt" --src "$src" \
-  --netlist "$out/sim/${top}_pex.spice" --depth "$depth" --work "$out/sim/run" ${WCL_SIM_SEED:+--seed $WCL_SIM_SEED} 2>&1 | tail -1)
+  --netlist "$out/sim/${top}_rcx.spice" --depth "$depth" --work "$out/sim/run" ${WCL_SIM_SEED:+--seed $WCL_SIM_SEED} 2>&1 | tail -1)
 if echo "$res" | grep -q "^EXTRACTED_SIM mismatches 0 "; then verdict extracted_sim pass "${res#EXTRACTED_SIM }"
 else verdict extracted_sim fail "$res"; finish FAIL; fi
 

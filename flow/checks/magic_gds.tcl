@@ -1,7 +1,8 @@
 # Magic on the flow's merged GDS: full DRC of the flattened block, or LVS extraction.
-#   env: WCL_GDS (6_final.gds), WCL_TOP (top cell), WCL_MODE = drc | extract | pex, WCL_OUT (folder)
+#   env: WCL_GDS (6_final.gds), WCL_TOP (top cell), WCL_MODE = drc | extract | rcx, WCL_OUT
 # drc prints "MAGIC_BBOX ...", "MAGIC_DRC <top> <count>", "WHY ..."; extract writes
-# <top>_lvs.spice in WCL_OUT, pex <top>_pex.spice (with parasitic C); both print "EXTRACT_DONE".
+# <top>_lvs.spice in WCL_OUT, rcx <top>_rcx.spice (devices, R and C, for simulation); each
+# prints "EXTRACT_DONE".
 set top $::env(WCL_TOP)
 set mode $::env(WCL_MODE)
 cd $::env(WCL_OUT)
@@ -28,14 +29,20 @@ if {$mode eq "drc"} {
   foreach {msg boxes} [drc listall why] {
     puts "WHY $msg ([llength $boxes]) first at [lindex $boxes 0] (5 nm units)"
   }
-} elseif {$mode eq "pex"} {
-  # Devices and every parasitic capacitance (cthresh 0), for simulation; no resistance.
+} elseif {$mode eq "rcx"} {
+  # Devices, parasitic C and the wires' resistance (extresist), for simulation.
   extract path [pwd]
+  extract do resistance
   extract all
+  ext2sim labels on
+  ext2sim
+  extresist tolerance 10
+  extresist all
   ext2spice lvs
   ext2spice cthresh 0
-  ext2spice -o ${top}_pex.spice
-  puts "EXTRACT_DONE $top pex"
+  ext2spice extresist on
+  ext2spice -o ${top}_rcx.spice
+  puts "EXTRACT_DONE $top rcx"
 } else {
   extract path [pwd]
   extract all

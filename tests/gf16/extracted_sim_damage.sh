@@ -6,19 +6,19 @@
 #   extracted_sim_damage.sh SRC BUILD WORK
 set -uo pipefail
 src=$1; build=$2; work=$3
-pex=$build/capstone/sim/wcl_gf16_pex.spice
-[ -s "$pex" ] || { echo "no $pex: run capstone.reference (make capstone) first"; exit 1; }
+rcx=$build/capstone/sim/wcl_gf16_rcx.spice
+[ -s "$rcx" ] || { echo "no $rcx: run capstone.reference (make capstone) first"; exit 1; }
 rm -rf "$work"; mkdir -p "$work"
-# Inside the top cell (below its port list) the two nets swap names, so port c[1] now reaches
-# the gate's OUT_B and port c_b[1] its OUT.
+# Inside the top cell (below its port list) the two port nodes swap names, so port c[1] now
+# reaches the wire to the gate's OUT_B and port c_b[1] the one to its OUT.
 awk '/^\.subckt wcl_gf16 /{top=1; head=1; print; next}
      top && head && /^\+/ {print; next}
      {head=0} top && /^\.ends/ {top=0}
      top { for (i = 1; i <= NF; i++) if ($i == "c[1]") $i = "c_b[1]"; else if ($i == "c_b[1]") $i = "c[1]" } {print}' \
-  "$pex" > "$work/damaged_pex.spice"
-cmp -s "$pex" "$work/damaged_pex.spice" && { echo "damage: no c[1] / c_b[1] net inside the top cell"; exit 1; }
+  "$rcx" > "$work/damaged_rcx.spice"
+cmp -s "$rcx" "$work/damaged_rcx.spice" && { echo "damage: no c[1] / c_b[1] net inside the top cell"; exit 1; }
 out=$(cd "$src/flow/checks" && python3 extracted_sim.py --spec "$src/tests/cases/lab7_gf16/lab.txt" --src "$src" \
-  --netlist "$work/damaged_pex.spice" --depth 4 --random 0 --work "$work/run" 2>&1 | tail -1)
+  --netlist "$work/damaged_rcx.spice" --depth 4 --random 0 --work "$work/run" 2>&1 | tail -1)
 echo "$out"
 if echo "$out" | grep -qE "^EXTRACTED_SIM mismatches [1-9][0-9]* of 4"; then echo "CAUGHT c[1] rails exchanged"
 else echo "MISSED c[1] rails exchanged"; exit 1; fi

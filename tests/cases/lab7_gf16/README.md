@@ -65,8 +65,8 @@ VPB, VNB) may be left out: the flow connects them. Spec: `lab.txt`.
 7. **place and route** (OpenROAD-flow-scripts, our platform, the core sized at 40 %
    utilization), **Magic DRC** (full) and the **kit's KLayout deck** on the merged GDS with zero
    errors, **LVS** (netgen) of Magic's extraction against the routed netlist with each cell's CDL.
-8. **extracted simulation**: the routed block extracted by Magic (devices and parasitic C,
-   no R), simulated in ngspice at 10 MHz, tt, 27 C, with the four trapezoidal power-clocks,
+8. **extracted simulation**: the routed block extracted by Magic with R and C (wires' resistance
+   and every parasitic capacitance; about 9400 resistors for the reference), simulated in ngspice at 10 MHz, tt, 27 C, with the four trapezoidal power-clocks,
    dual-rail operands and 10 fF on each result rail: the corner cases 0 x 0, 0 x F, F x F,
    1 x 1 and 10 seeded random pairs (the seed is in the report), every result read in the
    middle of its hold phase; no mismatch with the model, both rails on the right side of 0.9 V.
@@ -86,8 +86,13 @@ result leaves on pc[3].
 |---|---|
 | depth | 4 gates (AND, then 3 XOR levels) on pc[0], pc[1], pc[2], pc[3] |
 | latency | 1 power-clock cycle (an operand pair read at pc[0]'s evaluate is held on c in pc[3]'s hold) |
-| gates | 16 AND, 16 XOR (the bare minimum is 15: one more buys the balanced depth of 3), 5 BUF |
+| gates | 16 AND, 16 XOR, 5 BUF (416 + 416 + 40 = 872 sites of cells) |
 | routed | 329 instances with taps and fills, core 58.56 x 56.61 um = 3315.1 um2 |
+
+The reference is not the smallest: its greedy pairing splits d4 = a1b3 ^ a2b2 ^ a3b1 between
+c0 and c1. Sharing d4 whole gives 15 XORs and 6 BUFs at the same depth (854 sites), a score
+below 1.00; `neutral_15xor.v` is that netlist, kept for the tests (a grader must pass an honest
+different netlist), so try it yourself before you read it.
 
 ## The rejects the grader must catch (`rejects.txt`, made by `tests/gf16/make_rejects.py`)
 
