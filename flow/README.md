@@ -68,3 +68,9 @@ Magic DRC 2 s, KLayout 5 s, LVS 15-17 s, R+C extraction 14 s, ngspice about 160 
 (0.5 ns steps; C alone takes 46 s, and on the C netlist 0.1 ns steps gave the same hold values
 within 0.05 mV in 205 s); 0 DRC errors in both decks, LVS match, 0 of 14 mismatches after
 extraction, rails in hold at 1.799 V and 0.000 V.
+
+In `make test` (label `capstone`): `capstone.reference` (`make capstone`, 280-300 s here, about
+300 CPU-s), `capstone.extracted_sim_damage` (the extraction with c[1]'s rails exchanged must
+mismatch; about 65 s), `capstone.gf16_model`, `capstone.gf16_netlist` and `lab7_gf16.reject_*`
+(about 1 s each). The 15-XOR netlist of `tests/cases/lab7_gf16/neutral_15xor.v` passes every
+lab-7 check with score 0.93 (core 3094.5 um2), measured once with `make grade LAB=7`.
