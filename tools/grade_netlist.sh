@@ -7,11 +7,12 @@
 # simulated in ngspice - and, only when all pass, the score: the routed core area over the
 # reference's (lab.txt: reference_core_um2), so 1.00 is the reference and lower wins.
 # Writes report.md into a new folder (default <build>/grade/lab<N>/<run-id>; nothing is
-# overwritten) beside the flow's outputs; progress on stderr. Exit 0 PASS, 1 a check failed,
-# 2 bad usage.
+# overwritten) beside the flow's outputs; progress on stderr. WCL_SIM_SEED=N repeats the random
+# operands of an earlier extracted simulation (its seed is in the report). Exit 0 PASS, 1 a check
+# failed, 2 bad usage.
 set -uo pipefail
 src=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
-usage() { sed -n '2,11p' "$0" | sed 's/^# \{0,1\}//'; }
+usage() { sed -n '2,12p' "$0" | sed 's/^# \{0,1\}//'; }
 lab= cand= build=$src/build out=
 while [ $# -gt 0 ]; do
   case $1 in
