@@ -68,6 +68,9 @@ LabSpec read_spec(const std::string& dir) {
       need(2);
       s.paper_gate = t[1];
       s.paper_style = t[2];
+    } else if (k == "style") {
+      need(1);
+      s.style = t[1];
     } else if (k == "table_mhz") {
       if (t.size() < 2) fail("table_mhz takes one or more frequencies in MHz");
       s.table_mhz.clear();

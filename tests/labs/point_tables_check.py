@@ -38,8 +38,10 @@ def specs(cases):
             w = line.split("#")[0].split()
             if len(w) >= 2 and w[0] == "cell":
                 cell = w[1]
-            if len(w) >= 3 and w[0] == "paper":
+            if len(w) >= 3 and w[0] == "paper" and style is None:
                 style = w[2]
+            if len(w) >= 2 and w[0] == "style":
+                style = w[1]
         if not cell:
             fail(path + ": no cell line")
             continue
@@ -78,8 +80,10 @@ def rows(tsv):
             except ValueError:
                 fail("%s line %d: an energy figure is not a number" % (tsv, n))
                 continue
-            if not (0 < emin <= eav <= emax):
-                fail("%s line %d: not 0 < Emin <= Eav <= Emax" % (tsv, n))
+            # Emin may be negative (a single-rail ADCL cycle whose output falls gives the clock
+            # back more than it took), but no gate can give back more than it takes on average.
+            if not (emin <= eav <= emax and 0 < eav):
+                fail("%s line %d: not Emin <= Eav <= Emax with 0 < Eav" % (tsv, n))
             # energies to 6 digits, %NED to 4: the recomputed value agrees to rounding
             elif abs((emax - emin) / emax * 100 - ned) > 0.001 * ned + 0.002:
                 fail("%s line %d: %%NED %g is not (Emax - Emin) / Emax" % (tsv, n, ned))
