@@ -5,7 +5,7 @@ make         # main job: build every cell and view, sign-off table, Liberty and 
 make test    # tests: unit, sign-off, views, labs, routed block, read-back and damage tests; ends with CTest's summary
 ```
 
-`make test` takes about 13 minutes on 8 cores and 50 on 2 (48 and 51 measured in clean clones, December 2026, before `labs.corners` and `labs.sweep`, which add about 1270 CPU s: some 10-11 minutes on 2 cores, see below); `make` about 13 on 8 cores and 38 on 2 (measured in a clean clone, December 2026). `JOBS=N`
+`make test` takes about 13 minutes on 8 cores and 50 on 2 (48 and 51 measured in clean clones, December 2026, before `labs.corners` and `labs.sweep`, which add about 10 minutes on 2 cores, see below); `make` about 13 on 8 cores and 38 on 2 (measured in a clean clone, December 2026). `JOBS=N`
 sets how many builds and tests run at once (default: every core, `nproc`). The checkout needs
 `../shared` beside it (the papers in `../shared/references/` are cited by the lab pages).
 
@@ -85,15 +85,15 @@ model load, 4 s, is paid once per session, and each point's numbers equal a run 
 `char.session_equals_runs`). Switching the model corner is a full model load, so the corners
 run one session per gate and corner. A session whose deck (the netlist's text hashed into it)
 is unchanged and whose log is finished is read back, not run: a second `make corners` after
-no change takes 2 s (the extraction). Times (December 2026, from scratch, on
-this shared 8-core machine while it ran at a load of 25-70): `make corners JOBS=2` 430 s wall, 316
-CPU s; `make sweep JOBS=2` 1581 s wall, 938 CPU s (12 sessions of 8 points, then 12 one-point
-sessions of finer steps). On two cores of their own that is about 160 s and 470 s. On 8 cores
-the longest session bounds the time: about 1 min for `make corners` (30 sessions, the longest a
-lab-4 gate at one corner, about 15 s) and about 2 min for `make sweep` (a lab-4 gate's 8 points,
-about 100 s, then its finer steps); these two are estimates from the measured CPU times, not
-measured on an idle machine. `make test` runs both in full (`labs.corners`, `labs.sweep`,
-2 sessions at once each): about 1270 CPU s, some 10-11 minutes on 2 cores.
+no change takes 2 s (the extraction). Times (December 2026, from scratch, two sessions at
+once as with `JOBS=2`, on this shared 8-core machine): `make corners` 167 s and `make sweep` 437 s
+wall (their CTest runs in a full `make test`, the machine's load 2-20); the same at a load of
+25-70 took 430 s (316 CPU s) and 1581 s (938 CPU s). On 8 cores the longest session bounds
+the time: about 1 min for `make corners` (30 sessions, the longest a lab-4 gate at one corner,
+about 15 s) and about 2 min for `make sweep` (a lab-4 gate's 8 points, about 100 s, then its
+finer steps); these two are estimated from the CPU times, not measured on an idle machine.
+`make test` runs both in full (`labs.corners`, `labs.sweep`, 2 sessions at once each): about
+600 s on 2 cores.
 
 Results (December 2026; the pages hold every row, the lab pages each gate's):
 
