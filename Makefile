@@ -3,6 +3,8 @@ SHELL := /bin/bash
 BUILD ?= build
 JOBS  ?= $(shell nproc)
 export DRC_THREADS ?= 1
+# Bench points already simulated by the labs table, make corners or make sweep, shared by all three.
+export WCL_BENCH_POINTS ?= $(abspath $(BUILD))/bench_points
 
 .PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block release mag clean corners sweep liberty
 

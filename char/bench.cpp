@@ -393,8 +393,22 @@ BenchResult run_bench(const BenchSpec& s, const std::string& workdir) {
   return collect(s, log, log_path, "", cell, seconds);
 }
 
+namespace {
+
+// A point's name in the store: the text of its own run's deck (the netlist by its text's hash,
+// not its path) solved as a session solves it. Same name, same numbers.
+std::string point_key(const BenchSpec& s, const std::string& netlist_hash) {
+  std::istringstream in(make_deck(s, ""));
+  std::string text = "session solver klu; netlist text " + netlist_hash + "\n";
+  for (std::string line; std::getline(in, line);)
+    if (line.rfind(".include ", 0) != 0 && line.rfind("* adiabatic bench of", 0) != 0) text += line + "\n";
+  return hash_text(text);
+}
+
+}  // namespace
+
 std::vector<PointRun> run_bench_points(const BenchSpec& base, const std::vector<BenchPoint>& points,
-                                          const std::string& workdir) {
+                                       const std::string& workdir, const std::string& store) {
   if (points.empty()) throw Error("bench of " + base.subckt + ": no points to run");
   check_spec(base);
   const std::vector<std::string> ports = subckt_ports(base.netlist, base.subckt);
@@ -404,26 +418,50 @@ std::vector<PointRun> run_bench_points(const BenchSpec& base, const std::vector<
     specs.push_back(at_point(base, p));
     check_spec(specs.back());
   }
+  auto where = [&](const BenchSpec& s) {
+    return "bench of " + s.subckt + " (" + s.corner + ", " + num(s.vdd) + " V, " + num(s.freq_hz) + " Hz, " +
+           num(s.temp_c) + " C)";
+  };
+  // Points another session already ran (the store) are read back; the rest run here.
+  const std::string netlist_hash = hash_text(read_file(base.netlist));
+  std::vector<PointRun> out(specs.size());
+  std::vector<std::string> keys(specs.size());
+  std::vector<size_t> todo;
+  for (size_t i = 0; i < specs.size(); ++i) {
+    if (!store.empty()) {
+      keys[i] = point_key(specs[i], netlist_hash);
+      const std::string path = store + "/" + keys[i] + ".meas", text = read_file(path);
+      if (!text.empty()) try {
+          out[i].result = collect(specs[i], read_ngspice_log(text), path, "", where(specs[i]), 0);
+          out[i].reused = true;
+          continue;
+        } catch (const Error&) {  // an entry without every measurement: run the point again
+        }
+    }
+    todo.push_back(i);
+  }
+  if (todo.empty()) return out;
+
   const fs::path dir = fs::absolute(workdir);
   fs::create_directories(dir);
   // The netlist's text is part of the deck (as a hash), so an unchanged deck means unchanged
   // inputs and its finished log can be reused instead of simulated again.
   std::ostringstream d;
-  d << circuit(specs[0], ports,
-               "* adiabatic bench session of " + base.subckt + ": " + base.corner + ", " + std::to_string(points.size()) +
-                   " points of " + std::to_string(base.sequence.size()) + " cycles; netlist text fnv1a " +
-                   hash_text(read_file(base.netlist)) + "\n",
+  d << circuit(specs[todo[0]], ports,
+               "* adiabatic bench session of " + base.subckt + ": " + base.corner + ", " + std::to_string(todo.size()) +
+                   " points of " + std::to_string(base.sequence.size()) + " cycles; netlist text fnv1a " + netlist_hash +
+                   "\n",
                true);
   d << save_line(base);
   d << "\n.control\n";
-  for (size_t i = 0; i < specs.size(); ++i) {
-    const BenchSpec& s = specs[i];
-    d << "* point " << i << ": " << num(s.vdd) << " V, " << num(s.freq_hz) << " Hz, " << num(s.temp_c) << " C\n";
+  for (size_t k = 0; k < todo.size(); ++k) {
+    const BenchSpec& s = specs[todo[k]];
+    d << "* point " << k << ": " << num(s.vdd) << " V, " << num(s.freq_hz) << " Hz, " << num(s.temp_c) << " C\n";
     for (const Drive& v : drives(s))
       d << "alter " << (v.dc ? v.name + " dc = " + num(v.volts) : "@" + v.name + "[pwl] = " + pwl_vector(v.pwl)) << "\n";
     d << "option temp=" << num(s.temp_c) << "\n";
     d << "tran " << tran_args(s) << "\n";
-    d << measure_lines(s, "meas tran ", "p" + std::to_string(i) + "_");
+    d << measure_lines(s, "meas tran ", "p" + std::to_string(k) + "_");
     d << "destroy all\n";
   }
   d << "echo " << kSessionDone << "\n.endc\n.end\n";
@@ -447,20 +485,27 @@ std::vector<PointRun> run_bench_points(const BenchSpec& base, const std::vector<
   if (status != 0 || text.find(kSessionDone) == std::string::npos)
     throw Error("bench session of " + base.subckt + " (" + base.corner + "): ngspice failed (" + describe_status(status) +
                 "), " + first_problem(log, log_path));
-  std::vector<PointRun> out;
-  for (size_t i = 0; i < specs.size(); ++i) {
-    const BenchSpec& s = specs[i];
-    PointRun pr;
+  for (size_t k = 0; k < todo.size(); ++k) {
+    const size_t i = todo[k];
+    const std::string prefix = "p" + std::to_string(k) + "_";
+    PointRun& pr = out[i];
     pr.reused = reuse;
     try {
-      pr.result = collect(s, log, log_path, "p" + std::to_string(i) + "_",
-                          "bench of " + s.subckt + " (" + s.corner + ", " + num(s.vdd) + " V, " + num(s.freq_hz) +
-                              " Hz, " + num(s.temp_c) + " C)",
-                          seconds / double(specs.size()));
+      pr.result = collect(specs[i], log, log_path, prefix, where(specs[i]), seconds / double(todo.size()));
     } catch (const Error& e) {
       pr.error = e.what();
+      continue;
     }
-    out.push_back(pr);
+    if (store.empty()) continue;
+    std::string entry;  // this point's measurements under their own names, every digit read
+    for (const auto& [name, value] : log.meas)
+      if (name.rfind(prefix, 0) == 0) {
+        char b[48];
+        std::snprintf(b, sizeof b, "%.17g", value);
+        entry += name.substr(prefix.size()) + " = " + b + "\n";
+      }
+    fs::create_directories(store);
+    write_file_atomic(store + "/" + keys[i] + ".meas", entry);
   }
   return out;
 }

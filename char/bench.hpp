@@ -70,8 +70,11 @@ struct PointRun {
 // temp) before its transient run. Each point's numbers equal run_bench's at that point. When
 // workdir holds the same deck (same netlist text) with a finished log, nothing is run.
 // Throws when the session cannot run at all; a failing point only fills its error.
+// With a `store` folder, every point that finishes is written there under a name made of its
+// deck's text and its netlist's text, and a point found there is read back instead of run:
+// the labs table, make corners and make sweep share their common points (tt, 1.8 V, 27 C).
 std::vector<PointRun> run_bench_points(const BenchSpec& s, const std::vector<BenchPoint>& points,
-                                          const std::string& workdir);
+                                       const std::string& workdir, const std::string& store = "");
 
 // Per-cycle input vectors visiting every ordered pair of input symbols once, starting from
 // all zeros: an Euler circuit on the 2^k symbols, length 4^k + 1. Input 0 is the most

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <atomic>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <iostream>
 #include <mutex>
@@ -64,6 +65,11 @@ std::string functional_failure(const LabSpec& spec, const charz::BenchSpec& b, c
   return "";
 }
 
+std::string point_store() {
+  const char* v = std::getenv("WCL_BENCH_POINTS");
+  return v && *v ? fs::absolute(v).string() : "";
+}
+
 std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, const std::string& tool) {
   std::vector<std::vector<Row>> out(sessions.size());
   std::mutex print;
@@ -83,12 +89,12 @@ std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, co
     std::vector<charz::PointRun> res;
     std::string session_error;
     try {
-      res = charz::run_bench_points(b, s.points, s.workdir);
+      res = charz::run_bench_points(b, s.points, s.workdir, point_store());
     } catch (const Error& e) {
       session_error = e.what();
     }
     double seconds = 0;
-    bool reused = false;
+    size_t read_back = 0;  // points taken from an unchanged log or the point store
     for (size_t k = 0; k < s.points.size(); ++k) {
       Row row{spec.paper_style, spec.cell, s.label, s.points[k], false, "", {}, false, 0};
       const std::string error = session_error.empty() ? res[k].error : session_error;
@@ -105,7 +111,7 @@ std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, co
         row.reused = res[k].reused;
         row.seconds = r.seconds;
         seconds += r.seconds;
-        reused = res[k].reused;
+        read_back += res[k].reused;
       }
       out[i].push_back(row);
     }
@@ -113,7 +119,9 @@ std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, co
     std::cout << tool << ": " << ++done << " of " << sessions.size() << " sessions: " << spec.cell << " " << fs::path(s.workdir).filename().string()
               << ", " << s.points.size() << " points, "
               << (!session_error.empty() ? "FAILED: " + session_error
-                                         : reused ? "unchanged, reused" : fmt(seconds, "%.1f") + " s of ngspice")
+                 : read_back == s.points.size() ? "all read back, not run"
+                                                : fmt(seconds, "%.1f") + " s of ngspice" +
+                                                      (read_back ? " (" + std::to_string(read_back) + " read back)" : ""))
               << std::endl;
   });
   std::vector<Row> rows;

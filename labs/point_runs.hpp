@@ -44,7 +44,8 @@ struct Row {
 };
 
 // Runs every session (at most `jobs` at once, the longest first), printing one progress line per
-// session; rows in session order, then point order.
+// session; rows in session order, then point order. Points already run by any tool are read
+// from the folder $WCL_BENCH_POINTS when it is set (make sets it to BUILD/bench_points).
 std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, const std::string& tool);
 
 // The rails mid-hold against the spec's truth table: empty when every cycle is right, else
@@ -55,6 +56,9 @@ std::string functional_failure(const LabSpec& spec, const charz::BenchSpec& benc
 // The tables' columns: style gate corner V temp_C MHz Emax_fJ Emin_fJ Eav_fJ NED_pct NSD_pct functional.
 std::string tsv_header();
 std::string tsv_line(const Row& r);
+
+// $WCL_BENCH_POINTS as an absolute path, or "" when it is not set.
+std::string point_store();
 
 // Runs fn(0..n-1) on at most `jobs` threads.
 void parallel_for(size_t n, int jobs, const std::function<void(size_t)>& fn);

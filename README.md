@@ -85,7 +85,10 @@ model load, 4 s, is paid once per session, and each point's numbers equal a run 
 `char.session_equals_runs`). Switching the model corner is a full model load, so the corners
 run one session per gate and corner. A session whose deck (the netlist's text hashed into it)
 is unchanged and whose log is finished is read back, not run: a second `make corners` after
-no change takes 2 s (the extraction). Times (December 2026, from scratch, two sessions at
+no change takes 2 s (the extraction). Points that the labs table, `make corners` and `make
+sweep` have in common (tt, 1.8 V, 27 C at 1 and 10 MHz: 18 of the 174 they run) are simulated once: each finished
+point is kept in `build/bench_points/` under a name made of its deck's text and its netlist's
+text, and the others read it back (`WCL_BENCH_POINTS` names the folder; make and the tests set it). Times (December 2026, from scratch, two sessions at
 once as with `JOBS=2`, on this shared 8-core machine): `make corners` 167 s and `make sweep` 437 s
 wall (their CTest runs in a full `make test`, the machine's load 2-20); the same at a load of
 25-70 took 430 s (316 CPU s) and 1581 s (938 CPU s). On 8 cores the longest session bounds
