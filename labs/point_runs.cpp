@@ -35,7 +35,9 @@ void parallel_for(size_t n, int jobs, const std::function<void(size_t)>& fn) {
 std::vector<LabGate> lab_gates(const std::string& repo, const std::string& magdir, const std::string& work, int jobs) {
   std::vector<std::string> dirs;
   for (const auto& e : fs::directory_iterator(repo + "/tests/cases"))
-    if (e.is_directory() && e.path().filename().string().rfind("lab", 0) == 0) dirs.push_back(e.path().string());
+    // a cell lab has a spec.txt; the capstone (lab 7) is graded on a netlist, not here
+    if (e.is_directory() && e.path().filename().string().rfind("lab", 0) == 0 && fs::exists(e.path() / "spec.txt"))
+      dirs.push_back(e.path().string());
   std::sort(dirs.begin(), dirs.end());
   std::vector<LabGate> gates(dirs.size());
   parallel_for(dirs.size(), jobs, [&](size_t i) {

@@ -1,4 +1,4 @@
-# Power-clock nets pc[0..3] and pc_sine (sourced before floorplan, kept in the database for every later
+# Power-clock nets pc[0..3] and, where the design has one, pc_sine (sourced before floorplan, kept in the database for every later
 # stage): each carries the supply current of its gates, so it is
 #  - dont_touch: no buffer, no resizing, no repair may cut it;
 #  - a CLOCK net (sig type) routed alone from its port to the PC pins;
@@ -10,12 +10,15 @@
 #    the doubled spacing keeps neighbouring signals' coupling off the supply. Not wider: with
 #    0.37 / 0.48 um met1 / met2 pitches each wire already blocks the track beside it, and at the
 #    PC pins (li1 on track 7) the router tapers to the minimum width anyway.
+# A design without the single-rail ADCL gate (the capstone multiplier) has no pc_sine.
 set block [ord::get_db_block]
 set pc_nets {}
+set four 0
 foreach net [$block getNets] {
-  if {[regexp {^(pc\[[0-3]\]|pc_sine)$} [$net getName]]} { lappend pc_nets $net }
+  if {[regexp {^pc\[[0-3]\]$} [$net getName]]} { lappend pc_nets $net; incr four }
+  if {[$net getName] eq "pc_sine"} { lappend pc_nets $net }
 }
-if {[llength $pc_nets] != 5} { error "pc_nets: expected 5 power-clock nets pc\[0..3\] and pc_sine, found [llength $pc_nets]" }
+if {$four != 4} { error "pc_nets: expected the 4 power-clock nets pc\[0..3\], found $four" }
 create_ndr -name pc_wide \
   -width   { li1 0.17 met1 0.28 met2 0.28 met3 0.6 met4 0.6 met5 1.6 } \
   -spacing { li1 0.17 met1 0.28 met2 0.28 met3 0.6 met4 0.6 met5 1.6 }
