@@ -20,7 +20,7 @@ struct LabGate {
   std::string error;    // why the spec could not be read or the reference not extracted
 };
 
-// Every spec folder tests/cases/lab<N>_<gate>/ under repo, in name order, its reference cell
+// Every cell-lab spec folder tests/cases/lab<N>_<gate>/spec.txt under repo, in name order, its reference cell
 // extracted from magdir into work/<cell>/extract (at most `jobs` at once). A gate whose spec
 // or extraction failed keeps its error and is still listed.
 std::vector<LabGate> lab_gates(const std::string& repo, const std::string& magdir, const std::string& work, int jobs);

@@ -12,4 +12,6 @@ foreach net [$block getNets] {
   }
   puts "post_cts: [$net getName] port -> [llength [$net getITerms]] PC pins, no buffer"
 }
-if {$found != 5} { error "post_cts: found $found power-clock nets, expected 5" }
+# pc[0..3] in every design, pc_sine where the design has that port (the block, not the capstone)
+set want [expr {4 + ([$block findBTerm pc_sine] ne "NULL")}]
+if {$found != $want} { error "post_cts: found $found power-clock nets, expected $want" }
