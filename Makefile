@@ -9,8 +9,8 @@ export WCL_BENCH_POINTS ?= $(abspath $(BUILD))/bench_points
 .PHONY: all deps configure bin cells signoff test pictures drc-magic drc-klayout lvs kit-xor damage grade grade-references labs-table views block capstone release mag clean corners sweep liberty
 
 # Main job: build every cell and view, run every sign-off check, print the table, grade the
-# lab references, place and route the block.
-all: signoff pictures views grade-references labs-table block
+# lab references (lab 7, the multiplier, through make capstone), place and route the block.
+all: signoff pictures views grade-references labs-table block capstone
 
 deps:
 	@bash tools/deps.sh

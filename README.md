@@ -1,7 +1,7 @@
 # waveclock-cell-labs
 
 ```
-make         # main job: build every cell and view, sign-off table, Liberty and datasheets, grade the lab references, route the block
+make         # main job: build every cell and view, sign-off table, Liberty and datasheets, grade the lab references (the multiplier of lab 7 routed), route the block
 make test    # tests: unit, sign-off, views, labs, routed block, read-back and damage tests; ends with CTest's summary
 ```
 
