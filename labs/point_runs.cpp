@@ -98,7 +98,7 @@ std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, co
     double seconds = 0;
     size_t read_back = 0;  // points taken from an unchanged log or the point store
     for (size_t k = 0; k < s.points.size(); ++k) {
-      Row row{spec.style.empty() ? spec.paper_style : spec.style, spec.cell, s.label, s.points[k], false, "", {}, false, 0};
+      Row row{spec.style, spec.cell, s.label, s.points[k], false, "", {}, false, 0};
       const std::string error = session_error.empty() ? res[k].error : session_error;
       if (!error.empty()) {
         row.functional = "FAIL: bench failed: " + error;

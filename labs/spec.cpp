@@ -109,6 +109,7 @@ LabSpec read_spec(const std::string& dir) {
   if (!fs::exists(s.schematic)) throw Error(path + ": schematic " + s.schematic + " not found");
   if (s.truth.size() != (1u << s.inputs.size()))
     throw Error(path + ": the truth table needs " + std::to_string(1u << s.inputs.size()) + " rows");
+  if (s.style.empty()) s.style = s.paper_style;
   return s;
 }
 

@@ -29,7 +29,7 @@ struct LabSpec {
   double sample_lo = 0.3, sample_hi = 0.7;
   std::vector<std::string> extra_inputs;  // driven inputs outside the dual-rail pairs (e.g. a discharge)
   std::string paper_gate, paper_style;    // the row of the paper's Table I it compares with
-  // The logic style in the corner and sweep tables ("style"; default: the paper row's style):
+  // The logic style in the corner and sweep tables ("style"; read_spec sets the paper row's when absent):
   // lab 5's families have no Table I row but still need their name there.
   std::string style;
   // A paper table of the supply current per input pattern (lab 6: tests/cases/paper_adcl_table1.tsv)

@@ -193,7 +193,7 @@ int main(int argc, char** argv) {
          "(10 MHz / 1 MHz) | paper (multiplier, 10 MHz) |\n|---|---|---|---|---|---|\n";
     for (const labs::LabGate& g : gates) {
       if (!g.error.empty()) {
-        o << "| " << g.spec.paper_style << " | " << g.spec.cell << " | FAIL, not run: " << g.error << " | | | |\n";
+        o << "| " << g.spec.style << " | " << g.spec.cell << " | FAIL, not run: " << g.error << " | | | |\n";
         continue;
       }
       std::string low[2], fail[2];
@@ -203,8 +203,8 @@ int main(int argc, char** argv) {
         low[i] = !ok ? "none (fails at 1.8 V)" : ok == v.begin()->first ? volts(ok) + " (lowest swept)" : volts(ok);
         fail[i] = bad ? volts(bad) : "-";
       }
-      const auto c = claims.find(g.spec.paper_style);
-      o << "| " << g.spec.paper_style << " | " << g.spec.cell << " | " << low[0] << " | " << low[1] << " | " << fail[0]
+      const auto c = claims.find(g.spec.style);
+      o << "| " << g.spec.style << " | " << g.spec.cell << " | " << low[0] << " | " << low[1] << " | " << fail[0]
         << " / " << fail[1] << " | " << (c == claims.end() ? "not in the paper" : c->second) << " |\n";
     }
     o << "\n![Eav and %NED against supply](sweep.png)\n\n## Every run\n\n"
