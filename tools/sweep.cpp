@@ -78,7 +78,8 @@ std::map<std::string, std::string> paper_claims() {
   return claims;
 }
 
-const char* const kColors[] = {"#1f77b4", "#d62728", "#2ca02c", "#ff7f0e", "#9467bd", "#8c564b", "#e377c2", "#17becf"};
+const char* const kColors[] = {"#1f77b4", "#d62728", "#2ca02c", "#ff7f0e", "#9467bd", "#8c564b", "#e377c2", "#17becf",
+                                "#7f7f7f", "#bcbd22", "#000000", "#aec7e8"};  // twelve gates before a colour repeats
 
 std::string plot(const std::vector<labs::Row>& rows, const std::vector<std::string>& gate_order) {
   std::vector<charz::Panel> panels;
@@ -87,7 +88,7 @@ std::string plot(const std::vector<labs::Row>& rows, const std::vector<std::stri
       charz::Panel p{(what ? "%NED at " : "Eav at ") + mhz(rate) + " MHz, tt, 27 C", "supply (V)",
                      what ? "%NED" : "Eav (fJ)", true, {}};
       for (size_t i = 0; i < gate_order.size(); ++i) {
-        charz::Series s{"", kColors[i % 8], {}, {}};
+        charz::Series s{"", kColors[i % std::size(kColors)], {}, {}};
         for (const labs::Row& r : rows) {
           if (r.gate != gate_order[i] || r.point.freq_hz != rate) continue;
           s.label = r.style + " " + r.gate;
