@@ -5,7 +5,7 @@ make         # main job: build every cell and view, sign-off table, Liberty and 
 make test    # tests: unit, sign-off, views, labs, routed block, read-back and damage tests; ends with CTest's summary
 ```
 
-`make test` takes about 13 minutes on 8 cores and 50 on 2 (48 and 51 measured in clean clones, December 2026, before `labs.corners` and `labs.sweep`, which add about 10 minutes on 2 cores, see below); `make` about 13 on 8 cores and 38 on 2 (measured in a clean clone, December 2026). `JOBS=N`
+`make test` takes about 24 minutes on 6 cores and 53 on 2 (measured in clean clones with labs 1-7, `make corners`, `make sweep` and the capstone in it, December 2026: 1414 s with `taskset -c 2-7`, 3175 s with `taskset -c 0,1`); `make` took 13 minutes on 8 cores and 38 on 2 before labs 5-7 and the capstone joined it (not measured since; the capstone alone is about 5 minutes). `JOBS=N`
 sets how many builds and tests run at once (default: every core, `nproc`). The checkout needs
 `../shared` beside it (the papers in `../shared/references/` are cited by the lab pages).
 
@@ -99,15 +99,12 @@ is unchanged and whose log is finished is read back, not run: a second `make cor
 no change takes 2 s (the extraction). Points that the labs table, `make corners` and `make
 sweep` have in common (tt, 1.8 V, 27 C at 1 and 10 MHz: 18 of the 174 they run) are simulated once: each finished
 point is kept in `build/bench_points/` under a name made of its deck's text and its netlist's
-text, and the others read it back (`WCL_BENCH_POINTS` names the folder; make and the tests set it). Times (December 2026, from scratch, two sessions at
-once as with `JOBS=2`, on this shared 8-core machine): `make corners` 167 s and `make sweep` 437 s
-wall (their CTest runs in a full `make test`, the machine's load 2-20); the same at a load of
-25-70 took 430 s (316 CPU s) and 1581 s (938 CPU s). On 8 cores the longest session bounds
-the time: about 1 min for `make corners` (30 sessions, the longest a lab-4 gate at one corner,
-about 15 s) and about 2 min for `make sweep` (a lab-4 gate's 8 points, about 100 s, then its
-finer steps); these two are estimated from the CPU times, not measured on an idle machine.
-`make test` runs both in full (`labs.corners`, `labs.sweep`, 2 sessions at once each): about
-600 s on 2 cores.
+text, and the others read it back (`WCL_BENCH_POINTS` names the folder; make and the tests set it). Times, measured in a clean clone (December 2026, every lab 1-6 reference, an empty point
+store): on 6 cores (`taskset -c 2-7 make corners JOBS=6`) `make corners` 55 s wall (319 CPU s)
+and `make sweep` 206 s wall (1156 CPU s); on 2 cores, in a `make test` run with `taskset -c 0,1`
+(two sessions at once, as `JOBS=2` gives), `labs.corners` 146 s and `labs.sweep` 567 s. The
+longest session bounds the time on many cores: a lab-4 gate's sweep at 1 MHz. `make test` runs
+both in full (`labs.corners`, `labs.sweep`).
 
 Results (December 2026; the pages hold every row, the lab pages each gate's):
 
@@ -119,6 +116,9 @@ Results (December 2026; the pages hold every row, the lab pages each gate's):
 | WCS-QuAL | wcl__wcs_and2_1 | 5 of 5 / 5 of 5 | 0.097-0.39 | 0.8 V / 0.65 V | 1.0 V / 0.8 V | works down to 0.5 V |
 | WCS-QuAL | wcl__wcs_or2_1 | 5 of 5 / 5 of 5 | 0.15-0.40 | 0.8 V / 0.65 V | 1.0 V / 0.8 V | works down to 0.5 V |
 | WCS-QuAL | wcl__wcs_xor2_1 | 5 of 5 / 5 of 5 | 0.13-0.33 | 0.8 V / 0.65 V | 1.0 V / 0.8 V | works down to 0.5 V |
+| ECRL | wcl__ecrl_buf_1 | 5 of 5 / - | 73.9-86.9 | 0.75 V / 0.6 V | none | not in the paper |
+| 2N-2N2P | wcl__2n2n2p_buf_1 | 5 of 5 / - | 66.0-84.7 | 0.8 V / 0.6 V | none | not in the paper |
+| ADCL | wcl__adcl_nand2_1 | 4 of 5 (SS: Y at 0.94 V in cycle 6, wanted low) / - | 112-128 | 1.55 V / 1.3 V | none | not in the paper |
 
 As in Table III, WCS-QuAL keeps the lowest %NED at every corner (0.05-0.40 % against 8-32 % for
 EE-SPFAL and SPGAL); unlike the paper's multiplier, a single SPGAL gate with ideal input rails
