@@ -5,7 +5,7 @@ make         # main job: build every cell and view, sign-off table, Liberty and 
 make test    # tests: unit, sign-off, views, labs, routed block, read-back and damage tests; ends with CTest's summary
 ```
 
-`make test` takes about 24 minutes on 6 cores and 53 on 2 (measured in clean clones with labs 1-7, `make corners`, `make sweep` and the capstone in it, December 2026: 1414 s with `taskset -c 2-7`, 3175 s with `taskset -c 0,1`); `make` took 13 minutes on 8 cores and 38 on 2 before labs 5-7 and the capstone joined it (not measured since; the capstone alone is about 5 minutes). `JOBS=N`
+`make test` takes about 21 minutes on 6 cores and 52 on 2 (measured in clean clones with labs 1-7, `make corners`, `make sweep` and the capstone in it, December 2026: 1227 s with `taskset -c 2-7`, 3104 s with `taskset -c 0,1`); `make` took 13 minutes on 8 cores and 38 on 2 before labs 5-7 and the capstone joined it (not measured since; the capstone alone is about 5 minutes). `JOBS=N`
 sets how many builds and tests run at once (default: every core, `nproc`). The checkout needs
 `../shared` beside it (the papers in `../shared/references/` are cited by the lab pages).
 
@@ -99,12 +99,11 @@ is unchanged and whose log is finished is read back, not run: a second `make cor
 no change takes 2 s (the extraction). Points that the labs table, `make corners` and `make
 sweep` have in common (tt, 1.8 V, 27 C at 1 and 10 MHz: 18 of the 174 they run) are simulated once: each finished
 point is kept in `build/bench_points/` under a name made of its deck's text and its netlist's
-text, and the others read it back (`WCL_BENCH_POINTS` names the folder; make and the tests set it). Times, measured in a clean clone (December 2026, every lab 1-6 reference, an empty point
-store): on 6 cores (`taskset -c 2-7 make corners JOBS=6`) `make corners` 55 s wall (319 CPU s)
-and `make sweep` 206 s wall (1156 CPU s); on 2 cores, in a `make test` run with `taskset -c 0,1`
-(two sessions at once, as `JOBS=2` gives), `labs.corners` 146 s and `labs.sweep` 567 s. The
-longest session bounds the time on many cores: a lab-4 gate's sweep at 1 MHz. `make test` runs
-both in full (`labs.corners`, `labs.sweep`).
+text, and the others read it back (`WCL_BENCH_POINTS` names the folder; make and the tests set it). Times, measured in a clean clone from an empty point store (December 2026, every lab 1-6
+reference): `make corners` 47 s on 8 cores (`JOBS=8`), 55 s on 6 (`taskset -c 2-7`, 319 CPU s)
+and 168 s on 2 (`taskset -c 2,3 make corners JOBS=2`); `make sweep` 206 s on 8 and on 6 cores
+(about 1160-1280 CPU s; the longest session, a lab-4 gate's sweep at 1 MHz, bounds it) and
+588 s on 2. `make test` runs both in full (`labs.corners`, `labs.sweep`).
 
 Results (December 2026; the pages hold every row, the lab pages each gate's):
 
