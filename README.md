@@ -155,16 +155,21 @@ then regenerate the specify blocks with `build/bin/characterize --specify LIB --
 ## Figures and releases
 
 `FIGURES.tsv` is the one list of target figures the project has committed to (what is
-measured, the target, where the value comes from, why). `bash .ci/run` measures every row
-from its own outputs (the labs table of the test run, its own wall time) with
-`tests/figures/figures.py`, prints the table and the figures not yet met, and writes
-`build/figures.md`. A row is "met" only when this run measured it and it meets its target;
-the CI-time row is measured only on a 2-core run (`taskset -c 0,1 bash .ci/run`).
+measured, the target, where the value comes from, why), and of every row, cell and fault of
+the specification not built yet (source `not built`, with what it needs). `bash .ci/run`
+measures every row from its own outputs (the labs table of the test run, its own wall time)
+with `tests/figures/figures.py`, prints the table and every row not yet met (the rows not built
+among them), and writes `build/figures.md`. A row is "met" only when this run measured it from
+a row of the labs table that passed and it meets its target; a FAIL row gives "not measured"
+with its cause. The CI-time row is measured only on a 2-core run (`taskset -c 0,1 bash .ci/run`).
+An unmet figure does not fail CI; a list or labs table that cannot be read does (a malformed
+row, two rows for one gate, MHz and corner, or an id of the list's git history missing: a row
+never leaves the list, a met figure stays and is measured on every run).
 
 `make release VERSION=x.y.z` builds `build/release/wcl-x.y.z/` and its `.tar.gz` (every
 cell's GDS, LEF, Liberty at tt, ss and ff, Verilog, CDL, datasheet and picture, the labs table,
 the figures table, release notes) from the last `bash .ci/run`. It refuses (exit 1, the open
-figures printed) while a test failed or a figure is not met, never overwrites a release
+rows printed) while a test failed, a figure is not met or a row is not built, never overwrites a release
 (exit 2), and tags nothing.
 
 ## Extraction is reproducible
