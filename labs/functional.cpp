@@ -172,6 +172,8 @@ ModelRun run_model(const std::vector<std::string>& verilog_files, const std::str
   return result;
 }
 
+int sampled_level(double v, double lo_v, double hi_v) { return v >= hi_v ? 1 : v <= lo_v ? 0 : -1; }
+
 std::vector<Mismatch> compare_hold(const ModelRun& model,
                                    const std::vector<std::map<std::string, double>>& analog_v,
                                    double lo_v, double hi_v) {
@@ -187,7 +189,7 @@ std::vector<Mismatch> compare_hold(const ModelRun& model,
       if (it == analog_v[c].end())
         throw Error("compare_hold: no analog sample of " + pin + " in cycle " + std::to_string(c));
       const double v = it->second;
-      const int got = (v > hi_v) ? 1 : (v < lo_v) ? 0 : -1;
+      const int got = sampled_level(v, lo_v, hi_v);
       if (expected < 0 || got < 0 || got != expected) out.push_back({int(c), pin, expected, got});
     }
   }

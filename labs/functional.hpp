@@ -28,16 +28,22 @@ ModelRun run_model(const std::vector<std::string>& verilog_files, const std::str
                    const std::vector<std::vector<int>>& sequence, const std::string& workdir,
                    const std::vector<std::string>& discharge = {});
 
+// The one sampling rule of every functional verdict (the grader, the labs table, make corners
+// and make sweep): a rail sampled mid-hold reads 1 at or above hi_v, 0 at or below lo_v, and -1
+// (neither) strictly between. The limits are the spec's sample_hi and sample_lo times the supply
+// (0.7 and 0.3 unless the spec says otherwise): a rail exactly at 0.7 VDD is high.
+int sampled_level(double v, double lo_v, double hi_v);
+
 struct Mismatch {
   int cycle;
   std::string pin;
   int expected;  // model value: 0, 1, or -1 for X/Z
-  int got;       // analog value: 0 below lo_v, 1 above hi_v, -1 in between
+  int got;       // analog value by sampled_level: 0, 1, or -1 in between
 };
 
-// Compares per-cycle analog hold voltages (pin -> volts) with the model. A mid-rail voltage
-// or an X in the model is always a mismatch. Throws wcl::Error if a sampled pin or cycle is
-// missing from analog_v, or if lo_v >= hi_v.
+// Compares per-cycle analog hold voltages (pin -> volts) with the model, each read by
+// sampled_level. A mid-rail voltage or an X in the model is always a mismatch. Throws
+// wcl::Error if a sampled pin or cycle is missing from analog_v, or if lo_v >= hi_v.
 std::vector<Mismatch> compare_hold(const ModelRun& model,
                                    const std::vector<std::map<std::string, double>>& analog_v,
                                    double lo_v, double hi_v);

@@ -11,6 +11,7 @@
 
 #include "char/extract.hpp"
 #include "core/error.hpp"
+#include "labs/functional.hpp"
 
 namespace fs = std::filesystem;
 
@@ -60,7 +61,7 @@ std::string functional_failure(const LabSpec& spec, const charz::BenchSpec& b, c
   for (size_t k = 0; k < b.sequence.size(); ++k)
     for (const auto& [rail, want] : expected_outputs(spec, b.sequence[k])) {
       const double v = r.hold_v.at(k).at(rail);
-      if (want ? v < spec.sample_hi * b.vdd : v > spec.sample_lo * b.vdd)
+      if (sampled_level(v, spec.sample_lo * b.vdd, spec.sample_hi * b.vdd) != want)
         return "cycle " + std::to_string(k) + ": " + rail + " at " + fmt(v, "%.2f") + " V, wanted " +
                (want ? "high" : "low");
     }

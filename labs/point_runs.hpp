@@ -54,8 +54,8 @@ struct Row {
 std::vector<Row> run_sessions(const std::vector<Session>& sessions, int jobs, const std::string& tool);
 
 // The rails mid-hold against the spec's truth table: empty when every cycle is right, else
-// "cycle K: RAIL at V V, wanted high|low" for the first wrong rail. High means above the spec's
-// sample_hi x vdd, low below its sample_lo x vdd (0.7 and 0.3 unless the spec says otherwise).
+// "cycle K: RAIL at V V, wanted high|low" for the first wrong rail, each rail read by
+// sampled_level (labs/functional.hpp) at the spec's sample_lo and sample_hi times bench.vdd.
 std::string functional_failure(const LabSpec& spec, const charz::BenchSpec& bench, const charz::BenchResult& r);
 
 // The tables' columns: style gate corner V temp_C MHz Emax_fJ Emin_fJ Eav_fJ NED_pct NSD_pct functional.

@@ -25,7 +25,8 @@ struct LabSpec {
   std::vector<RailPair> inputs, outputs;
   std::string power_clock;
   charz::ClockShape clock = charz::ClockShape::Trapezoid;  // "power_clock_shape sine" (lab 6)
-  // Functional sampling: an output reads 0 below lo x vdd and 1 above hi x vdd ("sample_levels").
+  // Functional sampling ("sample_levels"): an output reads 0 at or below lo x vdd and 1 at or above
+  // hi x vdd (sampled_level in labs/functional.hpp, the one rule of every verdict).
   double sample_lo = 0.3, sample_hi = 0.7;
   std::vector<std::string> extra_inputs;  // driven inputs outside the dual-rail pairs (e.g. a discharge)
   std::string paper_gate, paper_style;    // the row of the paper's Table I it compares with

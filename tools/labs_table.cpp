@@ -81,15 +81,7 @@ Run bench(const Gate& g, double freq, const std::string& corner, const std::stri
       }
       for (auto& [pattern, c] : *currents) c.second /= n[pattern];
     }
-    for (size_t k = 0; k < b.sequence.size() && r.fail.empty(); ++k)
-      for (const auto& [rail, want] : labs::expected_outputs(g.spec, b.sequence[k])) {
-        const double v = res.hold_v[k].at(rail);
-        if (want ? v < g.spec.sample_hi * kVdd : v > g.spec.sample_lo * kVdd) {
-          r.fail = "cycle " + std::to_string(k) + ": " + rail + " at " + f(v, "%.2f") + " V, wanted " +
-                   (want ? "high" : "low");
-          break;
-        }
-      }
+    r.fail = labs::functional_failure(g.spec, b, res);  // the grader's sampling rule
     r.stats = charz::energy_stats(std::vector<double>(res.energy_fj.begin() + 1, res.energy_fj.end()));
   } catch (const Error& e) {
     r.fail = std::string("bench failed: ") + e.what();

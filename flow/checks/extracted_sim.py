@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """The routed block's extraction simulated in ngspice with four-phase trapezoidal power-clocks
 and dual-rail operands; every result read in the middle of its hold phase after the pipeline
-latency and compared with the spec's Verilog model (run in Icarus on the same operands).
+latency and compared with the spec's Verilog model (run in Icarus on the same operands). Each rail is
+read by the cells' sampling rule at the spec's sample_levels (0.3 and 0.7 of VDD unless it says
+otherwise): a result bit counts only when its true rail and its complement read opposite levels.
   extracted_sim.py --spec LAB.txt --src SRC --netlist TOP_pex.spice --depth D --work DIR
                    [--random 10] [--seed S] [--freq 10e6] [--corner tt] [--load 10e-15]
 Operands: the corner cases of the spec's inputs (all 0, 0 x all 1, all 1 x all 1, 1 x 1) and
@@ -19,6 +21,12 @@ from lab_spec import read_spec
 
 POWER = {"VDD", "VPWR", "VPB"}
 GROUND = {"VSS", "VGND", "VNB", "VSUBS", "GND"}
+
+
+def sampled_level(v, lo_v, hi_v):
+    """The cells' sampling rule (sampled_level in labs/functional.hpp): 1 at or above hi_v, 0 at
+    or below lo_v, -1 strictly between."""
+    return 1 if v >= hi_v else 0 if v <= lo_v else -1
 
 
 def pwl(points):
@@ -158,22 +166,24 @@ def main():
         sys.exit(f"extracted_sim: ngspice gave {len(v)} of {len(meas)} samples (exit {r.returncode}; "
                  f"log {a.work}/ngspice.log)")
     bad, lo_max, hi_min = 0, 0.0, vdd
+    lo_lim, hi_lim = spec["sample_lo"] * vdd, spec["sample_hi"] * vdd
     with open(os.path.join(a.work, "samples.tsv"), "w") as f:
         f.write("pair\ta\tb\tmodel\tblock\tlowest high (V)\thighest low (V)\n")
         for n, (x, y) in enumerate(pairs):
             got, h, l, ok = 0, vdd, 0.0, True
             for i in range(wc):
                 t, fr = v[f"s{n}_{oc}_{i}_"], v[f"s{n}_{oc}{sfx}_{i}_"]
-                bit = 1 if t > fr else 0
+                bit = sampled_level(t, lo_lim, hi_lim)
+                ok &= bit >= 0 and sampled_level(fr, lo_lim, hi_lim) == 1 - bit
                 hi_v, lo_v = max(t, fr), min(t, fr)
-                ok &= hi_v > vdd / 2 > lo_v
-                got |= bit << i
+                got |= max(bit, 0) << i
                 h, l = min(h, hi_v), max(l, lo_v)
             lo_max, hi_min = max(lo_max, l), min(hi_min, h)
             good = ok and got == want[n]
             bad += 0 if good else 1
             f.write(f"{n}\t{x:x}\t{y:x}\t{want[n]:x}\t{got:x}{'' if good else ' MISMATCH'}\t{h:.3f}\t{l:.3f}\n")
-    print(f"EXTRACTED_SIM mismatches {bad} of {len(pairs)} (seed {seed}; rails in hold: high >= {hi_min:.3f} V, "
+    print(f"EXTRACTED_SIM mismatches {bad} of {len(pairs)} (seed {seed}; levels: high at or above {hi_lim:.3f} V, "
+          f"low at or below {lo_lim:.3f} V; rails in hold: high >= {hi_min:.3f} V, "
           f"low <= {lo_max:.3f} V; ngspice {secs:.0f} s; {a.work}/samples.tsv)")
     sys.exit(0 if bad == 0 else 1)
 

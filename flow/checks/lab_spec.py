@@ -19,8 +19,16 @@ def read_spec(path):
             s["cells"] = v
         elif k == "model":
             s["model"], s["model_top"] = v[0], v[1]
+        elif k == "sample_levels":
+            if len(v) != 2:
+                raise ValueError(f"{path}: 'sample_levels LO HI' expected, got '{raw.strip()}'")
+            s["sample_lo"], s["sample_hi"] = float(v[0]), float(v[1])
         else:
             s[k] = " ".join(v)
+    s.setdefault("sample_lo", 0.3)
+    s.setdefault("sample_hi", 0.7)
+    if not 0 < s["sample_lo"] < s["sample_hi"] < 1:
+        raise ValueError(f"{path}: sample_levels are two fractions of the supply, 0 < lo < hi < 1")
     for need in ("top", "clock_bus", "model"):
         if need not in s:
             raise ValueError(f"{path}: no '{need}' line")

@@ -9,6 +9,8 @@
 
 #include "core/error.hpp"
 #include "labs/functional.hpp"
+#include "labs/point_runs.hpp"
+#include "labs/spec.hpp"
 
 using namespace wcl;
 using namespace wcl::labs;
@@ -105,5 +107,45 @@ TEST(Functional, SyntaxErrorThrowsWithIverilogMessage) {
     EXPECT_NE(msg.find("iverilog failed"), std::string::npos) << msg;
     EXPECT_NE(msg.find("syntax error"), std::string::npos) << msg;
     EXPECT_NE(msg.find("broken.v:"), std::string::npos) << msg;
+  }
+}
+
+// One sampling rule: high at or above sample_hi x VDD, low at or below sample_lo x VDD, a hair
+// either side of each limit.
+TEST(Sampling, EachLimitJustInsideAndJustOutside) {
+  const double vdd = 1.8, lo = 0.3 * vdd, hi = 0.7 * vdd;
+  EXPECT_EQ(sampled_level(0.701 * vdd, lo, hi), 1);
+  EXPECT_EQ(sampled_level(0.7 * vdd, lo, hi), 1);
+  EXPECT_EQ(sampled_level(0.699 * vdd, lo, hi), -1);
+  EXPECT_EQ(sampled_level(0.299 * vdd, lo, hi), 0);
+  EXPECT_EQ(sampled_level(0.3 * vdd, lo, hi), 0);
+  EXPECT_EQ(sampled_level(0.301 * vdd, lo, hi), -1);
+}
+
+// The grader (compare_hold) and the tables (functional_failure: labs table, corners, sweep) give
+// the same verdict at each limit, on the lab-1 spec's truth table.
+TEST(Sampling, GraderAndTablesAgreeAtTheLimits) {
+  const LabSpec spec = read_spec((kRepo / "tests/cases/lab1_wcs_buf").string());
+  charz::BenchSpec b;
+  b.vdd = 1.8;
+  b.sequence = {{0}, {1}};
+  ModelRun model;
+  for (const auto& in : b.sequence) model.hold.push_back(expected_outputs(spec, in));
+  struct Case {
+    double high, low;  // fractions of VDD on the rail that should be high and the one that should be low
+    bool pass;
+  };
+  for (const Case c : {Case{0.701, 0.0, true}, Case{0.7, 0.0, true}, Case{0.699, 0.0, false},
+                       Case{1.0, 0.299, true}, Case{1.0, 0.3, true}, Case{1.0, 0.301, false}}) {
+    charz::BenchResult r;
+    for (const auto& want : model.hold) {
+      std::map<std::string, double> v;
+      for (const auto& [rail, bit] : want) v[rail] = (bit ? c.high : c.low) * b.vdd;
+      r.hold_v.push_back(v);
+    }
+    const bool grader = compare_hold(model, r.hold_v, spec.sample_lo * b.vdd, spec.sample_hi * b.vdd).empty();
+    const bool tables = functional_failure(spec, b, r).empty();
+    EXPECT_EQ(grader, c.pass) << "high " << c.high << " low " << c.low;
+    EXPECT_EQ(tables, c.pass) << "high " << c.high << " low " << c.low << ": " << functional_failure(spec, b, r);
   }
 }
