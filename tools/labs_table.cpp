@@ -194,10 +194,10 @@ int main(int argc, char** argv) {
     o << "# Lab gates after extraction beside the paper's Table I\n\n"
       << "Ours: R+C extraction of each lab's reference, every input transition in one ngspice session, 10 fF on each "
          "output rail, 1.8 V, tt and ss (27 C), energy per power-clock cycle from the clock, supplies and any "
-         "discharge input. Paper: TSMC 180 nm, minimum devices, 10 fF (Table I; gates it has no row for are left "
+         "discharge input. Paper: the WCS-QuAL paper's Table I, its process (section V), minimum devices, 10 fF (gates it has no row for are left "
          "blank). Low rail in hold: the lowest and highest any rail that should be low reaches over the hold phases "
          "(cycle 0, from reset, left out). A run whose hold-phase outputs break the truth table is FAIL with the "
-         "cause.\n\n"
+         "cause (a rail reads high at or above 0.7 VDD and low at or below 0.3 VDD, or the spec's own levels).\n\n"
       << "| lab | gate | sites | MHz | corner | Emax (fJ) | Emin (fJ) | Eav (fJ) | %NED | %NSD | paper Emax | paper Emin | "
          "paper Eav | paper %NED | paper %NSD | low rail in hold (V) |\n"
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
