@@ -34,10 +34,13 @@ summary=$(grep -E "tests passed, [0-9]+ tests failed out of [0-9]+" "$ctest_log"
 echo "$summary" | grep -q "^100% tests passed" || { echo "release: refused: $summary"; grep "(Failed)" "$ctest_log" | head -20; exit 1; }
 
 # 2. Every figure met.
-figs=$(python3 "$src/tests/figures/figures.py" --list "$list" --labs "$labs" --ci-time "$ci" --require-met)
+figs=$(python3 "$src/tests/figures/figures.py" --list "$list" --labs "$labs" --ci-time "$ci" --require-met 2>&1)
 frc=$?
-if [ $frc -ne 0 ]; then
-  echo "release: refused: not every figure of $(basename "$list") is met"
+if [ $frc -eq 2 ]; then
+  echo "release: refused: the figures list or the labs table cannot be read"; echo "$figs" | tail -n 5
+  exit 1
+elif [ $frc -ne 0 ]; then
+  echo "release: refused: not every row of $(basename "$list") is met (figures not met, rows not built)"
   echo "$figs" | sed -n '/^Figures not yet met/,$p'
   exit 1
 fi
@@ -57,7 +60,8 @@ for cdir in "$src"/cells/wcl__*/; do
 done
 [ ${#missing[@]} -eq 0 ] || { echo "release: files missing, nothing released:" >&2; printf '  %s\n' "${missing[@]}" >&2; rm -rf "$dir"; exit 2; }
 cp "$labs" "$dir/labs.md"
-python3 "$src/tests/figures/figures.py" --list "$list" --labs "$labs" --ci-time "$ci" --out "$dir" > /dev/null
+python3 "$src/tests/figures/figures.py" --list "$list" --labs "$labs" --ci-time "$ci" --out "$dir" > /dev/null \
+  || { echo "release: the figures table could not be written, nothing released" >&2; rm -rf "$dir"; exit 1; }
 rm -f "$dir/figures.tsv"
 
 # 4. Release notes from the run's reports.
@@ -83,5 +87,5 @@ rm -f "$dir/figures.tsv"
   grep -E "^\|( lab |---)" "$labs" | head -n 2
   grep -E "^\| [0-9]+ \| [^|]+ \| [0-9]+ \| 10 \|" "$labs"
 } > "$dir/RELEASE_NOTES.md"
-tar -C "$out" -czf "$out/$name.tar.gz" "$name"
+tar -C "$out" -czf "$out/$name.tar.gz" "$name" || { echo "release: tar failed, nothing released" >&2; rm -rf "$dir" "$out/$name.tar.gz"; exit 1; }
 echo "release: $dir and $out/$name.tar.gz ($(find "$dir" -type f | wc -l) files)"

@@ -98,14 +98,14 @@ $rel 0.1.0 --build "$build" --list "$fx/met_list.tsv" --labs "$fx/labs.md" --ci-
   --ctest-log "$fx/ctest_passed.log" --datasheets "$build/test_scratch/datasheets" --out "$work/release_met" \
   > "$work/release_met.out" 2>&1; rc=$?
 arch=$work/release_met/wcl-0.1.0.tar.gz
-if [ $rc = 0 ] && [ -f "$arch" ]; then
+if [ $rc = 0 ] && [ -f "$arch" ] && tar -tzf "$arch" > "$work/archive.txt"; then
   n=$(ls -d "$src"/cells/wcl__*/ | wc -l)
   for ext in gds lef v cdl __tt.lib __ss.lib __ff.lib md png; do
-    have=$(tar -tzf "$arch" | grep -c "^wcl-0.1.0/cells/[^/]*/[^/]*${ext/#[a-z]/.&}$")
+    have=$(grep -c "^wcl-0.1.0/cells/[^/]*/[^/]*${ext/#[a-z]/.&}$" "$work/archive.txt")
     [ "$have" = "$n" ] && ok "archive holds $n *${ext}" || bad "archive holds $have of $n *${ext}"
   done
   for f in labs.md figures.md RELEASE_NOTES.md; do
-    tar -tzf "$arch" | grep -q "^wcl-0.1.0/$f$" && ok "archive holds $f" || bad "archive lacks $f"
+    grep -q "^wcl-0.1.0/$f$" "$work/archive.txt" && ok "archive holds $f" || bad "archive lacks $f"
   done
 else bad "release on a met list: exit $rc"; cat "$work/release_met.out" | head -10; fi
 
