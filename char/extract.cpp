@@ -82,6 +82,20 @@ std::string extract_netlist(const std::string& cell, const std::string& magdir, 
     const std::string netlist = workdir + "/" + cell + "_" + m + ".spice";
     fs::remove(netlist);  // a netlist left by an earlier run must not stand in for this one
     run_logged(cmd, workdir, workdir + "/extract_" + cell + "_" + m + ".sealed.log");
+    // An error line in Magic's log (checks/extract_errors.sh says which) means a net was left
+    // out of the netlist it still wrote: fail here rather than simulate it, or fall back to C
+    // only and hide it.
+    const std::string log = workdir + "/extract_" + cell + "_" + m + ".log";
+    const std::string errors = workdir + "/extract_" + cell + "_" + m + ".errors.txt";
+    const std::string reader = (fs::path(script).parent_path() / "extract_errors.sh").string();
+    if (fs::exists(log) && run_logged("bash " + shell_quote(reader) + " " + shell_quote(log), workdir, errors) == 1) {
+      std::istringstream in(read_file(errors));
+      std::string why;
+      for (std::string line; std::getline(in, line);)
+        if (const size_t at = line.find_first_not_of(' '); at != std::string::npos)
+          why += (why.empty() ? "" : why.back() == ':' ? " " : "; ") + line.substr(at);
+      throw Error("cell " + cell + ", " + (m == "rcx" ? "R+C" : "C only") + " extraction: " + why + " (log " + log + ")");
+    }
     const std::string text = read_file(netlist);
     if (lower(text).find(".subckt " + lower(cell)) != std::string::npos) {
       *mode = m;

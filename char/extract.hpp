@@ -7,7 +7,9 @@ namespace wcl::charz {
 
 // Magic extraction of `cell` from magdir into workdir with checks/extract.tcl at `script`:
 // R+C (extresist) when it yields the subckt, else C only. Returns the path of the sorted
-// netlist and sets *mode to "rcx" or "pex". Throws wcl::Error when neither yields the subckt.
+// netlist and sets *mode to "rcx" or "pex". Throws wcl::Error when neither yields the subckt,
+// and when Magic's log of a mode holds an error line (checks/extract_errors.sh beside the
+// script), naming the nodes: Magic still writes a netlist then, without those nets' networks.
 // With `gds`, the cell is read from that GDS library (a kit cell, for comparison).
 std::string extract_netlist(const std::string& cell, const std::string& magdir, const std::string& script,
                             const std::string& workdir, std::string* mode, const std::string& gds = "");

@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# The error lines of a Magic extraction log, the one rule every extraction of the project uses
+# (lab grading, characterization, the labs table and point runs, LVS, the routed blocks).
+#   extract_errors.sh LOG...   -> exit 0: none (prints nothing); exit 1: a first line naming the
+#                                 nodes, then the error lines; exit 2: a LOG is missing
+# Magic goes on after these and still writes a netlist: extresist leaves out the net it could
+# not trace (its resistor network, or the whole net), so the netlist simulates, but wrongly.
+# An error line is one of Magic's own error reports:
+#   Error ...                        "Error in extracting node OUT", "Error:  Orphaned node ...",
+#                                    "Error: Node with no area.", "Error:  Resistor R missing
+#                                    terminal node!"
+#   Couldn't find wire|device|a terminal of the device at X Y   (extresist, before its Error)
+#   Missing gate|terminal connection of device at (X Y) on net N
+#   Node N has force label but no drive point or driving device
+#   Bad tile type name in .ext file for node N
+# Warnings and notes are not errors: "Warning:  Ports "PC" and "VPWR" are electrically shorted"
+# is a connection LVS judges; "Note:  Substrate node ... not extracted as network" is by design;
+# the RLIMIT_NOFILE warning is Tcl's. A clean extraction of every cell prints none of these.
+set -uo pipefail
+[ $# -ge 1 ] || { echo "usage: extract_errors.sh LOG..." >&2; exit 2; }
+for log in "$@"; do [ -f "$log" ] || { echo "extract_errors: no log $log" >&2; exit 2; }; done
+pattern="^Error|^Couldn't find (wire|device|a terminal of the device) at |^Missing (gate|terminal) connection of device |has force label but no drive point|^Bad tile type name in \.ext file"
+lines=$(cat "$@" | grep -E "$pattern" | awk '!seen[$0]++')  # Magic repeats them per pass
+[ -n "$lines" ] || exit 0
+nodes=$(echo "$lines" | sed -nE \
+  -e 's/^Error in extracting node ([^ ]+).*/\1/p' \
+  -e 's/.*Orphaned node "([^"]+)".*/\1/p' \
+  -e 's/.* on net ([^ ]+).*/\1/p' \
+  -e 's/^Node ([^ ]+) has force label.*/\1/p' \
+  -e 's/^Bad tile type name in \.ext file for node ([^ ]+).*/\1/p' | awk '!seen[$0]++' | paste -sd, | sed 's/,/, /g')
+n=$(echo "$lines" | wc -l)
+echo "Magic's extraction printed $n error line(s)$([ -n "$nodes" ] && echo ", on node(s) $nodes" || echo ", naming no node"):"
+echo "$lines" | head -10 | sed 's/^/  /'
+[ "$n" -le 10 ] || echo "  ... ($((n - 10)) more)"
+exit 1
