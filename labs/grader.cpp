@@ -229,15 +229,19 @@ Verdict lvs(const Run& r) {
                                 " " + shell_quote(r.spec.schematic) + " " + shell_quote(r.dir + "/lvs") + " " + r.spec.cell,
                             r.dir, log);
   const std::string out = read_file(log);
-  // The first line is the verdict; on a mismatch the lines after it say why.
+  // The first line is the verdict; on a mismatch the lines after it say why (checks/lvs_report.sh:
+  // the device and property with both values, the pin, the counts that differ).
   const size_t eol = out.find('\n');
   const std::string why = eol == std::string::npos ? "" : first_lines(out.substr(eol + 1), "", 4);
   return {"LVS against the spec's schematic", rc == 0,
-          out.substr(0, eol) + (rc == 0 ? " (netgen: Circuits match uniquely)" : why.empty() ? "" : "; " + why)};
+          out.substr(0, eol) +
+              (rc == 0 ? " (netgen: Circuits match uniquely, no property errors, every pin matched)"
+                       : why.empty() ? "" : "; " + why)};
 }
 
 // Extraction for the bench, shared with characterization: R and C where Magic's extresist
-// manages it, else C alone.
+// manages it, else C alone. An error line in Magic's log fails it, naming the nodes
+// (charz::extract_netlist).
 Verdict extract(const Run& r, std::string* netlist) {
   std::string mode;
   try {
