@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # A design of flow/designs/ end to end: our cells -> ORFS platform -> synthesis, place, route ->
 # 6_final.gds with our GDS merged in -> Magic DRC (full), the kit's KLayout deck, netgen LVS of
-# Magic's extraction against the final Verilog, OpenSTA, a PNG.
+# Magic's extraction against the final Verilog (the cells' rule: checks/lvs_report.sh), OpenSTA,
+# a PNG.
 #   run_block.sh [BUILD [DESIGN OUT]]   (BUILD: e.g. build; DESIGN: wcl_block (default) or
 #                                        wcl_gf16; OUT: default BUILD/flow)
 # The design folder's prepare.sh writes its Verilog (and, optionally, expect_cells.txt: cells
@@ -82,18 +83,21 @@ t_kdrc=$(secs "$t0" "$(now)")
 kdrc=$(awk '/^KLAYOUT_DRC /{print $3}' "$chk/klayout_drc.txt")
 [ -n "$kdrc" ] || { cat "$chk/klayout_drc.txt" >&2; fail "KLayout DRC did not run"; }
 
-# 6. LVS: Magic's extraction of the merged GDS against the final Verilog with each cell's CDL.
+# 6. LVS: Magic's extraction of the merged GDS against the final Verilog with each cell's CDL,
+#    run as for a single cell (checks/netgen_lvs.sh: the project's netgen setup and verdict, no
+#    property error, parallel devices counted, every pin matched).
 t0=$(now)
 rm -f "$chk"/*.ext "$chk/${top}_lvs.spice"
 bash "$src/checks/magic_sealed.sh" -g "$gds" "$src/flow/checks/magic_gds.tcl" "$chk" "$chk/extract.log" \
   WCL_TOP=$top WCL_MODE=extract WCL_OUT=. || true
 grep -q EXTRACT_DONE "$chk/extract.log" || { tail -5 "$chk/extract.log" >&2; fail "extraction"; }
+xerr=$(bash "$src/checks/extract_errors.sh" "$chk/extract.log") || { echo "$xerr" >&2; fail "extraction (log $chk/extract.log)"; }
 tclsh "$src/flow/checks/v2spice.tcl" "$res/6_final.v" $top "$src/cells" "$chk/${top}_schem.spice" VDD VSS \
   > "$chk/v2spice.log" || { cat "$chk/v2spice.log" >&2; fail "schematic netlist"; }
-(cd "$chk" && netgen -batch lvs "${top}_lvs.spice $top" "${top}_schem.spice $top" \
-  "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" lvs.report > netgen.log 2>&1)
+lvs_why=$(bash "$src/checks/netgen_lvs.sh" "$chk/${top}_lvs.spice" $top "$chk/${top}_schem.spice" $top "$chk"); lvs_rc=$?
 t_lvs=$(secs "$t0" "$(now)")
-if grep -q "Final result: Circuits match uniquely" "$chk/lvs.report"; then lvs=match; else lvs=MISMATCH; fi
+[ $lvs_rc != 2 ] || { echo "$lvs_why" >&2; tail -5 "$chk/netgen.log" >&2; fail "netgen LVS did not finish"; }
+if [ $lvs_rc = 0 ]; then lvs=match; else lvs="MISMATCH: $(echo "$lvs_why" | head -3 | paste -sd ';' | sed 's/;/; /g')"; fi
 
 # 7. OpenSTA on the final netlist with the routed parasitics, at tt, ss and ff.
 WCL_LIB_DIR=$out/platform/lib WCL_CORNERS="tt ss ff" WCL_NETLIST=$res/6_final.v WCL_SDC=$res/6_final.sdc \
@@ -123,5 +127,5 @@ status=0
 [ -z "$missing" ] || { echo "block: catalog cells not in the block: $missing" >&2; status=1; }
 [ "$mdrc" = 0 ] || { grep "^WHY" "$chk/magic_drc.log" | head >&2; status=1; }
 [ "$kdrc" = 0 ] || { sed -n '2,12p' "$chk/klayout_drc.txt" >&2; status=1; }
-[ "$lvs" = match ] || { grep -i "mismatch\|no matching" "$chk/lvs.report" | head >&2; status=1; }
+[ "$lvs" = match ] || { echo "$lvs_why" | head -20 >&2; status=1; }
 exit $status

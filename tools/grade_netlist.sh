@@ -119,6 +119,10 @@ bash "$src/checks/magic_sealed.sh" -g "$gds" "$src/flow/checks/magic_gds.tcl" "$
 if ! grep -q "EXTRACT_DONE $top rcx" "$out/sim/extract.log"; then
   verdict extracted_sim fail "Magic extraction failed ($out/sim/extract.log)"; finish FAIL
 fi
+# An error line of Magic's (a net left out of the netlist) fails here, naming the nodes.
+if ! xerr=$(bash "$src/checks/extract_errors.sh" "$out/sim/extract.log"); then
+  verdict extracted_sim fail "$(echo "$xerr" | sed 's/^ *//' | paste -sd ' ') ($out/sim/extract.log)"; finish FAIL
+fi
 res=$(cd "$src/flow/checks" && python3 extracted_sim.py --spec "$spec/lab.txt" --src "$src" \
   --netlist "$out/sim/${top}_rcx.spice" --depth "$depth" --work "$out/sim/run" ${WCL_SIM_SEED:+--seed $WCL_SIM_SEED} 2>&1 | tail -1)
 if echo "$res" | grep -q "^EXTRACTED_SIM mismatches 0 "; then verdict extracted_sim pass "${res#EXTRACTED_SIM }"

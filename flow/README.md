@@ -17,7 +17,7 @@ the routed block):
 | platform | `platform/make_platform.sh`: the kit's sky130hs tech LEF, tracks, RC, PDN, FastRoute and KLayout files linked from `$FLOW_HOME`; our SITE and LEF, our GDS, one Liberty per corner (tt for synthesis; tt, ss and ff for STA) joined from the committed `cells/<cell>/<cell>__{tt,ss,ff}.lib` (a cell with tt but without ss or ff stops the platform; a cell without tt goes in as a LEF/Verilog blackbox and is listed); our taps (`platform/tapcell.tcl`), fills, ties; `platform/wcl_lefdef.map` for the GDS merge | `BUILD/flow/platform` |
 | design | `designs/wcl_block/wcl_block.v` (conventional logic, ports) and the adiabatic pipeline generated from the catalog by `gen_chain.tcl` (stage k on `pc[k % 4]`) | `BUILD/flow/design` |
 | ORFS | `make finish` with `designs/wcl_block/config.mk`, `WORK_HOME=BUILD/flow/work` | `.../results/wcl/wcl_block/base/6_final.gds` |
-| checks | Magic DRC (full, flattened) and extraction of `6_final.gds` (`checks/magic_gds.tcl`), the kit's KLayout deck (`../checks/klayout_drc.sh`), netgen LVS against `6_final.v` turned into SPICE with each cell's CDL (`checks/v2spice.tcl`), OpenSTA at tt, ss and ff with the routed parasitics (`checks/sta.tcl`; the platform joins one Liberty per corner), a PNG | `BUILD/flow/checks`, `BUILD/flow/wcl_block.png` |
+| checks | Magic DRC (full, flattened) and extraction of `6_final.gds` (`checks/magic_gds.tcl`), the kit's KLayout deck (`../checks/klayout_drc.sh`), netgen LVS against `6_final.v` turned into SPICE with each cell's CDL (`checks/v2spice.tcl`; run and judged as a single cell's, `../checks/netgen_lvs.sh`: no property error, every pin matched; an error line in Magic's extraction log stops it, `../checks/extract_errors.sh`), OpenSTA at tt, ss and ff with the routed parasitics (`checks/sta.tcl`; the platform joins one Liberty per corner), a PNG | `BUILD/flow/checks`, `BUILD/flow/wcl_block.png` |
 
 Power-clocks `pc[3:0]` (`designs/wcl_block/pc_nets.tcl`): CLOCK nets, dont_touch, non-default
 rule `pc_wide` (met1/met2 0.28 um, met3/met4 0.60 um, double spacing), no clock tree

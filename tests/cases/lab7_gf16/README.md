@@ -64,9 +64,11 @@ VPB, VNB) may be left out: the flow connects them. Spec: `lab.txt`.
    Verilog models, against the model, read in the result's hold phase after the latency.
 7. **place and route** (OpenROAD-flow-scripts, our platform, the core sized at 40 %
    utilization), **Magic DRC** (full) and the **kit's KLayout deck** on the merged GDS with zero
-   errors, **LVS** (netgen) of Magic's extraction against the routed netlist with each cell's CDL.
+   errors, **LVS** (netgen) of Magic's extraction against the routed netlist with each cell's CDL,
+   by the cells' rule (no property error, every pin matched; `checks/lvs_report.sh`).
 8. **extracted simulation**: the routed block extracted by Magic with R and C (wires' resistance
-   and every parasitic capacitance; about 9400 resistors for the reference), simulated in ngspice at 10 MHz, tt, 27 C, with the four trapezoidal power-clocks,
+   and every parasitic capacitance; about 9400 resistors for the reference; an error line in
+   Magic's log fails the check, naming the nodes), simulated in ngspice at 10 MHz, tt, 27 C, with the four trapezoidal power-clocks,
    dual-rail operands and 10 fF on each result rail: the corner cases 0 x 0, 0 x F, F x F,
    1 x 1 and 10 seeded random pairs (the seed is in the report), every result read in the
    middle of its hold phase; no mismatch with the model, both rails on the right side of 0.9 V.
