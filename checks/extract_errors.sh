@@ -16,6 +16,11 @@
 # Warnings and notes are not errors: "Warning:  Ports "PC" and "VPWR" are electrically shorted"
 # is a connection LVS judges; "Note:  Substrate node ... not extracted as network" is by design;
 # the RLIMIT_NOFILE warning is Tcl's. A clean extraction of every cell prints none of these.
+# Not read here either: extract's count of geometry feedback, "Total of N errors (check feedback
+# entries)", and ext2spice's "connect(1): no such node ...". The routed capstone's R+C
+# extraction prints both today (10822 entries, every one "Illegal overlap between nwell and
+# pwell (types do not connect)", none without "extract do resistance"; 376 connect lines, all
+# on instances' nwell node w_n38_666#) while its LVS matches and its simulation passes.
 set -uo pipefail
 [ $# -ge 1 ] || { echo "usage: extract_errors.sh LOG..." >&2; exit 2; }
 for log in "$@"; do [ -f "$log" ] || { echo "extract_errors: no log $log" >&2; exit 2; }; done
