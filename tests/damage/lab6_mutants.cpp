@@ -38,4 +38,17 @@ std::string remove_nb_adcl(Cell& c) {
   return "NB removed: diffusion cut " + um(x0) + ".." + um(x1) + " um, B's gate pulled back";
 }
 
+std::string remove_last_d2_adcl(Cell& c) {
+  using namespace adiabatic;
+  check_reference(c);
+  // Gate 6 lies between PC's column 6 and NS's end column 7. The cut leaves column 7's contact on
+  // an island of its own (difftap.3: 270 nm from column 6's diffusion) and the diffusion past
+  // gate 5 that poly.7 asks.
+  const Coord half = rule::kFetMinL / 2, g = adcl::gate_x(adcl::kGates - 1);
+  const Coord x0 = adcl::col_x(adcl::kPcEnd) + kDiffPastContact, x1 = adcl::col_x(adcl::kNsEnd) - kDiffPastContact;
+  c.remove(Layer::DiffDrawing, Region(Box{x0, kNdiff0, x1, kNdiff1}));
+  c.remove(Layer::PolyDrawing, Region(Box{g - half, 0, g + half, kNdiff1 + rule::kPolyToDiff}));
+  return "D2's fourth nfet removed: diffusion cut " + um(x0) + ".." + um(x1) + " um, its gate pulled back";
+}
+
 }  // namespace wcl::damage

@@ -5,6 +5,8 @@
 #include "lab4_mutants.hpp"
 #include "lab5_mutants.hpp"
 #include "lab6_mutants.hpp"
+#include "lab_extract_mutants.hpp"
+#include "lab_lvs_mutants.hpp"
 #include "lab_neutral_mutants.hpp"
 
 namespace wcl::damage {
@@ -14,6 +16,7 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab1_wcs_buf", "dmg_lab1_swapped", swap_input_rails},
       {"lab1_wcs_buf", "dmg_lab1_loaded", load_one_rail},
       {"lab1_wcs_buf", "dmg_lab1_no_n5", remove_ground_side_nfet},
+      {"lab1_wcs_buf", "dmg_lab1_out_label_off", out_label_off_its_wire},
       {"lab2_eespfal_and", "dmg_lab2_swapped", swap_input_rails},
       {"lab2_eespfal_and", "dmg_lab2_loaded", load_out_eespfal},
       {"lab2_eespfal_and", "dmg_lab2_no_nbb", remove_nbb_eespfal},
@@ -25,20 +28,28 @@ const std::vector<LabMutant>& lab_mutants() {
       {"lab4_wcs_and", "dmg_lab4_and_swapped", swap_input_rails},
       {"lab4_wcs_and", "dmg_lab4_and_loaded", load_outb_wcs2},
       {"lab4_wcs_and", "dmg_lab4_and_no_n3", remove_pc_side_nfet_wcs2},
+      {"lab4_wcs_and", "dmg_lab4_and_long_gate", lengthen_first_nfet_gate},
       {"lab4_wcs_or", "dmg_lab4_or_swapped", swap_input_rails},
       {"lab4_wcs_or", "dmg_lab4_or_loaded", load_outb_wcs2},
       {"lab4_wcs_or", "dmg_lab4_or_no_n3", remove_pc_side_nfet_wcs2},
+      {"lab4_wcs_or", "dmg_lab4_or_long_gate", lengthen_first_nfet_gate},
       {"lab4_wcs_xor", "dmg_lab4_xor_swapped", swap_input_rails},
       {"lab4_wcs_xor", "dmg_lab4_xor_loaded", load_outb_wcs2},
       {"lab4_wcs_xor", "dmg_lab4_xor_no_n3", remove_pc_side_nfet_wcs2},
+      {"lab4_wcs_xor", "dmg_lab4_xor_long_gate", lengthen_first_nfet_gate},
       {"lab5_ecrl_buf", "dmg_lab5_ecrl_swapped", swap_input_rails},
       {"lab5_ecrl_buf", "dmg_lab5_ecrl_loaded", load_outb_latch_buf},
       {"lab5_ecrl_buf", "dmg_lab5_ecrl_no_n5", remove_n5_latch_buf},
+      {"lab5_ecrl_buf", "dmg_lab5_ecrl_long_gate", lengthen_first_nfet_gate},
       {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_swapped", swap_input_rails},
       {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_loaded", load_outb_latch_buf},
       {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_no_n5", remove_n5_latch_buf},
+      {"lab5_2n2n2p_buf", "dmg_lab5_2n2n2p_long_gate", lengthen_first_nfet_gate},
       {"lab6_adcl_nand2", "dmg_lab6_swapped", swap_a_y_adcl},
       {"lab6_adcl_nand2", "dmg_lab6_no_nb", remove_nb_adcl},
+      {"lab6_adcl_nand2", "dmg_lab6_long_gate", lengthen_first_nfet_gate},
+      {"lab6_adcl_nand2", "dmg_lab6_three_d2", remove_last_d2_adcl},
+      {"lab6_adcl_nand2", "dmg_lab6_pc_vpwr", short_pc_to_vpwr},
       // Neutral copies (lab_neutral_mutants.hpp): each lab must still pass them (neutrals.txt).
       {"lab1_wcs_buf", "neu_lab1_fill", neutral_fill_right},
       {"lab1_wcs_buf", "neu_lab1_move_pin", neutral_move_input_pin},
