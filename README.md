@@ -51,7 +51,10 @@ its "cell name" check at once. A generator `.cpp` may have any name.
 
 The result: PASS only when every check passes (template, pin access, Magic and KLayout DRC
 between taps, LVS against the spec's schematic, devices, extraction, the energy and %NED
-bound, functional sampling). Only a passing candidate gets an area score: its width in sites
+bound, functional sampling). LVS passes only when netgen matches the circuits with no property
+error (W, L, and the count of parallel devices it merges) and every pin matched
+(`checks/lvs_report.sh`, the rule of every LVS here, routed blocks included); the extraction
+fails on any error line in Magic's log, naming the node (`checks/extract_errors.sh`). Only a passing candidate gets an area score: its width in sites
 divided by the reference's, so 1.00 is the reference and lower wins. A failing one shows "no
 score". `grade` exits 0 on PASS, 1 when a check failed, 2 on bad usage (`grade --help`). Labs with more than one gate take `GATE=` (`make grade LAB=4 GATE=wcs_xor`). Each lab's
 derivation is in its spec folder: `tests/cases/lab1_wcs_buf/`, `lab2_eespfal_and/`,

@@ -68,8 +68,13 @@ rails 0 while PC is low, the value sampled at the rising PC edge while PC is hig
    pin access: on every signal and clock pin a router's li1-to-met1 via fits somewhere,
    0.14 um from the met1 of the cell's other nets (else the router stops with DRT-0073);
 3. Magic DRC (full) and 4. KLayout DRC (the kit's deck) with the candidate between two taps;
-5. LVS against `wcl__wcs_buf_1.cdl`; 6. device models and minimum W/L in the extraction;
-7. extraction with parasitics (R and C where Magic's extresist runs, else C);
+5. LVS against `wcl__wcs_buf_1.cdl`: netgen must match the circuits with no property error
+   (every device's W and L, and the count of parallel devices it merges) and every pin
+   matched, or the check names the device and property with both values, or the pin;
+6. device models and minimum W/L in the extraction;
+7. extraction with parasitics (R and C where Magic's extresist runs, else C); an error line in
+   Magic's log ("Error in extracting node OUT": a net left out of the netlist Magic still
+   writes) fails it, naming the node;
 8. the energy bench at tt and ss (10 MHz, 10 fF on each rail, every input transition in one
    ngspice session): %NED against the reference's committed bound
    (`cells/wcl__wcs_buf_1/ned_bound.txt`, with its rule);

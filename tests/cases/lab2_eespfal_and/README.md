@@ -108,8 +108,9 @@ row d. Their pins (track 7 and track 6) are one track apart so each takes its ow
    and pin access (a router's via fits on every signal and clock pin; `dmg_lab2_sealed_b`,
    B's window covered by OUT's met1, is clean in DRC and LVS and fails here);
 3. Magic DRC (full) and 4. KLayout DRC with the candidate between two taps;
-5. LVS against `wcl__eespfal_and2_1.cdl`; 6. device models and minimum W/L;
-7. extraction with parasitics;
+5. LVS against `wcl__eespfal_and2_1.cdl` (no property error, every pin matched, as in lab 1);
+6. device models and minimum W/L;
+7. extraction with parasitics (no error line in Magic's log, as in lab 1);
 8. the energy bench at tt and ss (10 MHz, 10 fF per rail, every ordered pair of the four input
    values in one ngspice session, 16 transitions): %NED against
    `cells/wcl__eespfal_and2_1/ned_bound.txt`;

@@ -176,9 +176,12 @@ pairs every two catalog cells between taps 14 um apart and cannot hold it (see t
 
 ## Rejects
 
-`rejects.txt` lists the damaged copies (`tests/damage/lab4_mutants.cpp`): the A rails' labels
-exchanged (functional sampling fails), about 2 fF more drain diffusion on OUT_B only (the %NED
-bound fails, LVS passes), and N3 removed (LVS fails, DRC stays clean).
+`rejects.txt` lists the damaged copies (`tests/damage/lab4_mutants.cpp`,
+`lab_lvs_mutants.cpp`): the A rails' labels exchanged (functional sampling fails), about 2 fF
+more drain diffusion on OUT_B only (the %NED bound fails, LVS passes), N3 removed (LVS fails,
+DRC stays clean), and N1's gate drawn at L = 0.18 um where the schematic has 0.15 (DRC clean;
+LVS fails on the property error "l 0.18 in the layout, 0.15 in the schematic", which netgen
+reports beside "Circuits match uniquely").
 
 ## Reference results (10 MHz, 10 fF, extracted R and C)
 

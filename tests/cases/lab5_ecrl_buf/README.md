@@ -115,7 +115,7 @@ Every net keeps lab 1's li1 row, and the rows are a half-turn image of themselve
 A <-> A_B, OUT <-> OUT_B); the nwell comes down under both rail rows as lab 1's does. The clock
 reaches the two pfet sources on track 7 in li1; nothing else touches it.
 
-## Rejects (`rejects.txt`, made by `tests/damage/lab5_mutants.cpp`)
+## Rejects (`rejects.txt`, made by `tests/damage/lab5_mutants.cpp` and `lab_lvs_mutants.cpp`)
 
 - `dmg_lab5_*_swapped`: the A and A_B pin labels exchanged. LVS cannot tell (the swap is a
   relabelling of a symmetric circuit); functional sampling sees NOT where the spec asks BUF.
@@ -125,6 +125,8 @@ reaches the two pfet sources on track 7 in li1; nothing else touches it.
   sites; here four made Magic's extresist put -14 fF on one of OUT_B's sub-nodes of the ECRL
   copy and ngspice then crept on femtosecond steps for minutes.
 - `dmg_lab5_*_no_n5`: N5, OUT's evaluation nfet, removed. DRC clean; LVS fails.
+- `dmg_lab5_*_long_gate`: N5's gate drawn at L = 0.18 um where the schematic has 0.15. DRC
+  clean; LVS fails on the property error (netgen still reports "Circuits match uniquely").
 
 ## NED bound and neutral copies
 

@@ -108,7 +108,9 @@ Y's pin is its n drain's li1, widened to the track at x = 0.72 um.
 ## What the grader checks
 
 The same checks, in the same order, as labs 1-4: template, pin access, Magic and KLayout DRC
-between taps, LVS against `wcl__adcl_nand2_1.cdl`, devices, extraction, the energy and %NED
+between taps, LVS against `wcl__adcl_nand2_1.cdl` (no property error: netgen merges D1's two
+and D2's four parallel fets and compares their count, M, as well as W and L; every pin
+matched), devices, extraction, the energy and %NED
 bound (`cells/wcl__adcl_nand2_1/ned_bound.txt`), functional sampling (16 transitions, tt and
 ss).
 
@@ -130,6 +132,16 @@ Stated in `rejects.txt`, each graded in every test run:
   with the remaining pull-down and every sample still reads right, so it is no such reject.)
 - `dmg_lab6_no_nb`: B's nfet removed (diffusion cut, gate pulled back). LVS rejects it, and Y
   never falls: functional sampling rejects it too, and the energy bound (%NED 197 %).
+- `dmg_lab6_long_gate`: A's nfet drawn at L = 0.18 um where the schematic has 0.15. DRC clean;
+  LVS rejects it on the property error, which netgen reports beside "Circuits match uniquely".
+- `dmg_lab6_three_d2`: the fourth D2 nfet removed (`tests/damage/lab6_mutants.cpp`). Every net
+  keeps its connections; netgen merges the parallel D2 fets of each side into one device, and
+  LVS rejects the copy on its count: "M ... 3 in the layout, 4 in the schematic"
+  (`checks/netgen_setup.tcl`; with the kit's setup alone the merged device differs only in W,
+  1.26 against 1.68 um, and three wider fets would match).
+- `dmg_lab6_pc_vpwr`: PC's strip joined to the VPWR rail by li1. LVS rejects it: the top cell
+  fails pin matching (VPWR has no pin of its own in the layout), and Magic's warning that ports
+  PC and VPWR are shorted is quoted.
 - **Not a reject: a 2 fF load.** The issue asks for a 2 fF load on one internal or output node
   that breaks the %NED bound. On ADCL none does: a load on Y scales the charging and the
   discharging cycles alike, and a load on an internal node moves the bound's %NED by less than
