@@ -18,8 +18,8 @@ awk '
   function say(s) { if (!(s in seen)) { seen[s] = 1; reasons[++n] = s } }
   function pin(s) { if (!(s in pseen)) { pseen[s] = 1; pins[++np] = s } }
   # Side-by-side tables: "left | right"; which table a line belongs to is the last heading seen.
-  /^Subcircuit summary:/ { table = "summary"; next }
-  /^Subcircuit pins:/ { table = "pins"; next }
+  /^Subcircuit summary:/ { table = "summary"; props = 0; next }
+  /^Subcircuit pins:/ { table = "pins"; props = 0; next }
   /^(NET|DEVICE) mismatches:/ { table = "" }
   /^-+$/ { next }
   /^Netlists do not match/ { say("netlists do not match"); table = ""; next }
