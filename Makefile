@@ -66,7 +66,7 @@ grade-references: bin
 
 # build/labs.md: every lab reference at 1, 10 and 100 MHz, tt and ss, beside the paper's Table I.
 labs-table: cells
-	@$(BUILD)/bin/labs_table --cells $(BUILD)/cells --work $(BUILD)/labs_table --out $(BUILD)/labs.md | tail -n 3
+	@set -o pipefail; $(BUILD)/bin/labs_table --cells $(BUILD)/cells --work $(BUILD)/labs_table --out $(BUILD)/labs.md | tail -n 3
 
 # build/corners/: every lab reference at the five corners of the WCS-QuAL paper's Table III, 10 MHz.
 corners: cells

@@ -1,7 +1,7 @@
 // The labs' summary table: every lab's reference gate after extraction, at 1, 10 and 100 MHz
 // (or the frequencies its spec names) and at tt and ss (10 fF per rail, 1.8 V), beside the paper's Table I row for the same gate
 // and style. A run whose hold-phase outputs break the spec's truth table is written FAIL with
-// the cycle and rail that broke it, never left out. A spec with a paper table of supply
+// the cycle and rail that broke it, never left out, and the tool then exits 1 naming it. A spec with a paper table of supply
 // currents (lab 6, the ADCL paper's Table I) also gets its gate's power-clock current per input
 // pattern at that table's frequency, tt, beside the paper's columns.
 //   labs_table --cells build/cells --work DIR --out build/labs.md
@@ -124,8 +124,9 @@ const cli::Usage kUsage{
     "  --out FILE    the Markdown table (required)\n"
     "  -h, --help    this text; nothing is written\n"
     "exit status:\n"
-    "  0  the table was written (FAIL rows from truth-table breaks included)\n"
-    "  1  a lab spec could not be read or its gate not extracted (row written as FAIL), or an error\n"
+    "  0  the table was written and no row FAILs\n"
+    "  1  the table was written with FAIL rows (each named on stderr: a truth-table break, a failed bench,\n"
+    "     a spec that could not be read or a gate not extracted), or an error\n"
     "  2  bad usage\n"};
 
 int main(int argc, char** argv) {
@@ -291,8 +292,22 @@ int main(int argc, char** argv) {
     }
     write_file_atomic(out, o.str());
     std::cout << o.str() << "labs_table: wrote " << out << "\n";
-    for (const Gate& g : gates)
-      if (!g.error.empty()) return 1;
+    // The table is written whole either way; a FAIL row in it is this run's failure.
+    std::vector<std::string> failed;
+    for (const Gate& g : gates) {
+      const std::string who = "lab " + std::to_string(g.spec.lab) + " " + g.spec.title;
+      if (!g.error.empty()) failed.push_back(who + ": " + g.error);
+      for (const Run& r : g.runs)
+        if (!r.fail.empty()) failed.push_back(who + " " + f(r.freq / 1e6, "%g") + " MHz " + r.corner + ": " + r.fail);
+      if (!g.spec.paper_currents.empty() && !g.currents_run.fail.empty())
+        failed.push_back(who + " supply currents " + f(g.spec.paper_currents_hz / 1e6, "%g") + " MHz tt: " +
+                         g.currents_run.fail);
+    }
+    if (!failed.empty()) {
+      std::cerr << "labs_table: " << failed.size() << " FAIL row(s) in " << out << ":\n";
+      for (const std::string& l : failed) std::cerr << "  FAIL " << l << "\n";
+      return 1;
+    }
   } catch (const Error& e) {
     std::cerr << "labs_table: " << e.what() << "\n";
     return 1;
