@@ -52,7 +52,7 @@ TEST(MagReader, MalformedFilesNameFileAndLine) {
   EXPECT_NE(test::error_message([&] { read_mag(write(dir, "b.mag", "magic\ntech sky130A\n<< locali >>\nrect 0 0 5\n<< end >>\n")); })
                 .find("b.mag:4: expected four coordinates"),
             std::string::npos);
-  EXPECT_NE(test::error_message([&] { read_mag(write(dir, "c.mag", "magic\ntech gf180mcuC\n<< end >>\n")); }).find("not sky130A"),
+  EXPECT_NE(test::error_message([&] { read_mag(write(dir, "c.mag", "magic\ntech nokit\n<< end >>\n")); }).find("not sky130A"),
             std::string::npos);
   EXPECT_NE(test::error_message([&] { read_mag(write(dir, "d.mag", "magic\ntech sky130A\n<< locali >>\nrect 0 0 1 1\n")); })
                 .find("truncated"),
