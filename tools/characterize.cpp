@@ -8,7 +8,8 @@
 //       cell of the corner (only with a single --corner).
 //   characterize --verify LIB --cells DIR --work DIR [--seed N] [--cell NAME] [--arc TABLE]
 //                [--point I,J]
-//       re-simulates one table point (random unless given); exit 0 within 10 %, 1 beyond,
+//       re-simulates one table point (random unless given, seed 1 unless --seed names another);
+//       exit 0 within 10 %, 1 beyond,
 //       2 on errors.
 //   characterize --specify LIB --verilog FILE [--check]
 //       writes the specify block of FILE from the Liberty cell in LIB (timing middle points);
@@ -45,9 +46,12 @@ using namespace wcl::charz;
 namespace {
 
 constexpr double kVerifyTolerance = 0.10;  // relative, the brief's bound for --verify
+// --verify's random choice repeats run to run unless --seed names another seed.
+constexpr unsigned long kDefaultSeed = 1;
 
 struct Options {
-  std::string cells, work, out, merged, verify, seed, arc, point, specify, verilog;
+  std::string cells, work, out, merged, verify, arc, point, specify, verilog;
+  unsigned long seed = kDefaultSeed;
   bool check = false;
   bool cell_dirs = false;  // <out>/<cell>/<cell>__<corner>.lib, as committed under cells/
   std::vector<std::string> corners, names, compare;
@@ -72,8 +76,8 @@ const cli::Usage kUsage{
     "  --cell-dirs       ... as DIR/<cell>/<cell>__<corner>.lib, as committed under cells/\n"
     "  --merged FILE     also one library of every cell (a single --corner only)\n"
     "  --jobs N          ngspice sessions side by side (default: the cores, at most 8)\n"
-    "--verify LIB: re-simulates one table point of LIB (random unless given)\n"
-    "  --cells DIR, --work DIR (required), --seed N, --cell NAME, --arc TABLE, --point I,J\n"
+    "--verify LIB: re-simulates one table point of LIB (random unless given, from a fixed seed)\n"
+    "  --cells DIR, --work DIR (required), --seed N (default 1), --cell NAME, --arc TABLE, --point I,J\n"
     "--specify LIB --verilog FILE: writes FILE's specify block from LIB's cell\n"
     "  --check           only compare: FILE's block must already match\n"
     "--compare COMMITTED REGENERATED: two Liberty files equal within --rel R (default 1e-6)\n"
@@ -118,7 +122,7 @@ Options parse(int argc, char** argv) {
     else if (a == "--jobs") o.jobs = number([](const std::string& v, size_t* e) { return std::stoi(v, e); });
     else if (a == "--cell-dirs") o.cell_dirs = true;
     else if (a == "--verify") o.verify = val();
-    else if (a == "--seed") o.seed = val();
+    else if (a == "--seed") o.seed = number([](const std::string& v, size_t* e) { return std::stoul(v, e); });
     else if (a == "--arc") o.arc = val();
     else if (a == "--point") o.point = val();
     else if (a == "--rel") o.rel = number([](const std::string& v, size_t* e) { return std::stod(v, e); });
@@ -519,6 +523,13 @@ int verify_adiabatic(const Options& o, const lib::Group& cell, const Corner& cor
   return report_verify(it.where, it.value, sim, mode);
 }
 
+// The generator of --verify's choice, its seed printed so a run can be repeated.
+std::mt19937_64 seeded(const Options& o) {
+  std::cout << "verify: seed " << o.seed << (o.seed == kDefaultSeed ? " (the default;" : " (") << " repeat with --seed "
+            << o.seed << ")\n";
+  return std::mt19937_64(o.seed);
+}
+
 int run_verify(const Options& o) {
   require("--verify", {{"--cells", !o.cells.empty()}, {"--work", !o.work.empty()}});
   const lib::Group L = read_library(o.verify);
@@ -532,10 +543,7 @@ int run_verify(const Options& o) {
   for (const lib::Group* c : L.children("cell"))
     for (const lib::Group* p : c->children("pin"))
       if (const std::string* clk = p->attr("clock"); clk && *clk == "true") {
-        const unsigned long seed = o.seed.empty() ? (unsigned long)std::chrono::system_clock::now().time_since_epoch().count() % 1000000007ul
-                                                  : std::stoul(o.seed);
-        std::cout << "verify: seed " << seed << " (repeat with --seed " << seed << ")\n";
-        std::mt19937_64 rng(seed);
+        std::mt19937_64 rng = seeded(o);
         return verify_adiabatic(o, *c, *corner, rng);
       }
 
@@ -547,10 +555,7 @@ int run_verify(const Options& o) {
           arcs.push_back({c, p, tm});
   if (arcs.empty()) throw Error(o.verify + ": no timing arc" + (o.names.empty() ? "" : " in the named cell"));
 
-  const unsigned long seed = o.seed.empty() ? (unsigned long)std::chrono::system_clock::now().time_since_epoch().count() % 1000000007ul
-                                            : std::stoul(o.seed);
-  std::cout << "verify: seed " << seed << " (repeat with --seed " << seed << ")\n";
-  std::mt19937_64 rng(seed);
+  std::mt19937_64 rng = seeded(o);
   auto pick = [&](size_t n) { return size_t(std::uniform_int_distribution<unsigned long>(0, n - 1)(rng)); };
   const Arc arc = arcs[pick(arcs.size())];
   // Random choice among the timing tables; --arc may also name a power table.

@@ -139,8 +139,10 @@ highest supply, coldest) gives the shortest delays for hold checks, while the pa
 its worst-energy choice (measured by `make corners`). At ff a fast cell with a slow input and
 almost no load crosses 50 % before its input does: negative delays, as in the kit's own ff
 library. `make test` regenerates LEF and the tt and ss Liberty and compares them with the
-committed copies (ff is not regenerated there: it costs about 10 CPU minutes), re-simulates one random arc per
-cell at tt (the seed is in the log) and checks that OpenSTA reads every file of the three
+committed copies (ff is not regenerated there: it costs about 10 CPU minutes), re-simulates one arc per
+cell at tt, picked at random from the fixed seed 1 so that every run checks the same arcs (the seed
+is in the log; `characterize --verify ... --seed N`, or a fifth argument N to
+`tests/liberty/resimulate.sh`, picks others) and checks that OpenSTA reads every file of the three
 corners and OpenROAD every LEF; the routed block's STA reports tt, ss and ff. `make liberty`
 regenerates the committed Liberty of every cell at the three corners (after a layout change;
 commit the result). `make views` writes the Liberty, the
