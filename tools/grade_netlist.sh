@@ -7,9 +7,9 @@
 # simulated in ngspice - and, only when all pass, the score: the routed core area over the
 # reference's (lab.txt: reference_core_um2), so 1.00 is the reference and lower wins.
 # Writes report.md into a new folder (default <build>/grade/lab<N>/<run-id>; nothing is
-# overwritten) beside the flow's outputs; progress on stderr. WCL_SIM_SEED=N repeats the random
-# operands of an earlier extracted simulation (its seed is in the report). Exit 0 PASS, 1 a check
-# failed, 2 bad usage.
+# overwritten) beside the flow's outputs; progress on stderr. The extracted simulation's random
+# operands come from seed 1, so a grade repeats; WCL_SIM_SEED=N draws others (the seed is in the
+# report). Exit 0 PASS, 1 a check failed, 2 bad usage.
 set -uo pipefail
 src=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
 usage() { sed -n '2,12p' "$0" | sed 's/^# \{0,1\}//'; }
@@ -92,7 +92,8 @@ depth=$(sed -n 's/^PIPELINE depth=\([0-9]*\).*/\1/p' "$out/static.txt")
 
 # 3. Place and route, DRC both decks, LVS (flow/run_block.sh on the design, this netlist).
 say "place and route, DRC, LVS (OpenROAD-flow-scripts) ..."
-WCL_NETLIST=$out/candidate.v bash "$src/flow/run_block.sh" "$build" "$design" "$out" > "$out/flow.log" 2>&1
+flow_rc=0
+WCL_NETLIST=$out/candidate.v bash "$src/flow/run_block.sh" "$build" "$design" "$out" > "$out/flow.log" 2>&1 || flow_rc=$?
 summ=$out/summary.txt
 gds=$out/work/results/wcl/$top/base/6_final.gds
 if [ ! -s "$gds" ] || [ ! -s "$summ" ]; then
@@ -110,19 +111,26 @@ for k in "magic_drc:Magic DRC" "klayout_drc:KLayout DRC"; do
 done
 if grep -q "^LVS *: match" "$summ"; then verdict lvs pass "Magic extraction matches the final netlist with each cell's CDL (netgen)"
 else verdict lvs fail "$(sed -n 's/^LVS *: //p' "$summ") ($out/checks/lvs.report)"; finish FAIL; fi
+# DRC and LVS clean, yet the flow failed (a check of its own, the picture): not a pass.
+[ $flow_rc = 0 ] || { verdict flow fail "run_block.sh exit $flow_rc: $(grep -m3 "^block: " "$out/flow.log" | tr '\n' ' ')(log $out/flow.log)"; finish FAIL; }
 
 # 4. The routed block, extracted with R and C, simulated at 10 MHz, tt.
 say "extraction (R+C) and ngspice ..."
 mkdir -p "$out/sim"
+mrc=0
 bash "$src/checks/magic_sealed.sh" -g "$gds" "$src/flow/checks/magic_gds.tcl" "$out/sim" "$out/sim/extract.log" \
-  WCL_TOP="$top" WCL_MODE=rcx WCL_OUT=. || true
-if ! grep -q "EXTRACT_DONE $top rcx" "$out/sim/extract.log"; then
-  verdict extracted_sim fail "Magic extraction failed ($out/sim/extract.log)"; finish FAIL
+  WCL_TOP="$top" WCL_MODE=rcx WCL_OUT=. || mrc=$?
+if [ $mrc != 0 ] || ! grep -q "EXTRACT_DONE $top rcx" "$out/sim/extract.log"; then
+  verdict extracted_sim fail "Magic extraction failed, exit $mrc ($out/sim/extract.log)"; finish FAIL
 fi
-res=$(cd "$src/flow/checks" && python3 extracted_sim.py --spec "$spec/lab.txt" --src "$src" \
-  --netlist "$out/sim/${top}_rcx.spice" --depth "$depth" --work "$out/sim/run" ${WCL_SIM_SEED:+--seed $WCL_SIM_SEED} 2>&1 | tail -1)
-if echo "$res" | grep -q "^EXTRACTED_SIM mismatches 0 "; then verdict extracted_sim pass "${res#EXTRACTED_SIM }"
-else verdict extracted_sim fail "$res"; finish FAIL; fi
+# The seed: extracted_sim.py's default unless WCL_SIM_SEED names one; it is in the result line.
+src_rc=0
+(cd "$src/flow/checks" && python3 extracted_sim.py --spec "$spec/lab.txt" --src "$src" \
+  --netlist "$out/sim/${top}_rcx.spice" --depth "$depth" --work "$out/sim/run" ${WCL_SIM_SEED:+--seed "$WCL_SIM_SEED"}) \
+  > "$out/sim/extracted_sim.txt" 2>&1 || src_rc=$?
+res=$(tail -n 1 "$out/sim/extracted_sim.txt")
+if [ $src_rc = 0 ] && [[ $res == "EXTRACTED_SIM mismatches 0 "* ]]; then verdict extracted_sim pass "${res#EXTRACTED_SIM }"
+else verdict extracted_sim fail "exit $src_rc: $res"; finish FAIL; fi
 
 # 5. Score: the routed core area against the reference's.
 core=$(sed -n 's/^core area *: .* = \([0-9.]*\) um2.*/\1/p' "$summ")

@@ -5,8 +5,9 @@ latency and compared with the spec's Verilog model (run in Icarus on the same op
   extracted_sim.py --spec LAB.txt --src SRC --netlist TOP_pex.spice --depth D --work DIR
                    [--random 10] [--seed S] [--freq 10e6] [--corner tt] [--load 10e-15]
 Operands: the corner cases of the spec's inputs (all 0, 0 x all 1, all 1 x all 1, 1 x 1) and
---random seeded pairs, one per power-clock cycle. Prints "EXTRACTED_SIM mismatches N of M ..."
-and exits 0 when N is 0, 1 otherwise, 2 on bad input."""
+--random pairs drawn from --seed (default 1, so a run repeats; the seed is printed), one per
+power-clock cycle. Prints "EXTRACTED_SIM mismatches N of M ..." and exits 0 when N is 0, 1 when
+it is not, 2 on bad input or a failed run (Icarus, ngspice)."""
 import argparse
 import os
 import random
@@ -19,6 +20,12 @@ from lab_spec import read_spec
 
 POWER = {"VDD", "VPWR", "VPB"}
 GROUND = {"VSS", "VGND", "VNB", "VSUBS", "GND"}
+
+
+def fail(msg):
+    """Bad input or a run that did not finish: exit 2, never the 1 of a mismatch."""
+    print(f"extracted_sim: {msg}", file=sys.stderr)
+    sys.exit(2)
 
 
 def pwl(points):
@@ -72,14 +79,14 @@ def main():
         ap.add_argument(k, required=True)
     ap.add_argument("--depth", type=int, required=True, help="gates from input to output")
     ap.add_argument("--random", type=int, default=10)
-    ap.add_argument("--seed", type=int, default=None)
+    ap.add_argument("--seed", type=int, default=1, help="seed of the random pairs (default 1)")
     ap.add_argument("--freq", type=float, default=10e6)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--load", type=float, default=10e-15, help="farad on each result rail")
     a = ap.parse_args()
     spec = read_spec(a.spec)
     os.makedirs(a.work, exist_ok=True)
-    seed = a.seed if a.seed is not None else int(time.time()) % 100000
+    seed = a.seed
     (ia, wa, _), (ib, wb, _) = spec["inputs"]
     (oc, wc, _), = spec["outputs"]
     fa, fb = (1 << wa) - 1, (1 << wb) - 1
@@ -87,7 +94,7 @@ def main():
     pairs = [(0, 0), (0, fb), (fa, fb), (1, 1)] + [(rng.randint(0, fa), rng.randint(0, fb)) for _ in range(a.random)]
     want = model_results(spec, a.src, pairs, a.work)
     if len(want) != len(pairs):
-        sys.exit("extracted_sim: the model gave no result for every pair")
+        fail("the model gave no result for every pair")
 
     T, vdd, P, sfx, clk = 1.0 / a.freq, 1.8, spec["phases"], spec["rail_suffix"], spec["clock_bus"]
     lat_shift = (a.depth - 1) * T / P       # the last stage's power-clock, after pc[0]
@@ -120,10 +127,10 @@ def main():
         elif p in GROUND:
             conn.append("0")
         else:
-            sys.exit(f"extracted_sim: port {p} of {spec['top']} is neither a spec pin nor a supply")
+            fail(f"port {p} of {spec['top']} is neither a spec pin nor a supply")
     missing = sorted(set(node) - set(ports))
     if missing:
-        sys.exit(f"extracted_sim: the extraction has no port for {' '.join(missing)}")
+        fail(f"the extraction has no port for {' '.join(missing)}")
     samples = [n * T + lat_shift + 5 * T / 8 for n in range(len(pairs))]
     meas = [f".meas tran s{n}_{o} find v({o}) at={t * 1e9:.4f}n" for n, t in enumerate(samples) for o in outs]
     deck = [f"* {spec['top']}: extracted block, {a.corner}, {a.freq / 1e6:g} MHz, seed {seed}",
@@ -148,15 +155,14 @@ def main():
             g.write(f.read() + "\nset num_threads=1\n")
     print(f"extracted_sim: {len(pairs)} pairs (seed {seed}), {cycles} cycles at {a.freq / 1e6:g} MHz, "
           f"{a.corner}; ngspice running ...", flush=True)
-    t0 = time.time()
+    t0 = time.monotonic()
     r = subprocess.run(["ngspice", "-b", "sim.cir"], cwd=a.work, capture_output=True, text=True)
     with open(os.path.join(a.work, "ngspice.log"), "w") as f:
         f.write(r.stdout + r.stderr)
-    secs = time.time() - t0
+    secs = time.monotonic() - t0  # for the reader only
     v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^\s*(s\d+_\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, flags=re.M)}
-    if len(v) != len(meas):
-        sys.exit(f"extracted_sim: ngspice gave {len(v)} of {len(meas)} samples (exit {r.returncode}; "
-                 f"log {a.work}/ngspice.log)")
+    if r.returncode != 0 or len(v) != len(meas):
+        fail(f"ngspice gave {len(v)} of {len(meas)} samples (exit {r.returncode}; log {a.work}/ngspice.log)")
     bad, lo_max, hi_min = 0, 0.0, vdd
     with open(os.path.join(a.work, "samples.tsv"), "w") as f:
         f.write("pair\ta\tb\tmodel\tblock\tlowest high (V)\thighest low (V)\n")
@@ -179,4 +185,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (OSError, ValueError, KeyError, subprocess.CalledProcessError) as e:
+        fail(e)

@@ -61,7 +61,7 @@ passes exactly the checks a learner's netlist must pass, into `BUILD/capstone/`:
 | static | `checks/pipeline_check.py` (library cells, power-clocks, dual rail, phase, balance; reads the netlist with `checks/netlist.py`, the spec with `checks/lab_spec.py`) | `static.txt` |
 | function | `checks/check_netlist.sh`: `tests/cases/lab7_gf16/function_tb.v`, all 256 pairs in Icarus on the cells' models | `static/` |
 | flow | `run_block.sh BUILD wcl_gf16 BUILD/capstone`: ORFS, Magic and KLayout DRC, LVS, STA, PNG | `summary.txt`, `wcl_gf16.gds`, `wcl_gf16.png` |
-| extracted sim | Magic extraction with R and C (`checks/magic_gds.tcl`, mode rcx), `checks/extracted_sim.py`: ngspice at 10 MHz, tt, the four corner cases and 10 seeded random pairs, results read mid-hold, compared with the model run in Icarus | `sim/` |
+| extracted sim | Magic extraction with R and C (`checks/magic_gds.tcl`, mode rcx), `checks/extracted_sim.py`: ngspice at 10 MHz, tt, the four corner cases and 10 random pairs from seed 1 (`WCL_SIM_SEED=N` draws others; the seed is in the report), results read mid-hold, compared with the model run in Icarus | `sim/` |
 
 Measured on this 8-core machine shared with other runs (December 2026): the flow 84-119 s,
 Magic DRC 2 s, KLayout 5 s, LVS 15-17 s, R+C extraction 14 s, ngspice about 160 s on one thread

@@ -68,7 +68,8 @@ VPB, VNB) may be left out: the flow connects them. Spec: `lab.txt`.
 8. **extracted simulation**: the routed block extracted by Magic with R and C (wires' resistance
    and every parasitic capacitance; about 9400 resistors for the reference), simulated in ngspice at 10 MHz, tt, 27 C, with the four trapezoidal power-clocks,
    dual-rail operands and 10 fF on each result rail: the corner cases 0 x 0, 0 x F, F x F,
-   1 x 1 and 10 seeded random pairs (the seed is in the report), every result read in the
+   1 x 1 and 10 random pairs from seed 1, the same on every grade (the seed is in the report;
+   `WCL_SIM_SEED=N make grade LAB=7 ...` draws others), every result read in the
    middle of its hold phase; no mismatch with the model, both rails on the right side of 0.9 V.
 
 Score, only when everything passes: your routed core area over the reference's (3315.1 um2,
