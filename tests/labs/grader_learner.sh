@@ -26,18 +26,21 @@ js() { python3 -c "import json,sys; r=json.load(open(sys.argv[1])); c={v['name']
 case $mode in
 name)  # a misnamed .mag fails at once with the rename to do, and no other check runs
   cp "$ref" "$work/renamed_buf.mag"
-  start=$(date +%s)
   run name "$work/renamed_buf.mag"
   msg="the candidate's file and cell must be named wcl__wcs_buf_1 (rename renamed_buf.mag to wcl__wcs_buf_1.mag)"
   expect "exit 1 (a check failed)" '[ "$(cat $work/name.rc)" = 1 ]'
   expect "the message in the printed report" 'grep -qF "$msg" "$work/name.out"'
   expect "cell name check failed with it" '[ "$(js "c[\"cell name\"][\"pass\"], c[\"cell name\"][\"evidence\"]")" = "False $msg" ]'
   expect "no other check ran" '[ "$(js "sum(v[\"ran\"] for v in r[\"checks\"])")" = 1 ]'
-  expect "failed early (under 20 s)" '[ $(( $(date +%s) - start )) -lt 20 ]'
+  # At once: the name check's start and end are its only progress lines (no layout read, no DRC,
+  # LVS, extraction or bench started), and the run folder holds only the report.
+  expect "failed at once: 2 progress lines, the name check's start and end" \
+    '[ "$(grep -c "^grade: " "$work/name.err")" = 2 ] && grep -qx "grade: start cell name" "$work/name.err" && grep -q "^grade: done  cell name: FAIL" "$work/name.err"'
+  expect "failed at once: the run folder holds the report alone" '[ "$(ls -A "$dir" | sort | tr "\n" " ")" = "report.json report.md " ]'
   expect "the report names the cell and the spec's cell" \
     'grep -q "^Cell \`renamed_buf\`, not graded: the spec.s cell is \`wcl__wcs_buf_1\`" "$dir/report.md"'
   expect "the report states the naming rule" 'grep -q "must be named as the spec.s cell, \`wcl__wcs_buf_1.mag\`" "$dir/report.md"'
-  expect "grade --help states the naming rule" '"$grade" --help | grep -q "must be named as the spec.s cell"'
+  expect "grade --help states the naming rule" 'grep -q "must be named as the spec.s cell" <<< "$("$grade" --help)"'
   ;;
 noscore)  # an unreadable layout: FAIL first, no area score anywhere
   mkdir -p "$work/truncated"; head -n 40 "$ref" > "$work/truncated/wcl__wcs_buf_1.mag"
@@ -103,21 +106,21 @@ help)  # --help: usage, options, exit codes, exit 0; an unknown option: usage, e
   "$grade" --lab 1 --candidate > /dev/null 2>&1; rc=$?
   expect "a missing value exits 2" '[ $rc = 2 ]'
   ;;
-progress)  # each check printed as it starts and ends, while the grading runs
-  "$grade" --lab 1 --candidate reference --corners tt 2> >(while IFS= read -r l; do echo "$(date +%s.%N) $l"; done > "$work/progress.err") \
-    > "$work/progress.out"; echo "grade exit $?"; sleep 1
-  dir=$(sed -n 's/^report: \(.*\)\/report\.md$/\1/p' "$work/progress.out")
-  [ -f "$dir/report.json" ] || { echo "no report"; exit 1; }
+progress)  # each check printed as it starts and ends, in the order the grader runs them
+  run progress reference --corners tt
+  expect "exit 0 (the reference passes)" '[ "$(cat $work/progress.rc)" = 0 ]'
   cat "$work/progress.err"
-  names=$(js '"\n".join(v["name"] for v in r["checks"] if v["name"] not in ("energy and NED bound", "functional sampling"))')
-  while IFS= read -r n; do
-    expect "start and end of '$n' with seconds" \
-      'grep -qF " grade: start $n" "$work/progress.err" && grep -qE " grade: done  $(sed "s/[()]/\\\\&/g" <<< "$n"): pass \([0-9.]+ s\)$" "$work/progress.err"'
-  done <<< "$names"
-  expect "the bench is announced" 'grep -q "grade: start bench tt" "$work/progress.err"'
-  expect "no line torn by the parallel checks" '! grep -v -E "^[0-9.]+ grade: (start|done ) " "$work/progress.err"'
-  first=$(head -n 1 "$work/progress.err" | cut -d" " -f1); last=$(tail -n 1 "$work/progress.err" | cut -d" " -f1)
-  expect "lines arrive as it runs ($first .. $last)" 'python3 -c "import sys; sys.exit(not float(sys.argv[2]) - float(sys.argv[1]) > 3)" $first $last'
+  # Counted and ordered against the report's checks (progress_order.py), never timed.
+  expect "progress lines: one start and one end per check, in the checks' order" \
+    'python3 "$src/tests/labs/progress_order.py" "$work/progress.err" "$dir/report.json"'
+  expect "the bench is announced" 'grep -qx "grade: start bench tt (energy and functional sampling)" "$work/progress.err"'
+  # The order check can fail: devices announced first, and the bench's end line lost.
+  { grep -x "grade: start devices" "$work/progress.err"; grep -vx "grade: start devices" "$work/progress.err"; } > "$work/moved.err"
+  sed '$d' "$work/progress.err" > "$work/short.err"
+  for d in moved short; do
+    expect "a copy with $([ $d = moved ] && echo "devices started first" || echo "the last line lost") is rejected" \
+      'python3 "$src/tests/labs/progress_order.py" "$work/$d.err" "$dir/report.json" > "$work/$d.check"; [ $? = 1 ] && grep -m1 ^WRONG "$work/$d.check"'
+  done
   ;;
 picture)  # candidate.png in the run folder, linked from report.md
   mkdir -p "$work/pic"; cp "$ref" "$work/pic/wcl__wcs_buf_1.mag"
