@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # Every cell's behavioural model and blackbox compile in Icarus, and the models compute what
 # the cell's name says: a small testbench drives each logic cell through all inputs.
-set -uo pipefail
+set -euo pipefail
 src=$1; work=$2
 mkdir -p "$work"; cd "$work"
+rm -f tb  # never run a bench left from an earlier run
 fail=0
 for v in "$src"/cells/*/*.v; do
   iverilog -g2012 -o /dev/null "$v" 2> err.txt || { echo "BAD compile $v"; cat err.txt; fail=1; }
@@ -26,7 +27,10 @@ module tb;
   end
 endmodule
 TB
-iverilog -g2012 -o tb tb.v "$src"/cells/wcl__{inv,buf,tieh,tiel}_1/wcl__*_1.v 2>&1 | grep -v "Choosing typ" || true
-out=$(vvp -n tb); echo "$out"
-echo "$out" | grep -q "VERILOG_MODELS mismatches 0" || fail=1
+# Icarus' "Choosing typ" notes are expected; any other line it prints is shown.
+rc=0; iverilog -g2012 -o tb tb.v "$src"/cells/wcl__{inv,buf,tieh,tiel}_1/wcl__*_1.v > tb_compile.txt 2>&1 || rc=$?
+sed '/Choosing typ/d' tb_compile.txt
+[ $rc = 0 ] || { echo "BAD compile of the testbench (exit $rc)"; exit 1; }
+rc=0; out=$(vvp -n tb) || rc=$?; echo "$out"
+[ $rc = 0 ] && grep -q "VERILOG_MODELS mismatches 0" <<< "$out" || { echo "BAD testbench (vvp exit $rc)"; fail=1; }
 exit $fail

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Every cell model's specify block is what its tt Liberty says (the same arcs and numbers).
 #   verilog_specify.sh CHARACTERIZE SRC
-set -u
+set -euo pipefail
 char=$1; src=$2; fail=0; n=0
 for v in "$src"/cells/*/wcl__*.v; do
   case "$v" in *.bb.v) continue;; esac
@@ -12,4 +12,5 @@ for v in "$src"/cells/*/wcl__*.v; do
   n=$((n+1))
 done
 echo "verilog_specify: $n models checked"
-[ $n -gt 0 ] && exit $fail || exit 1
+[ $n -gt 0 ] || { echo "verilog_specify: no model with a specify block"; exit 1; }
+exit $fail

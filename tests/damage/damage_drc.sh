@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # A copy of the inverter with one li1 gap cut to 0.10 um (li.3 asks 0.17) must fail both
 # DRCs; the untouched inverter, between the same taps, must pass both.
-set -u
+set -euo pipefail
 src=$1; dmg=$2; . "$src/tests/damage/lib.sh"
 grep dmg_space_inv "$dmg/mutants.tsv" | cut -f3 | sed 's/^/damage: /'
 for c in ctx_wcl__inv_1 ctx_dmg_space_inv; do

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # A LEF whose pin A of wcl__inv_1 is moved 0.5 um off its shape must fail the LEF-vs-layout
 # check; the untouched LEF must pass it, in the same run.
-set -u
+set -euo pipefail
 src=$1; cells=$2; work=$3; . "$src/tests/damage/lib.sh"
 mkdir -p "$work"
 # Shift the first RECT after "PIN A" inside MACRO wcl__inv_1 by +0.5 um in x.

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # A tap without its n+ tap contacts leaves the inverter's nwell floating: its LVS bench must
 # fail, while the bench with the untouched tap matches.
-set -u
+set -euo pipefail
 src=$1; dmg=$2; . "$src/tests/damage/lib.sh"
 grep dmg_tap "$dmg/mutants.tsv" | cut -f3 | sed 's/^/damage: /'
 mkdir -p "$dmg/lvs"

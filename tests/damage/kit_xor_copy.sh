@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The kit XOR must be able to fail: comparing a kit cell against its own library must find
 # it equal (exit 1); comparing our inverter must not.
-set -u
+set -euo pipefail
 src=$1; kits=$2; . "$src/tests/damage/lib.sh"
 hs_gds=${kits#*,}
 expect_caught "sky130_fd_sc_hs__inv_1 against its own library" "equal 1" \

@@ -4,34 +4,38 @@
 # netlist (neutral_15xor.v); in the same run each reject of
 # the lab's rejects.txt (made by make_rejects.py) fails, at the check named for it and no earlier.
 #   netlist_test.sh SRC WORK
-set -uo pipefail
+set -euo pipefail
 src=$1; work=$2
 rm -rf "$work"; mkdir -p "$work/rejects"
 spec=$src/tests/cases/lab7_gf16
-python3 "$src/flow/designs/wcl_gf16/gen_gf16.py" "$work/wcl_gf16.v" || exit 1
-python3 "$src/tests/gf16/make_rejects.py" "$work/wcl_gf16.v" "$work/rejects" || exit 1
+python3 "$src/flow/designs/wcl_gf16/gen_gf16.py" "$work/wcl_gf16.v"
+python3 "$src/tests/gf16/make_rejects.py" "$work/wcl_gf16.v" "$work/rejects"
 status=0
-out=$(bash "$src/flow/checks/check_netlist.sh" "$src" "$spec" "$work/wcl_gf16.v" "$work/reference"); rc=$?
+# check NETLIST WORK: check_netlist.sh's output in $out, its exit status in $rc.
+check() { rc=0; out=$(bash "$src/flow/checks/check_netlist.sh" "$src" "$spec" "$1" "$2") || rc=$?; }
+check "$work/wcl_gf16.v" "$work/reference"
 echo "$out"
 want="PIPELINE depth=4 latency_cycles=1 gates=wcl__wcs_and2_1:16,wcl__wcs_buf_1:5,wcl__wcs_xor2_1:16"
-if [ $rc = 0 ] && echo "$out" | grep -qx "$want" && echo "$out" | grep -q "CHECK function pass"; then
+if [ $rc = 0 ] && grep -qx "$want" <<< "$out" && grep -q "CHECK function pass" <<< "$out"; then
   echo "PASS reference"
 else
   echo "FAIL reference (exit $rc; wanted: $want)"; status=1
 fi
 # A different correct netlist (15 XORs) passes as well.
-out=$(bash "$src/flow/checks/check_netlist.sh" "$src" "$spec" "$spec/neutral_15xor.v" "$work/neutral"); rc=$?
-if [ $rc = 0 ] && echo "$out" | grep -q "gates=wcl__wcs_and2_1:16,wcl__wcs_buf_1:6,wcl__wcs_xor2_1:15" \
-   && echo "$out" | grep -q "CHECK function pass"; then echo "PASS neutral_15xor"
+check "$spec/neutral_15xor.v" "$work/neutral"
+if [ $rc = 0 ] && grep -q "gates=wcl__wcs_and2_1:16,wcl__wcs_buf_1:6,wcl__wcs_xor2_1:15" <<< "$out" \
+   && grep -q "CHECK function pass" <<< "$out"; then echo "PASS neutral_15xor"
 else echo "FAIL neutral_15xor (exit $rc)"; echo "$out"; status=1; fi
-grep -v "^#" "$spec/rejects.txt" | tr -d '|' | while read -r copy check; do
-  set -- "$copy" "$check"
-  out=$(bash "$src/flow/checks/check_netlist.sh" "$src" "$spec" "$work/rejects/$1.v" "$work/$1"); rc=$?
-  first_fail=$(echo "$out" | awk '$1 == "CHECK" && $3 == "fail:" {print $2; exit}')
-  if [ $rc = 1 ] && [ "$first_fail" = "$2" ]; then
-    echo "CAUGHT $1: $(echo "$out" | grep "fail:")"
+n=0
+while read -r copy at; do
+  n=$((n + 1))
+  check "$work/rejects/$copy.v" "$work/$copy"
+  first_fail=$(awk '$1 == "CHECK" && $3 == "fail:" {print $2; exit}' <<< "$out")
+  if [ $rc = 1 ] && [ "$first_fail" = "$at" ]; then
+    echo "CAUGHT $copy: $(grep "fail:" <<< "$out")"
   else
-    echo "MISSED $1: exit $rc, first failing check '${first_fail}' (wanted $2)"; echo "$out"; exit 1
+    echo "MISSED $copy: exit $rc, first failing check '${first_fail}' (wanted $at)"; echo "$out"; status=1
   fi
-done || status=1
+done < <(sed -e '/^#/d' -e '/^ *$/d' -e 's/|//g' "$spec/rejects.txt")
+[ $n -gt 0 ] || { echo "FAIL no reject in $spec/rejects.txt"; status=1; }
 exit $status

@@ -5,8 +5,9 @@ set -uo pipefail
 grade=$1; src=$2; work=$3
 here=$(dirname "$(realpath "$0")")
 mkdir -p "$work"; rm -f "$work"/*.mag "$work"/*.cpp
-ref=$("$grade" --lab 1 --candidate reference --corners tt 2>/dev/null | sed -n 's/^report: \(.*\)\/report\.md$/\1/p')
-[ -f "$ref/mag/wcl__wcs_buf_1.mag" ] || { echo "could not get the reference layout"; exit 1; }
+rc=0; "$grade" --lab 1 --candidate reference --corners tt > "$work/reference.txt" 2>&1 || rc=$?
+ref=$(sed -n 's/^report: \(.*\)\/report\.md$/\1/p' "$work/reference.txt")
+[ $rc = 0 ] && [ -f "$ref/mag/wcl__wcs_buf_1.mag" ] || { echo "could not get the reference layout (grade exit $rc)"; exit 1; }
 good="$ref/mag/wcl__wcs_buf_1.mag"
 head -n 40 "$good" > "$work/truncated.mag"
 printf 'magic\ntech sky130A\nmagscale 1 2\n<< locali >>\nrect 0 0 x 10\n<< end >>\n' > "$work/garbled.mag"
@@ -21,9 +22,11 @@ run "$work/no_pc_pin.mag" -- --fail --check "template=fail"
 run "$work/unknown_device.mag" -- --fail --check "template=fail"
 run "$work/broken_gen.cpp" -- --fail --check "read layout=fail"
 run "$work/missing.mag" -- --fail --check "read layout=fail"
-# Two gradings of one file: two report folders, the first still in place.
-a=$("$grade" --lab 1 --candidate "$work/truncated.mag" | sed -n 's/^report: //p')
-b=$("$grade" --lab 1 --candidate "$work/truncated.mag" | sed -n 's/^report: //p')
-if [ -n "$a" ] && [ -f "$a" ] && [ -f "$b" ] && [ "$a" != "$b" ]; then echo "ok    two gradings, two reports: $a, $b"
-else echo "WRONG reports overwritten or missing: '$a' '$b'"; fail=1; fi
+# Two gradings of one file: two report folders, the first still in place; each a failed grade
+# (exit 1), as the truncated layout is.
+ra=0; "$grade" --lab 1 --candidate "$work/truncated.mag" > "$work/twice_a.txt" 2>&1 || ra=$?
+rb=0; "$grade" --lab 1 --candidate "$work/truncated.mag" > "$work/twice_b.txt" 2>&1 || rb=$?
+a=$(sed -n 's/^report: //p' "$work/twice_a.txt"); b=$(sed -n 's/^report: //p' "$work/twice_b.txt")
+if [ $ra = 1 ] && [ $rb = 1 ] && [ -n "$a" ] && [ -f "$a" ] && [ -f "$b" ] && [ "$a" != "$b" ]; then echo "ok    two gradings, two reports: $a, $b"
+else echo "WRONG reports overwritten or missing, or not a failed grade (exit $ra, $rb): '$a' '$b'"; fail=1; fi
 exit $fail

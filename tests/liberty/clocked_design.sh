@@ -4,11 +4,12 @@
 # port of its own (<instance>_<pin>) of the pin's direction. Prints "CLOCKED inst cell" on
 # stderr for each instance.
 #   clocked_design.sh LIB...
-set -u
+set -euo pipefail
 ports="pc"; decl="  input pc;"$'\n'; body=""; n=0
 for f in "$@"; do
   grep -q "clock : true" "$f" || continue
-  cell=$(sed -n 's/^ *cell ("\([^"]*\)").*/\1/p' "$f" | head -n 1)
+  cell=$(sed -n '/^ *cell ("\([^"]*\)").*/{s//\1/p;q}' "$f")
+  [ -n "$cell" ] || { echo "clocked_design: no cell in $f" >&2; exit 1; }
   # name direction clock? for every signal pin, in file order
   pins=$(awk '/^ *pin \("/{if(p!="")print p,d,c; p=$0; sub(/.*pin \("/,"",p); sub(/".*/,"",p); d=""; c=0}
               /direction :/{if(d==""){d=$3; sub(/;/,"",d)}} /clock : true/{c=1} END{if(p!="")print p,d,c}' "$f")

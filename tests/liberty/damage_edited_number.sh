@@ -3,7 +3,7 @@
 # copy of wcl__buf_1__ss.lib with one fall_transition value raised by 0.1 % differs from the
 # original; the original equals itself.
 #   damage_edited_number.sh CHARACTERIZE SRC WORKDIR
-set -u
+set -euo pipefail
 char=$1; src=$2; work=$3
 . "$src/tests/damage/lib.sh"
 orig=$src/cells/wcl__buf_1/wcl__buf_1__ss.lib

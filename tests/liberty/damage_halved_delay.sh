@@ -2,7 +2,7 @@
 # A copy of wcl__inv_1__tt.lib with cell_rise at point (2,2) halved must fail --verify at that
 # point; the untouched file must pass at the same point in the same run.
 #   damage_halved_delay.sh CHARACTERIZE SRC CELLS WORKDIR
-set -u
+set -euo pipefail
 char=$1; src=$2; cells=$3; work=$4
 . "$src/tests/damage/lib.sh"
 orig=$src/cells/wcl__inv_1/wcl__inv_1__tt.lib
@@ -26,8 +26,8 @@ print('damage: wcl__inv_1 tt cell_rise (2,2): %s -> %s' % (old, nums[2]))
 PY
 # --verify's verdict line first, so expect_pass shows the numbers it passed with.
 verify_point() {
-  local out; out=$("$char" --verify "$1" --arc cell_rise --point 2,2 --cells "$cells" --work "$2"); local rc=$?
-  echo "$out" | grep "relative difference"; echo "$out"; return $rc
+  local out rc=0; out=$("$char" --verify "$1" --arc cell_rise --point 2,2 --cells "$cells" --work "$2") || rc=$?
+  sed -n '/relative difference/p' <<< "$out"; printf '%s\n' "$out"; return $rc
 }
 expect_pass "wcl__inv_1__tt.lib cell_rise (2,2)" verify_point "$orig" "$work/orig"
 expect_caught "halved cell_rise (2,2)" "verify: FAIL" verify_point "$dmg" "$work/dmg"

@@ -4,7 +4,7 @@
 # attributes and strings, every number within 1e-6 relative plus one unit in its 6th
 # significant digit (the printing rounding). Any edited committed number beyond that fails.
 #   regenerated_equal.sh CHARACTERIZE SRC CELLS WORKDIR
-set -u
+set -euo pipefail
 char=$1; src=$2; cells=$3; work=$4
 rm -rf "$work"; mkdir -p "$work"
 "$char" --cells "$cells" --work "$work/run" --corner tt --corner ss --out "$work/lib" --cell-dirs || {
@@ -14,9 +14,9 @@ for new in "$work"/lib/*/*.lib; do
   rel=${new#$work/lib/}
   old=$src/cells/$rel
   if [ ! -f "$old" ]; then echo "FAIL: cells/$rel is not committed"; fail=1; continue; fi
-  out=$("$char" --compare "$old" "$new" --rel 1e-6); rc=$?
-  echo "$out" | tail -20
-  [ $rc -eq 0 ] || fail=1
+  rc=0; out=$("$char" --compare "$old" "$new" --rel 1e-6) || rc=$?
+  tail -n 20 <<< "$out"
+  [ $rc -eq 0 ] || { echo "FAIL: cells/$rel differs from its regenerated copy (compare exit $rc)"; fail=1; }
   n=$((n + 1))
 done
 for old in "$src"/cells/*/*__tt.lib "$src"/cells/*/*__ss.lib; do
@@ -25,5 +25,5 @@ for old in "$src"/cells/*/*__tt.lib "$src"/cells/*/*__ss.lib; do
   [ -f "$work/lib/$rel" ] || { echo "FAIL: cells/$rel has no regenerated counterpart"; fail=1; }
 done
 [ $n -gt 0 ] || { echo "FAIL: nothing compared"; fail=1; }
-[ $fail -eq 0 ] && echo "regenerated_equal: $n files equal: PASS" || echo "regenerated_equal: FAILED"
+if [ $fail -eq 0 ]; then echo "regenerated_equal: $n files equal: PASS"; else echo "regenerated_equal: FAILED"; fi
 exit $fail

@@ -3,19 +3,19 @@
 # cell, and reports a path through every cell that has timing arcs: the chain inv -> buf -> inv,
 # and one instance of every power-clocked cell found in the files (clocked_design.sh).
 #   sta_reads.sh SRC WORKDIR
-set -u
+set -euo pipefail
 src=$1; work=$2; here=$src/tests/liberty
 command -v sta >/dev/null || { echo "sta_reads: sta not on PATH"; exit 2; }
 mkdir -p "$work"
 fail=0
 for corner in tt ss ff; do
-  libs=$(ls "$src"/cells/*/*__"$corner".lib 2>/dev/null)
+  libs=$(find "$src"/cells -mindepth 2 -maxdepth 2 -name "*__$corner.lib" | sort)
   [ -n "$libs" ] || { echo "FAIL $corner: no committed cells/*/*__$corner.lib"; fail=1; continue; }
   log=$work/sta_$corner.log
   bash "$here/clocked_design.sh" $libs > "$work/clocked_$corner.v" 2>/dev/null \
     || { echo "FAIL $corner: clocked_design.sh could not write the clocked design"; fail=1; continue; }
-  WCL_LIBS="$libs" WCL_DESIGN="$here/chain.v $work/clocked_$corner.v" sta -no_init -exit "$here/sta_chain.tcl" > "$log" 2>&1
-  rc=$?
+  rc=0
+  WCL_LIBS="$libs" WCL_DESIGN="$here/chain.v $work/clocked_$corner.v" sta -no_init -exit "$here/sta_chain.tcl" > "$log" 2>&1 || rc=$?
   echo "$corner: $(echo "$libs" | wc -l) files, sta exit $rc, log $log"
   [ $rc -eq 0 ] || { echo "FAIL $corner: sta exit status $rc"; fail=1; }
   if grep -nE "Error|Warning" "$log"; then echo "FAIL $corner: sta printed the lines above"; fail=1; fi
@@ -29,7 +29,7 @@ for corner in tt ss ff; do
       fi
     done
   done
-  sed -n '/^Startpoint/,/slack/p' "$log" | head -30
+  sed -n '/^Startpoint/,/slack/p' "$log" | sed -n 1,30p
 done
-[ $fail -eq 0 ] && echo "sta_reads: PASS" || echo "sta_reads: FAILED"
+if [ $fail -eq 0 ]; then echo "sta_reads: PASS"; else echo "sta_reads: FAILED"; fi
 exit $fail

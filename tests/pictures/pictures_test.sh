@@ -17,7 +17,8 @@ check() {
   klayout -zz -r "$src/checks/render_png.py" -rd gds="$cells/gds/$cell.gds" -rd png="$png" "$@" \
     > "$out/$cell.log" 2>&1 || { bad "$cell: render exit $?"; cat "$out/$cell.log"; return; }
   [ -s "$png" ] || { bad "$cell: no PNG"; return; }
-  read -r w h ncol frac dark < <($stats "$png") || { bad "$cell: PNG does not decode"; return; }
+  local st; st=$($stats "$png") || { bad "$cell: PNG does not decode"; return; }
+  read -r w h ncol frac dark <<< "$st"
   echo "$cell: ${w}x${h} px, $ncol colours, non-white $frac, title pixels $dark"
   # what the script says it wrote is what the file holds
   grep -q "(${w}x${h} px" "$out/$cell.log" || bad "$cell: log size differs from ${w}x${h}"
@@ -43,9 +44,9 @@ if [ -s "$out/wcl__tap_1.size" ] && [ -s "$out/wcl__wcs_and2_1.size" ]; then
 fi
 
 # a missing input: non-zero exit, a message naming the file, no PNG left behind
+rc=0
 klayout -zz -r "$src/checks/render_png.py" -rd gds="$out/no_such.gds" -rd png="$out/no_such.png" \
-  > "$out/missing.log" 2>&1
-rc=$?
+  > "$out/missing.log" 2>&1 || rc=$?
 [ "$rc" -ne 0 ] || bad "missing GDS: exit 0"
 grep -q "input GDS not found: $out/no_such.gds" "$out/missing.log" || { bad "missing GDS: no clear message"; cat "$out/missing.log"; }
 [ ! -e "$out/no_such.png" ] || bad "missing GDS: a PNG was written"

@@ -3,7 +3,7 @@
 # environment (the damaged copy of magic_sealed.sh) the R+C netlists of the same layouts must
 # differ between the two folders; with the real magic_sealed.sh they must not.
 #   damage_unsealed.sh SRC CELLS WORK EXTRACT_BIN
-set -u
+set -euo pipefail
 src=$1; cells=$2; work=$3; bin=$4; . "$src/tests/damage/lib.sh"
 picked=(wcl__inv_1 wcl__wcs_buf_1 wcl__wcs_and2_1)
 echo "damage: Magic unsealed (caller's folder and environment) for ${picked[*]}"

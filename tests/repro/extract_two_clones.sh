@@ -9,7 +9,7 @@
 # call in the caller's folder and environment (what extraction did before it was sealed).
 # Prints SAME/DIFFERENT per netlist; exit 0 when all are the same, 1 when any differs, 2
 # when a run failed.
-set -uo pipefail
+set -euo pipefail
 src=$(realpath "$1"); cells=$(realpath "$2"); work=$(realpath -m "$3"); bin=$(realpath "$4"); shift 4
 unsealed=0; [ "${1:-}" = --unsealed ] && { unsealed=1; shift; }
 list=("$@")

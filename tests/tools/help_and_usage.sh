@@ -3,7 +3,7 @@
 # creating anything (gen_cells --help once made a folder named "--help"); an unknown option
 # exits 2 with the usage on stderr; no arguments at all exits 2 saying what is missing.
 #   help_and_usage.sh WORKDIR TOOL_BINARY...
-set -u
+set -euo pipefail
 work=$1; shift
 [ $# -gt 0 ] || { echo "help_and_usage: no tool binaries given" >&2; exit 2; }
 rm -rf "$work"; mkdir -p "$work"
@@ -14,7 +14,7 @@ run() {
   local name=$1; shift
   dir="$work/$name"; out="$work/$name.out"; err="$work/$name.err"
   mkdir -p "$dir"
-  (cd "$dir" && "$bin" "$@" > "$out" 2> "$err"); rc=$?
+  rc=0; (cd "$dir" && "$bin" "$@" > "$out" 2> "$err") || rc=$?
 }
 
 for bin in "$@"; do
