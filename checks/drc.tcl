@@ -6,8 +6,12 @@ if {[catch {load $cell -silent} err]} { puts "MAGIC_ERROR cannot load $cell: $er
 select top cell
 set bb [box values]
 puts "MAGIC_BBOX $bb"
-# A count of 0 on an empty cell means nothing: refuse it.
-if {[lindex $bb 0] == [lindex $bb 2] || [lindex $bb 1] == [lindex $bb 3]} {
+# A count of 0 on an empty cell means nothing: refuse it. A cell with nothing in it leaves the
+# box where it was (not a zero-area box), so ask what lies under the box: paint, labels, subcells.
+select area
+set contents [join [what -list] ""]
+select clear
+if {[lindex $bb 0] == [lindex $bb 2] || [lindex $bb 1] == [lindex $bb 3] || $contents eq ""} {
   puts "MAGIC_ERROR $cell is empty"; quit -noprompt
 }
 drc style drc(full)

@@ -10,12 +10,13 @@ command -v magic >/dev/null || { echo "magic_drc: magic not on PATH" >&2; exit 2
 [ -f "$rc" ] || { echo "magic_drc: $rc not found" >&2; exit 2; }
 [ -f "$magdir/$cell.mag" ] || { echo "magic_drc: no layout $magdir/$cell.mag" >&2; exit 2; }
 mkdir -p "$(dirname "$log")"
-bash "$here/magic_sealed.sh" -m "$magdir" "$here/drc.tcl" "$(dirname "$log")" "$log" WCL_CELL="$cell" || true
-line=$(grep "^MAGIC_DRC " "$log" || true)
-if [ -z "$line" ]; then
-  echo "magic_drc: DRC of $cell did not run:" >&2; grep -E "MAGIC_ERROR|rror" "$log" >&2 || tail -5 "$log" >&2
+rc=0
+bash "$here/magic_sealed.sh" -m "$magdir" "$here/drc.tcl" "$(dirname "$log")" "$log" WCL_CELL="$cell" || rc=$?
+line=$(awk '/^MAGIC_DRC / { print; exit }' "$log")
+if [ $rc != 0 ] || [ -z "$line" ]; then
+  echo "magic_drc: DRC of $cell did not run (Magic exit $rc):" >&2; grep -E "MAGIC_ERROR|rror" "$log" >&2 || tail -5 "$log" >&2
   exit 2
 fi
 echo "$line"
-grep "^WHY " "$log" | sed 's/^/  /' || true
-[ "$(echo "$line" | awk '{print $3}')" = "0" ]
+sed -n 's/^WHY /  WHY /p' "$log"
+[ "$(awk '{print $3}' <<< "$line")" = "0" ]

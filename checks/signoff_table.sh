@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # The sign-off table of every catalog cell, from the verdicts the checks recorded.
 #   signoff_table.sh BUILD  -> stdout and BUILD/reports/signoff.md; exit 1 if any cell fails
-set -uo pipefail
+set -euo pipefail
 b=$1; r=$b/results; out=$b/reports/signoff.md
+[ -s "$b/cells/manifest.tsv" ] || { echo "signoff_table: no $b/cells/manifest.tsv (run the cells fixture first)"; exit 1; }
 mkdir -p "$b/reports"
 verdict() {  # KIND NAME -> "clean (0)" / "FAIL ..." / "not run"
   local f=$r/$1/$2.txt

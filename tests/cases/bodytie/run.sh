@@ -23,5 +23,8 @@ rm -rf "$spec"; mkdir -p "$spec/tests/cases"
 for d in "$root"/*/; do [ "$(basename "$d")" = build ] || [ "$(basename "$d")" = tests ] || cp -r "$d" "$spec/"; done
 cp -r "$root/tests/cases/lab1_wcs_buf" "$spec/tests/cases/"
 cp "$here/wcl__wcs_buf_1_pcbody.cdl" "$spec/tests/cases/lab1_wcs_buf/wcl__wcs_buf_1.cdl"
-"$b/bin/grade" --lab 1 --candidate "$here/wcs_buf_pcwell.cpp" --repo "$spec" --build "$b" > "$out/grade.txt" || true
+# The grade is this study's result, PASS or FAIL (exit 0 or 1); any other exit is an error.
+rc=0; "$b/bin/grade" --lab 1 --candidate "$here/wcs_buf_pcwell.cpp" --repo "$spec" --build "$b" > "$out/grade.txt" || rc=$?
+[ $rc -le 1 ] || { cat "$out/grade.txt"; echo "bodytie: grade failed to run (exit $rc)" >&2; exit 2; }
+echo "grade exit $rc"
 grep -E "^(PASS|FAIL)|energy and NED|Magic DRC|KLayout DRC|LVS" "$out/grade.txt" | cut -c1-200

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Where the WCS-QuAL references' energy goes after extraction (issue 12, the energy targets),
+# Where the WCS-QuAL references' energy goes after extraction (the energy targets),
 # from the repository root after `make cells`: each reference's R+C netlist on the lab bench
 # (tt, 10 MHz, 10 fF per rail, every transition) four ways -
 #   schematic   the lab's hand-written CDL (no diffusion, no wiring)
