@@ -22,7 +22,8 @@ for t in openroad yosys sta magic netgen klayout tclsh; do
   command -v $t >/dev/null || { echo "block: $t not on PATH" >&2; exit 2; }
 done
 [ -x "$build/bin/gen_cells" ] || { echo "block: build $build first (make bin BUILD=...)" >&2; exit 2; }
-now() { date +%s.%N; }
+# Durations for the reader of the summary (no verdict reads them): seconds since boot, monotonic.
+now() { cut -d' ' -f1 /proc/uptime; }
 secs() { awk -v a="$1" -v b="$2" 'BEGIN{printf "%.1f", b-a}'; }
 fail() { echo "block: FAILED: $*" >&2; exit 1; }
 mkdir -p "$out" "$chk"
@@ -60,50 +61,58 @@ gds=$res/6_final.gds
 # 3. The cells the design expects are all in the routed block (taps and fills from the flow, the
 #    rest from the Verilog); the core is the rows' extent in the final DEF.
 awk '/^COMPONENTS/{on=1;next} /^END COMPONENTS/{on=0} on && $1=="-"{print $3}' "$res/6_final.def" \
-  | sort | uniq -c > "$chk/cell_usage.txt"
+  | sort | uniq -c > "$chk/cell_usage.txt" && [ -s "$chk/cell_usage.txt" ] || fail "no components read from $res/6_final.def"
 missing=$( [ -f "$out/design/expect_cells.txt" ] && while read -r c; do grep -qw "$c" "$chk/cell_usage.txt" || echo "$c"; done \
   < "$out/design/expect_cells.txt" | tr "\n" " ")
 cells=$(awk '{n+=$1} END{print n}' "$chk/cell_usage.txt")
-core=$(bash "$src/flow/checks/core_area.sh" "$res/6_final.def" "$out/platform/lef/wcl.lef")
+core=$(bash "$src/flow/checks/core_area.sh" "$res/6_final.def" "$out/platform/lef/wcl.lef") || fail "core area of $res/6_final.def"
 grep -q "post_cts: pc\[3\]" "$logs/4_1_cts.log" || fail "power-clock check after CTS missing"
 
 # 4. Magic DRC, full style, on the flattened merged GDS.
 t0=$(now)
+rc=0
 bash "$src/checks/magic_sealed.sh" -g "$gds" "$src/flow/checks/magic_gds.tcl" "$chk" "$chk/magic_drc.log" \
-  WCL_TOP=$top WCL_MODE=drc WCL_OUT=. || true
+  WCL_TOP=$top WCL_MODE=drc WCL_OUT=. || rc=$?
 t_mdrc=$(secs "$t0" "$(now)")
 mdrc=$(awk '/^MAGIC_DRC /{print $3}' "$chk/magic_drc.log")
-[ -n "$mdrc" ] || { grep MAGIC_ERROR "$chk/magic_drc.log" >&2; fail "Magic DRC did not run"; }
+[ $rc = 0 ] && [ -n "$mdrc" ] || { grep MAGIC_ERROR "$chk/magic_drc.log" >&2; fail "Magic DRC did not run (Magic exit $rc)"; }
 
 # 5. The kit's KLayout deck (feol, beol, offgrid, floating_met).
 t0=$(now)
-bash "$src/checks/klayout_drc.sh" "$gds" "$chk/klayout_drc.lyrdb" > "$chk/klayout_drc.txt" 2>&1
+rc=0
+bash "$src/checks/klayout_drc.sh" "$gds" "$chk/klayout_drc.lyrdb" > "$chk/klayout_drc.txt" 2>&1 || rc=$?
 t_kdrc=$(secs "$t0" "$(now)")
 kdrc=$(awk '/^KLAYOUT_DRC /{print $3}' "$chk/klayout_drc.txt")
-[ -n "$kdrc" ] || { cat "$chk/klayout_drc.txt" >&2; fail "KLayout DRC did not run"; }
+# klayout_drc.sh: exit 0 for no error, 1 for errors (counted), 2 when the deck did not run.
+[ -n "$kdrc" ] && { [ $rc = 0 ] || [ $rc = 1 ]; } || { cat "$chk/klayout_drc.txt" >&2; fail "KLayout DRC did not run (exit $rc)"; }
 
 # 6. LVS: Magic's extraction of the merged GDS against the final Verilog with each cell's CDL.
 t0=$(now)
 rm -f "$chk"/*.ext "$chk/${top}_lvs.spice"
+rc=0
 bash "$src/checks/magic_sealed.sh" -g "$gds" "$src/flow/checks/magic_gds.tcl" "$chk" "$chk/extract.log" \
-  WCL_TOP=$top WCL_MODE=extract WCL_OUT=. || true
-grep -q EXTRACT_DONE "$chk/extract.log" || { tail -5 "$chk/extract.log" >&2; fail "extraction"; }
+  WCL_TOP=$top WCL_MODE=extract WCL_OUT=. || rc=$?
+[ $rc = 0 ] && grep -q EXTRACT_DONE "$chk/extract.log" || { tail -5 "$chk/extract.log" >&2; fail "extraction (Magic exit $rc)"; }
 tclsh "$src/flow/checks/v2spice.tcl" "$res/6_final.v" $top "$src/cells" "$chk/${top}_schem.spice" VDD VSS \
   > "$chk/v2spice.log" || { cat "$chk/v2spice.log" >&2; fail "schematic netlist"; }
+rc=0
 (cd "$chk" && netgen -batch lvs "${top}_lvs.spice $top" "${top}_schem.spice $top" \
-  "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" lvs.report > netgen.log 2>&1)
+  "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" lvs.report > netgen.log 2>&1) || rc=$?
 t_lvs=$(secs "$t0" "$(now)")
-if grep -q "Final result: Circuits match uniquely" "$chk/lvs.report"; then lvs=match; else lvs=MISMATCH; fi
+[ -s "$chk/lvs.report" ] || { tail -5 "$chk/netgen.log" >&2; fail "netgen wrote no report (exit $rc)"; }
+if [ $rc = 0 ] && grep -q "Final result: Circuits match uniquely" "$chk/lvs.report"; then lvs=match; else lvs=MISMATCH; fi
 
 # 7. OpenSTA on the final netlist with the routed parasitics, at tt, ss and ff.
+rc=0
 WCL_LIB_DIR=$out/platform/lib WCL_CORNERS="tt ss ff" WCL_NETLIST=$res/6_final.v WCL_SDC=$res/6_final.sdc \
-  WCL_SPEF=$res/6_final.spef WCL_TOP=$top sta -no_splash "$src/flow/checks/sta.tcl" > "$chk/sta.log" 2>&1
-grep -q STA_DONE "$chk/sta.log" || { tail -5 "$chk/sta.log" >&2; fail "OpenSTA"; }
+  WCL_SPEF=$res/6_final.spef WCL_TOP=$top sta -no_splash "$src/flow/checks/sta.tcl" > "$chk/sta.log" 2>&1 || rc=$?
+[ $rc = 0 ] && grep -q STA_DONE "$chk/sta.log" || { tail -5 "$chk/sta.log" >&2; fail "OpenSTA (exit $rc)"; }
 for k in tt ss ff; do grep -q "^STA_$k WNS -\?[0-9]" "$chk/sta.log" || fail "OpenSTA gave no slacks at $k (log $chk/sta.log)"; done
 
 # 8. Picture of the routed block.
+picture=ok
 klayout -zz -r "$src/checks/render_png.py" -rd gds="$gds" -rd png="$out/$top.png" -rd width=1400 \
-  > "$chk/png.log" 2>&1 || echo "block: picture failed (see $chk/png.log)" >&2
+  > "$chk/png.log" 2>&1 && [ -s "$out/$top.png" ] || picture=failed
 
 {
 echo "== $top =="
@@ -117,9 +126,10 @@ echo "LVS           : $lvs (netgen, Magic extraction vs 6_final.v + cells' CDL, 
 echo "STA           : $(grep -h '^STA_W\|^STA_T' "$chk/sta.log" | tr '\n' ' ')(report $chk/sta.log)"
 echo "STA corners   : $(grep -h '^STA_\(tt\|ss\|ff\) ' "$chk/sta.log" | sed 's/^STA_//' | paste -sd ';' | sed 's/;/; /g') (ns)"
 [ -s "$out/platform/lib/nolib.txt" ] && echo "no Liberty    : $(tr '\n' ' ' < "$out/platform/lib/nolib.txt")(not committed: LEF/Verilog blackboxes, untimed; $(grep -c 'Creating black box' "$chk/sta.log") black boxes in STA)"
-echo "picture       : $out/$top.png"
+echo "picture       : $out/$top.png ($picture)"
 } | tee "$out/summary.txt"
 status=0
+[ $picture = ok ] || { echo "block: picture failed (see $chk/png.log)" >&2; status=1; }
 [ -z "$missing" ] || { echo "block: catalog cells not in the block: $missing" >&2; status=1; }
 [ "$mdrc" = 0 ] || { grep "^WHY" "$chk/magic_drc.log" | head >&2; status=1; }
 [ "$kdrc" = 0 ] || { sed -n '2,12p' "$chk/klayout_drc.txt" >&2; status=1; }

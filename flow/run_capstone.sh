@@ -9,10 +9,10 @@ src=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
 build=$(realpath -m "${1:-$src/build}")
 out=$build/capstone
 rm -rf "$out"; mkdir -p "$out"  # a build product, remade on every run (as BUILD/flow)
-t0=$(date +%s)
-bash "$src/tools/grade_netlist.sh" --lab 7 --candidate reference --build "$build" --out "$out" > "$out/grade.log"
-rc=$?
-secs=$(( $(date +%s) - t0 ))
+SECONDS=0  # the run's duration, for the reader only
+rc=0
+bash "$src/tools/grade_netlist.sh" --lab 7 --candidate reference --build "$build" --out "$out" > "$out/grade.log" || rc=$?
+secs=$SECONDS
 gds=$out/work/results/wcl/wcl_gf16/base/6_final.gds
 [ -s "$gds" ] && cp "$gds" "$out/wcl_gf16.gds"
 ev() { sed -n "s/^CHECK $1 [a-z]*: //p" "$out/checks.txt" 2>/dev/null; }

@@ -23,9 +23,13 @@ if ! iverilog -g2012 -P "function_tb.LAT=$lat" -o "$work/function.vvp" "$spec/fu
   echo "CHECK function fail: the netlist does not compile with the cells' models: $(grep -v 'Choosing typ' "$work/iverilog.log" | head -3 | tr '\n' ' ')"
   exit 1
 fi
-(cd "$work" && vvp -n function.vvp > function.log 2>&1)
-res=$(grep "_PIPELINE mismatches" "$work/function.log" | tail -1)
-if echo "$res" | grep -q "mismatches 0 of 256"; then
+vrc=0; (cd "$work" && vvp -n function.vvp > function.log 2>&1) || vrc=$?
+res=$(grep "_PIPELINE mismatches" "$work/function.log" | tail -n 1)
+# The bench ends with $finish (exit 0) whatever it counts: any other exit is a run that broke.
+if [ $vrc != 0 ]; then
+  echo "CHECK function fail: the bench did not run to its end in Icarus (vvp exit $vrc; see $work/function.log)"
+  exit 1
+elif [[ $res == *"mismatches 0 of 256"* ]]; then
   echo "CHECK function pass: all 256 operand pairs match the model in Icarus (latency $lat cycles)"
 else
   echo "CHECK function fail: ${res:-no result (see $work/function.log)}; first: $(grep -m1 '^mismatch' "$work/function.log")"

@@ -30,8 +30,10 @@ place_pins -hor_layers met3 -ver_layers met2
 set_routing_layers -signal met1-met5
 catch {pin_access}
 EOT
-  bad=$(openroad -no_init -exit pa.tcl 2>&1 | tee "pa_$o.log" | grep -o 'No access point for u0/[A-Za-z_0-9]*' | sed 's|.*u0/||' | tr '\n' ' ')
-  grep -q "Start pin access" "pa_$o.log" || { echo "pin_access_drt: OpenROAD did not run, see $work/pa_$o.log" >&2; exit 2; }
+  rc=0; openroad -no_init -exit pa.tcl > "pa_$o.log" 2>&1 || rc=$?
+  [ $rc = 0 ] && grep -q "Start pin access" "pa_$o.log" \
+    || { echo "pin_access_drt: OpenROAD did not run (exit $rc), see $work/pa_$o.log" >&2; exit 2; }
+  bad=$(grep -o 'No access point for u0/[A-Za-z_0-9]*' "pa_$o.log" | sed 's|.*u0/||' | tr '\n' ' ')
   if [ -z "$bad" ]; then echo "PIN_ACCESS_DRT $m $o ok"; else echo "PIN_ACCESS_DRT $m $o no access: $bad"; status=1; fi
 done
 exit $status
