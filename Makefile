@@ -26,22 +26,24 @@ cells: bin
 	@$(BUILD)/bin/gen_cells $(BUILD)/cells
 
 signoff: bin
-	@cd $(BUILD) && ctest -j $(JOBS) -L signoff --output-on-failure | tail -n 4
+	@set -o pipefail; cd $(BUILD) && ctest -j $(JOBS) -L signoff --output-on-failure | tail -n 4
 	@bash checks/signoff_table.sh $(BUILD)
 
 drc-magic drc-klayout lvs kit-xor: bin
-	@cd $(BUILD) && ctest -j $(JOBS) -R "generate_cells|^$(subst -,_,$@)" --output-on-failure | tail -n 3
+	@set -o pipefail; cd $(BUILD) && ctest -j $(JOBS) -R "generate_cells|^$(subst -,_,$@)" --output-on-failure | tail -n 3
 
+# One run: its verdict lines, then CTest's summary and exit status.
 damage: bin
-	@cd $(BUILD) && ctest -j $(JOBS) -L damage -V | grep -E "^[0-9]+: (CAUGHT|PASS|MISSED|WRONG|damage:)" ; \
-	  cd $(BUILD) && ctest -L damage | tail -n 1
+	@cd $(BUILD) && ctest -j $(JOBS) -L damage -V > damage.log 2>&1; rc=$$?; \
+	  grep -E "^[0-9]+: (CAUGHT|PASS|MISSED|WRONG|damage:)" damage.log; grep -E "tests passed|tests failed out of" damage.log; \
+	  exit $$rc
 
 # Liberty of every cell and corner, and the datasheets, regenerated under build/views/
 # (the committed Liberty files beside each cell must equal these: make test checks it).
 views: cells
-	@for c in tt ss ff; do $(BUILD)/bin/characterize --cells $(BUILD)/cells --work $(BUILD)/views/run_$$c --corner $$c \
+	@set -o pipefail; for c in tt ss ff; do $(BUILD)/bin/characterize --cells $(BUILD)/cells --work $(BUILD)/views/run_$$c --corner $$c \
 	  --out $(BUILD)/views/lib --cell-dirs --merged $(BUILD)/views/wcl_$$c.lib | tail -n 1 || exit 1; done
-	@$(BUILD)/bin/datasheet --cells $(BUILD)/cells --work $(BUILD)/views/datasheet_run --out $(BUILD)/views/datasheets | tail -n 14
+	@set -o pipefail; $(BUILD)/bin/datasheet --cells $(BUILD)/cells --work $(BUILD)/views/datasheet_run --out $(BUILD)/views/datasheets | tail -n 14
 
 # The committed Liberty beside each cell (cells/<cell>/<cell>__{tt,ss,ff}.lib), regenerated from
 # this checkout's layouts: run after a layout change and commit the result (make test compares).

@@ -57,7 +57,8 @@ for cdir in "$src"/cells/wcl__*/; do
 done
 [ ${#missing[@]} -eq 0 ] || { echo "release: files missing, nothing released:" >&2; printf '  %s\n' "${missing[@]}" >&2; rm -rf "$dir"; exit 2; }
 cp "$labs" "$dir/labs.md"
-python3 "$src/tests/figures/figures.py" --list "$list" --labs "$labs" --ci-time "$ci" --out "$dir" > /dev/null
+python3 "$src/tests/figures/figures.py" --list "$list" --labs "$labs" --ci-time "$ci" --out "$dir" > /dev/null \
+  || { echo "release: the figures table could not be written, nothing released" >&2; rm -rf "$dir"; exit 1; }
 rm -f "$dir/figures.tsv"
 
 # 4. Release notes from the run's reports.
@@ -83,5 +84,6 @@ rm -f "$dir/figures.tsv"
   grep -E "^\|( lab |---)" "$labs" | head -n 2
   grep -E "^\| [0-9]+ \| [^|]+ \| [0-9]+ \| 10 \|" "$labs"
 } > "$dir/RELEASE_NOTES.md"
-tar -C "$out" -czf "$out/$name.tar.gz" "$name"
+tar -C "$out" -czf "$out/$name.tar.gz" "$name" \
+  || { echo "release: the archive could not be written" >&2; rm -f "$out/$name.tar.gz"; exit 1; }
 echo "release: $dir and $out/$name.tar.gz ($(find "$dir" -type f | wc -l) files)"
