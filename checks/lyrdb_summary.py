@@ -1,10 +1,15 @@
 """Counts the items of a KLayout report database by rule.
-Prints 'KLAYOUT_DRC <file> <count>' then one line per rule; exits 1 when any item is found."""
+Prints 'KLAYOUT_DRC <file> <count>' then one line per rule; exits 1 when any item is found, 2 when
+the report cannot be read (never the 1 of a count)."""
 import collections
 import sys
 import xml.etree.ElementTree as ET
 
-root = ET.parse(sys.argv[1]).getroot()
+try:
+    root = ET.parse(sys.argv[1]).getroot()
+except (OSError, ET.ParseError) as e:
+    print(f"lyrdb_summary: cannot read {sys.argv[1]}: {e}", file=sys.stderr)
+    sys.exit(2)
 per_rule = collections.Counter()
 first = {}
 for item in root.iter("item"):

@@ -47,8 +47,8 @@ noscore)  # an unreadable layout: FAIL first, no area score anywhere
   run noscore "$work/truncated/wcl__wcs_buf_1.mag"
   expect "exit 1" '[ "$(cat $work/noscore.rc)" = 1 ]'
   expect "read layout failed" '[ "$(js "c[\"read layout\"][\"pass\"]")" = False ]'
-  expect "printed summary starts with FAIL" 'head -n 1 "$work/noscore.out" | grep -q "^# FAIL"'
-  expect "report.md starts with FAIL" 'head -n 1 "$dir/report.md" | grep -q "^# FAIL"'
+  expect "printed summary starts with FAIL" '[[ $(sed -n 1p "$work/noscore.out") == "# FAIL"* ]]'
+  expect "report.md starts with FAIL" '[[ $(sed -n 1p "$dir/report.md") == "# FAIL"* ]]'
   expect "report.md shows no score" '! grep -qiE "score [0-9]" "$dir/report.md"'
   expect "report.md says it is not scored" 'grep -q "^Area: no score" "$dir/report.md"'
   expect "report.json has no area score" '[ "$(js "r[\"area_score\"]")" = None ]'
