@@ -69,7 +69,8 @@ area over the reference's.
 `make` grades every reference and writes `build/labs.md`: each reference gate after extraction
 at 1, 10 and 100 MHz (lab 6: 10 and 13.56 MHz), tt and ss, set beside the paper's Table I row for
 the same gate; lab 6 also with its power-clock current per input pattern beside the ADCL paper's
-Table I (`tests/cases/paper_adcl_table1.tsv`).
+Table I (`tests/cases/paper_adcl_table1.tsv`). A run that breaks its truth table is written as a
+FAIL row with the cause, and `labs_table` then exits 1 naming that row (the table is still written).
 
 ## Corners and supply sweep
 
