@@ -45,7 +45,7 @@ using namespace wcl::charz;
 
 namespace {
 
-constexpr double kVerifyTolerance = 0.10;  // relative, the brief's bound for --verify
+constexpr double kVerifyTolerance = 0.10;  // relative: --verify passes a table value within 10 % of a fresh run
 // --verify's random choice repeats run to run unless --seed names another seed.
 constexpr unsigned long kDefaultSeed = 1;
 
