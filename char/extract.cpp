@@ -81,7 +81,9 @@ std::string extract_netlist(const std::string& cell, const std::string& magdir, 
            shell_quote(workdir + "/extract_" + cell + "_" + m + ".log") + " WCL_CELL=" + shell_quote(cell) + " WCL_MODE=" + m;
     const std::string netlist = workdir + "/" + cell + "_" + m + ".spice";
     fs::remove(netlist);  // a netlist left by an earlier run must not stand in for this one
-    run_logged(cmd, workdir, workdir + "/extract_" + cell + "_" + m + ".sealed.log");
+    // A mode whose Magic run failed gives no netlist here: R+C falls back to C only (said so by
+    // the mode), C only to the error below.
+    const int magic_rc = run_logged(cmd, workdir, workdir + "/extract_" + cell + "_" + m + ".sealed.log");
     // An error line in Magic's log (checks/extract_errors.sh says which) means a net was left
     // out of the netlist it still wrote: fail here rather than simulate it, or fall back to C
     // only and hide it.
@@ -97,7 +99,7 @@ std::string extract_netlist(const std::string& cell, const std::string& magdir, 
       throw Error("cell " + cell + ", " + (m == "rcx" ? "R+C" : "C only") + " extraction: " + why + " (log " + log + ")");
     }
     const std::string text = read_file(netlist);
-    if (lower(text).find(".subckt " + lower(cell)) != std::string::npos) {
+    if (magic_rc == 0 && lower(text).find(".subckt " + lower(cell)) != std::string::npos) {
       *mode = m;
       const std::string sorted = workdir + "/" + cell + "_" + m + "_sorted.spice";
       write_file_atomic(sorted, canonical_netlist(text));

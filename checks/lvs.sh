@@ -14,8 +14,11 @@ for t in magic netgen; do command -v $t >/dev/null || { echo "lvs: $t not on PAT
 [ -f "$magdir/$cell.mag" ] || { echo "lvs: layout not found: $magdir/$cell.mag" >&2; exit 2; }
 mkdir -p "$work"; cd "$work"
 rm -f "${cell}_lvs.spice"
-bash "$here/magic_sealed.sh" -m "$magdir" "$here/extract.tcl" "$work" extract.log WCL_CELL="$cell" WCL_MODE=lvs || true
-grep -q "EXTRACT_DONE" extract.log || { echo "lvs: extraction of $cell failed:" >&2; grep -E "ERROR|rror" extract.log >&2 || tail -5 extract.log >&2; exit 2; }
+mrc=0
+bash "$here/magic_sealed.sh" -m "$magdir" "$here/extract.tcl" "$work" extract.log WCL_CELL="$cell" WCL_MODE=lvs || mrc=$?
+if [ $mrc != 0 ] || ! grep -q "EXTRACT_DONE" extract.log; then
+  echo "lvs: extraction of $cell failed (Magic exit $mrc):" >&2; grep -E "ERROR|rror" extract.log >&2 || tail -5 extract.log >&2; exit 2
+fi
 xerr=$(bash "$here/extract_errors.sh" extract.log) || { echo "lvs: extraction of $cell: $xerr" >&2; exit 2; }
 rc=0; out=$(bash "$here/netgen_lvs.sh" "${cell}_lvs.spice" "$cell" "$cdl" "$subckt" "$work") || rc=$?
 if [ $rc = 0 ]; then

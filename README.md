@@ -72,7 +72,8 @@ area over the reference's.
 `make` grades every reference and writes `build/labs.md`: each reference gate after extraction
 at 1, 10 and 100 MHz (lab 6: 10 and 13.56 MHz), tt and ss, set beside the paper's Table I row for
 the same gate; lab 6 also with its power-clock current per input pattern beside the ADCL paper's
-Table I (`tests/cases/paper_adcl_table1.tsv`).
+Table I (`tests/cases/paper_adcl_table1.tsv`). A run that breaks its truth table is written as a
+FAIL row with the cause, and `labs_table` then exits 1 naming that row (the table is still written).
 
 ## Corners and supply sweep
 
@@ -142,8 +143,10 @@ highest supply, coldest) gives the shortest delays for hold checks, while the pa
 its worst-energy choice (measured by `make corners`). At ff a fast cell with a slow input and
 almost no load crosses 50 % before its input does: negative delays, as in the kit's own ff
 library. `make test` regenerates LEF and the tt and ss Liberty and compares them with the
-committed copies (ff is not regenerated there: it costs about 10 CPU minutes), re-simulates one random arc per
-cell at tt (the seed is in the log) and checks that OpenSTA reads every file of the three
+committed copies (ff is not regenerated there: it costs about 10 CPU minutes), re-simulates one arc per
+cell at tt, picked at random from the fixed seed 1 so that every run checks the same arcs (the seed
+is in the log; `characterize --verify ... --seed N`, or a fifth argument N to
+`tests/liberty/resimulate.sh`, picks others) and checks that OpenSTA reads every file of the three
 corners and OpenROAD every LEF; the routed block's STA reports tt, ss and ff. `make liberty`
 regenerates the committed Liberty of every cell at the three corners (after a layout change;
 commit the result). `make views` writes the Liberty, the
