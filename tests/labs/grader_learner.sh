@@ -106,10 +106,30 @@ help)  # --help: usage, options, exit codes, exit 0; an unknown option: usage, e
   "$grade" --lab 1 --candidate > /dev/null 2>&1; rc=$?
   expect "a missing value exits 2" '[ $rc = 2 ]'
   ;;
-progress)  # each check printed as it starts and ends, in the order the grader runs them
-  run progress reference --corners tt
+progress)  # each check printed as it starts and ends, in the order the grader runs them, as it runs
+  # The grade writes its run folder under its own build folder; each progress line is stamped,
+  # as it arrives, with the number of files the grade has written so far (an event count, not a
+  # time): lines printed as the checks run see the folder grow, lines held back to the end would
+  # all see its final size.
+  mkdir -p "$work/b"
+  "$grade" --lab 1 --candidate reference --corners tt --build "$work/b" 2>&1 > "$work/progress.out" \
+    | while IFS= read -r l; do printf '%s\t%s\n' "$(find "$work/b" -type f | wc -l)" "$l"; done > "$work/progress.events"
+  echo "${PIPESTATUS[0]}" > "$work/progress.rc"
+  cut -f2- "$work/progress.events" > "$work/progress.err"
+  dir=$(sed -n 's/^report: \(.*\)\/report\.md$/\1/p' "$work/progress.out")
+  [ -n "$dir" ] && [ -f "$dir/report.json" ] || { say wrong "progress: no report written"; cat "$work/progress.err"; exit 1; }
   expect "exit 0 (the reference passes)" '[ "$(cat $work/progress.rc)" = 0 ]'
-  cat "$work/progress.err"
+  cat "$work/progress.events"
+  final=$(find "$work/b" -type f | wc -l)
+  # streamed EVENTS: counts never fall, the first line saw fewer files than the last, and the
+  # lines saw at least 4 different counts (the DRCs, LVS, the extraction and the bench between).
+  streamed() {
+    awk -F'\t' 'NR == 1 {first = $1} $1 < prev {down = 1} {prev = $1} END {exit !(NR > 0 && first < prev && !down)}' "$1" &&
+      [ "$(cut -f1 "$1" | sort -u | wc -l)" -ge 4 ]
+  }
+  expect "lines arrive as the grade runs (file counts rise over them, never fall)" 'streamed "$work/progress.events"'
+  awk -F'\t' -v f="$final" '{print f "\t" $2}' "$work/progress.events" > "$work/held.events"
+  expect "a copy with every line held back to the end (all at the final count) is rejected" '! streamed "$work/held.events"'
   # Counted and ordered against the report's checks (progress_order.py), never timed.
   expect "progress lines: one start and one end per check, in the checks' order" \
     'python3 "$src/tests/labs/progress_order.py" "$work/progress.err" "$dir/report.json"'
@@ -119,7 +139,7 @@ progress)  # each check printed as it starts and ends, in the order the grader r
   sed '$d' "$work/progress.err" > "$work/short.err"
   for d in moved short; do
     expect "a copy with $([ $d = moved ] && echo "devices started first" || echo "the last line lost") is rejected" \
-      'python3 "$src/tests/labs/progress_order.py" "$work/$d.err" "$dir/report.json" > "$work/$d.check"; [ $? = 1 ] && grep -m1 ^WRONG "$work/$d.check"'
+      'python3 "$src/tests/labs/progress_order.py" "$work/$d.err" "$dir/report.json" > "$work/$d.check"; [ $? = 1 ] && grep -m1 ^WRONG "$work/$d.check" | sed "s/^WRONG /  its checker: /"'
   done
   ;;
 picture)  # candidate.png in the run folder, linked from report.md
