@@ -2,7 +2,8 @@
 # The labs table as make writes it, checked (labs_table_check.py): labs_table must exit 0 and the
 # check must pass. Then, in the same run, the same check on damaged copies that it must reject
 # for their own reason: a 10 MHz row turned into a truth-table failure, a WCS-QuAL 2-input
-# gate's %NED raised to EE-SPFAL's (not below it), and a row left out.
+# gate's %NED raised to EE-SPFAL's (not below it), SPGAL's lowered to it (each term alone), and
+# a row left out.
 #   labs_table.sh LABS_TABLE_BIN SRC CELLS WORKDIR
 set -euo pipefail
 bin=$1; src=$2; cells=$3; work=$4
@@ -35,6 +36,11 @@ awk -F'|' -v OFS='|' 'NR == FNR { if ($3 ~ /^ EE-SPFAL AND\/NAND $/ && $5 + 0 ==
   $3 ~ /^ WCS-QuAL AND2\/NAND2 $/ && $5 + 0 == 10 && $6 == " tt " && !done { $10 = ned; done = 1 } { print }' \
   "$work/labs.md" "$work/labs.md" > "$work/labs_ned_not_lowest.md"
 caught ned_not_lowest "^FAIL WCS-QuAL AND2/NAND2 10 MHz tt: %NED .* not below EE-SPFAL AND/NAND's"
+# The other term alone: SPGAL's %NED lowered to the WCS-QuAL AND's (still below EE-SPFAL's).
+awk -F'|' -v OFS='|' 'NR == FNR { if ($3 ~ /^ WCS-QuAL AND2\/NAND2 $/ && $5 + 0 == 10 && $6 == " tt ") ned = $10; next }
+  $3 ~ /^ SPGAL AND\/NAND $/ && $5 + 0 == 10 && $6 == " tt " && !done { $10 = ned; done = 1 } { print }' \
+  "$work/labs.md" "$work/labs.md" > "$work/labs_ned_not_below_spgal.md"
+caught ned_not_below_spgal "^FAIL WCS-QuAL AND2/NAND2 10 MHz tt: %NED .* not below SPGAL AND/NAND's"
 awk -F'|' '$5 + 0 == 100 && $6 == " ss " && !done { done = 1; next } { print }' "$work/labs.md" > "$work/labs_row_missing.md"
 caught row_missing "^FAIL .*: no row for 100 MHz ss$"
 exit $verdict
